@@ -1,0 +1,61 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIM := signoff sim signoff/achora.toml
+RTL := rtl/sar.sv rtl/sar_cosim.sv
+
+.PHONY: all deps rtl gmid cal test pytest signoff pending crossings mismatch_ff_cold master_trial switch_ron comparator clean
+
+all: deps rtl gmid cal
+
+deps:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in signoff ngspice iverilog vvp yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+rtl: build/rtl/sar.vvp
+
+build/rtl/sar.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+gmid:
+	$(PYTHON) scripts/gmid.py
+
+cal: rtl
+	$(SIM) cal --corner tt
+
+test: deps rtl pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# design-review cases that are not rows of the specification; results go to doc/design_notes.rst
+master_trial: rtl
+	for corner in tt ss_cold ss_hot; do $(SIM) master_trial --corner $$corner; done
+
+switch_ron:
+	for corner in ss_cold ss_hot; do $(SIM) switch_ron --corner $$corner; done
+	$(SIM) switch_ron --corner ff_cold --at vdd=1.62
+
+comparator:
+	$(SIM) comparator --corner ss_cold
+
+mismatch_ff_cold:
+	$(SIM) gm_loops --corner ff_cold --samples 30
+
+crossings: rtl
+	for bench in gm_loops buffer comparator; do \
+	  $(SIM) $$bench --corner ss_cold; \
+	  $(SIM) $$bench --corner ff_hot --at vdd=1.62; \
+	done
+
+clean:
+	rm -rf build

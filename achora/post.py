@@ -1,0 +1,67 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from achora import measure
+
+
+def filter_figures(table):
+    freq, gain = table[:, 0], table[:, 1]
+    edge = measure.ripple_edge_hz(freq, gain)
+    return {
+        "edge_error_pct": measure.edge_error_pct(edge),
+        "ripple_db": measure.ripple_db(freq, gain, edge),
+        "atten_3mhz_db": measure.attenuation_db(freq, gain),
+        "gain_db": measure.gain_at(freq, gain, measure.REFERENCE_HZ),
+    }
+
+
+def startup_figures(table, step_time=30e-6, tolerance=1e-3):
+    """Settling after the supply ramp, and the common-mode step response of the node 1 pair."""
+    time = table[:, 0]
+    vtune, out_p, out_n, n1_p, n1_n, n2_p, n2_n = (table[:, 2 * k + 1] for k in range(7))
+    nodes = [vtune, (out_p + out_n) / 2, out_p - out_n, (n1_p + n1_n) / 2, n1_p - n1_n, (n2_p + n2_n) / 2, n2_p - n2_n]
+    before = time < step_time
+    if not before.any() or time[-1] <= step_time:
+        raise measure.MeasureError("the record does not span the common-mode step")
+    settled = [np.interp(step_time - 0.5e-6, time, node) for node in nodes]
+    away = np.zeros_like(time, dtype=bool)
+    for node, final in zip(nodes, settled):
+        away |= np.abs(node - final) > tolerance
+    away &= before
+    if away[before][-1]:
+        raise measure.MeasureError("a node is still moving when the common-mode step arrives")
+    figures = {"settle_us": 1e6 * time[away].max() if away.any() else 0.0}
+
+    common = (n1_p + n1_n) / 2
+    after = time >= step_time
+    final = common[-1]
+    change = final - settled[3]
+    if abs(change) < 1e-4:
+        figures["cm_overshoot_pct"] = 0.0
+    else:
+        figures["cm_overshoot_pct"] = 100.0 * max(0.0, np.max((common[after] - final) / change))
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    kinds = {"ac": (filter_figures, 2), "startup": (startup_figures, 14)}
+    if len(argv) != 2 or argv[0] not in kinds:
+        sys.exit("usage: python3 -m achora.post ac|startup FILE")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    figures, columns = kinds[argv[0]]
+    try:
+        print_figures(figures(measure.load_table(folder / argv[1], columns)))
+    except measure.MeasureError as error:
+        sys.exit(f"post: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

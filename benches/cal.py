@@ -1,0 +1,102 @@
+"""Calibration bench: transient with the logic, then an AC at the code read at done, entered by pins.
+
+The AC runs as a second deck because an operating point after a transient is computed afresh, and the
+co-simulated logic gives no outputs at an operating point (its Icarus run can't be reused).
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from achora import measure  # noqa: E402
+from achora.post import filter_figures, print_figures  # noqa: E402
+
+CLOCK_HZ = 4e6
+TONE_HZ = 200e3
+TONE_RECORD = (30e-6, 40e-6)
+SECOND_RESET = 41e-6
+SAMPLE_RATE = 40e6
+
+
+def expand(path, seen=()):
+    """Deck text with the project's includes read in and $ROOT set."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match and (ROOT / match[1]).is_file() and (ROOT / match[1]) not in seen:
+            lines += expand(ROOT / match[1], (*seen, path)).splitlines()
+        elif not line.strip().lower() == ".end" or not seen:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, body, folder, parameters=""):
+    deck = folder / f"{name}.sp"
+    title, rest = body.split("\n", 1)
+    deck.write_text(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{parameters}{rest}")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    sys.stdout.write(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"cal: ngspice failed on {deck.name} (exit {done.returncode})")
+
+
+def waveforms(path, count):
+    table = measure.load_table(path, 2 * count)
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
+
+
+def calibration(folder, vdd):
+    threshold = vdd / 2
+    time, (clock, reset, done, *bits) = waveforms(folder / "logic.txt", 9)
+    clock_edges = measure.rising_edges(time, clock, threshold)
+    releases = measure.rising_edges(time, reset, threshold)
+    dones = measure.rising_edges(time, done, threshold)
+    if len(releases) != 2 or len(dones) != 2:
+        raise measure.MeasureError(f"{len(releases)} reset releases and {len(dones)} done edges, expected two of each")
+    codes = [measure.code_from_levels([np.interp(edge + 50e-9, time, bit) for bit in bits], threshold) for edge in dones]
+    figures = {
+        "cal_cycles": max(measure.clock_cycles(clock_edges, release, finish) for release, finish in zip(releases, dones)),
+        "code": codes[0],
+        "recal_code": codes[1],
+    }
+
+    time, (master_p, master_n, master_bias, preamp_bias) = waveforms(folder / "enable.txt", 4)
+    start, finish = releases[0], dones[0]
+    window = (time > start) & (time < finish)
+    common = (master_p + master_n) / 2
+    settled_bias = [np.interp(finish - 1e-6, time, node) for node in (master_bias, preamp_bias)]
+    wrong = window & ((np.abs(common - 1.0) > 1e-3)
+                      | (np.abs(master_bias - settled_bias[0]) > 0.01 * abs(settled_bias[0]))
+                      | (np.abs(preamp_bias - settled_bias[1]) > 0.01 * abs(settled_bias[1])))
+    last_wrong = time[wrong].max() if wrong.any() else start
+    figures["enable_cycles"] = (last_wrong - start) * CLOCK_HZ
+
+    time, (out_p, out_n) = waveforms(folder / "tone.txt", 2)
+    sample_times = TONE_RECORD[0] + np.arange(int(round((TONE_RECORD[1] - TONE_RECORD[0]) * SAMPLE_RATE))) / SAMPLE_RATE
+    figures["thd_dbc"] = measure.thd_dbc(np.interp(sample_times, time, out_p - out_n), SAMPLE_RATE, TONE_HZ)
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    simulate("cal_tran", expand(ROOT / "benches/cal_tran.sp"), folder)
+    try:
+        figures = calibration(folder, vdd)
+        simulate("cal_ac", expand(ROOT / "benches/cal_ac.sp"), folder, f".param code={figures['code']}\n")
+        levels = measure.load_table(folder / "bits.txt", 12, min_rows=1)[0, 1::2]
+        figures["ac_code"] = measure.check_ac_code(figures["code"], measure.code_from_levels(levels, vdd / 2))
+        figures |= filter_figures(measure.load_table(folder / "ac.txt", 2))
+    except measure.MeasureError as error:
+        sys.exit(f"cal: {error}")
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,30 @@
+achora supply current, filter running, calibration idle in pin mode
+.include netlist/achora.spice
+.include netlist/filter.spice
+.include netlist/master.spice
+.include netlist/sar_logic.spice
+.include benches/logic.spice
+.include benches/references.spice
+
+vdd vdd 0 {vdd}
+vrst rst_s 0 {vdd}
+vcal cal_s 0 0
+vcode0 code_in0_s 0 0
+vcode1 code_in1_s 0 0
+vcode2 code_in2_s 0 {vdd}
+vcode3 code_in3_s 0 {vdd}
+vcode4 code_in4_s 0 {vdd}
+vcode5 code_in5_s 0 0
+
+* 0.4 vpp differential at 200 khz
+vinp inp_s 0 sin(1.0 0.1 200k 0)
+vinn inn_s 0 sin(1.0 -0.1 200k 0)
+
+.control
+save i(vdd) v(outp) v(outn)
+tran 5n 20u
+meas tran idd_avg avg i(vdd) from=10u to=20u
+let idd_ua = -1e6*idd_avg
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,89 @@
+.subckt filter vdd vss inp inn outp outn vtune vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8
+
+* node 1: two input cells crossed, so the passband gain is +1
+xg1a vdd vss inn inp n1p n1n vtune vcm ib1 gm_cell
+xg1b vdd vss inn inp n1p n1n vtune vcm ib2 gm_cell
+xg1t vdd vss n1p n1n n1p n1n vtune vcm ib3 gm_cell
+xg12 vdd vss n2p n2n n1p n1n vtune vcm ib4 gm_cell
+
+* node 2
+xg21 vdd vss n1n n1p n2p n2n vtune vcm ib5 gm_cell
+xg23 vdd vss outp outn n2p n2n vtune vcm ib6 gm_cell
+
+* node 3
+xg32 vdd vss n2n n2p outp outn vtune vcm ib7 gm_cell
+xg3t vdd vss outp outn outp outn vtune vcm ib8 gm_cell
+
+* C1 = 1.5963 C_unit less the node's cell and wire capacitance
+* units alternate their top plate between the sides to keep both sides loaded alike
+xc1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_3 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_4 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_5 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_6 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_7 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_8 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_9 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_10 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_11 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_12 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_13 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_14 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_15 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_16 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_17 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_18 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_19 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_20 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_21 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_22 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* C2 = 1.0967 C_unit less the node's cell and wire capacitance
+xc2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_5 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_6 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_7 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_8 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_9 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_10 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_11 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_12 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_13 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_14 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_15 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* C3 = 1.5963 C_unit less the 0.5 pF loads and the node's cells
+xc3_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_2 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_3 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_4 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_5 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_6 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_7 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_8 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_9 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_10 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_11 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_12 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_13 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_14 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_15 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_16 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_17 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_18 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_19 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_20 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_21 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* wire estimates
+cw_n1p n1p vss 20f
+cw_n1n n1n vss 20f
+cw_n2p n2p vss 15f
+cw_n2n n2n vss 15f
+cw_outp outp vss 15f
+cw_outn outn vss 15f
+.ends

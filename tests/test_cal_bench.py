@@ -1,0 +1,75 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from achora.measure import MeasureError
+
+spec = importlib.util.spec_from_file_location("cal_bench", Path(__file__).resolve().parent.parent / "benches" / "cal.py")
+cal_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cal_bench)
+
+VDD = 1.8
+
+
+def write_pairs(path, time, columns):
+    table = np.zeros((len(time), 2 * len(columns)))
+    for k, column in enumerate(columns):
+        table[:, 2 * k] = time
+        table[:, 2 * k + 1] = column
+    np.savetxt(path, table)
+
+
+def synthetic_run(folder, codes=(41, 41), cycles=(95, 95), enable_time=2e-6):
+    time = np.arange(0, 67e-6, 2e-9)
+    clock = VDD * ((time - 125e-9) % 250e-9 < 125e-9) * (time > 125e-9)
+    releases = (1e-6, 42e-6)
+    reset = VDD * (((time > releases[0]) & (time < 41e-6)) | (time > releases[1]))
+    done = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(6)]
+    for release, count, code, end in zip(releases, cycles, codes, (41e-6, 67e-6)):
+        first_edge = 125e-9 + 250e-9 * math.ceil((release - 125e-9) / 250e-9)
+        finish = first_edge + 250e-9 * (count - 1) + 1e-9
+        done[(time > finish) & (time < end)] = VDD
+        for k in range(6):
+            bits[k][(time > release) & (time < end)] = VDD * ((code >> (5 - k)) & 1)
+    write_pairs(folder / "logic.txt", time, [clock, reset, done, *bits])
+
+    settling = np.exp(-np.maximum(time - 1e-6, 0) / (enable_time / 5))
+    write_pairs(folder / "enable.txt", time, [1.1 + 0.05 * settling, 0.9 + 0.05 * settling,
+                                               1.2 - 0.5 * settling, 0.8 - 0.3 * settling])
+
+    tone = 0.2 * np.sin(2 * np.pi * 200e3 * (time - 25e-6)) + 0.002 * np.sin(2 * np.pi * 600e3 * (time - 25e-6))
+    write_pairs(folder / "tone.txt", time, [1.0 + tone / 2, 1.0 - tone / 2])
+
+
+def test_calibration_figures_of_a_known_run(tmp_path):
+    synthetic_run(tmp_path)
+    figures = cal_bench.calibration(tmp_path, VDD)
+    assert figures["cal_cycles"] == 95
+    assert figures["code"] == 41
+    assert figures["recal_code"] == 41
+    assert figures["thd_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert 4 < figures["enable_cycles"] < 16
+
+
+def test_cycle_count_takes_the_longer_calibration(tmp_path):
+    synthetic_run(tmp_path, cycles=(90, 95))
+    assert cal_bench.calibration(tmp_path, VDD)["cal_cycles"] == 95
+    synthetic_run(tmp_path, cycles=(95, 90))
+    assert cal_bench.calibration(tmp_path, VDD)["cal_cycles"] == 95
+
+
+def test_codes_of_both_calibrations_are_read(tmp_path):
+    synthetic_run(tmp_path, codes=(12, 50))
+    figures = cal_bench.calibration(tmp_path, VDD)
+    assert (figures["code"], figures["recal_code"]) == (12, 50)
+
+
+def test_missing_waveform_fails(tmp_path):
+    synthetic_run(tmp_path)
+    (tmp_path / "tone.txt").unlink()
+    with pytest.raises(MeasureError):
+        cal_bench.calibration(tmp_path, VDD)
