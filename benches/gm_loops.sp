@@ -1,0 +1,250 @@
+gm_loops: node 1 of the ladder with four cells, its capacitor and two cell inputs, at the calibrated vtune
+
+.param vcmv=1.0
+
+vdd vdd 0 {vdd}
+vsup1 vdd vdd1 0
+
+* references through 1 kohm and 1 pf
+vtset vtsrc 0 0.15
+rvt vtsrc vt 1k
+cvt vt 0 1p
+vcmset vcmsrc 0 {vcmv}
+rvcm vcmsrc vcm 1k
+cvcm vcm 0 1p
+
+* bias currents sunk out of each cell
+ib1 b1 0 2.5u
+ib2 b2 0 2.5u
+ib3 b3 0 2.5u
+ib4 b4 0 2.5u
+ib5 b5 0 2.5u
+
+* filter input through 1 kohm per side
+vdp dp 0 dc {vcmv} ac 0.5
+vdn dn 0 dc {vcmv} ac 0.5 180
+rdp dp inp 1k
+rdn dn inn 1k
+
+* node 2 stand-in for the cell fed from node 2
+vs2p s2p 0 {vcmv}
+vs2n s2n 0 {vcmv}
+rs2p s2p n2p 1k
+rs2n s2n n2n 1k
+
+* node 1: two input cells, termination, cell from node 2
+x1 vdd1 0 inp inn n1p n1n vt vcm b1 gm_cell
+x2 vdd 0 inp inn n1p n1n vt vcm b2 gm_cell
+x3 vdd 0 n1p n1n n1p n1n vt vcm b3 gm_cell
+x4 vdd 0 n2p n2n n1p n1n vt vcm b4 gm_cell
+
+* cell from node 1 to node 2, crossed, outputs held at vcm through ammeters
+x5 vdd 0 n1n n1p o5p o5n vt vcm b5 gm_cell
+vo5p o5p 0 dc {vcmv} ac 0
+vo5n o5n 0 dc {vcmv} ac 0 180
+
+* c1 from cap_mim_m3_1 units, the rest is the node's own parasitics
+xc01 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc02 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc03 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc04 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc05 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc06 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc07 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc08 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc09 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc10 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc11 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc12 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc13 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc14 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc15 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc16 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc17 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc18 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc19 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc20 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* one mim unit measured against its typical value
+xcref mref 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+vmref mref 0 dc 0 ac 0
+
+* assistant loop probes: ac current into each amplifier's input node xa or xb, and an
+* ac-only short on its output ga or gb (altered from 1e-21 to 1 f between the two runs)
+ix1a 0 x1.xa dc 0 ac 0
+ix1b 0 x1.xb dc 0 ac 0
+ix3a 0 x3.xa dc 0 ac 0
+ix3b 0 x3.xb dc 0 ac 0
+ix4a 0 x4.xa dc 0 ac 0
+ix4b 0 x4.xb dc 0 ac 0
+cx1a x1.ga 0 1e-21
+cx1b x1.gb 0 1e-21
+cx3a x3.ga 0 1e-21
+cx3b x3.gb 0 1e-21
+cx4a x4.ga 0 1e-21
+cx4b x4.gb 0 1e-21
+
+* cmfb probes: common-mode ac current into node 1, ac-only shorts on the four sense mirrors (cd)
+icmp 0 n1p dc 0 ac 0
+icmn 0 n1n dc 0 ac 0
+cs1 x1.cd vdd 1e-21
+cs2 x2.cd vdd 1e-21
+cs3 x3.cd vdd 1e-21
+cs4 x4.cd vdd 1e-21
+
+.control
+set num_threads=1
+save v(n1p) v(n1n) v(o5p) v(o5n) i(vo5p) i(vo5n) i(vmref) i(vsup1) v(x1.xa) v(x1.xb) v(x3.xa) v(x3.xb) v(x4.xa) v(x4.xb)
+
+setplot const
+let vtv = 0.15
+let it = 0
+let cunit = 0
+let gmtarget = 0
+let gmv = 0
+let gmphase = 0
+let gout = 0
+let pmv = 0
+let pmworst = 999
+let pmcmfb = 0
+let c1 = 0
+let phaseerr = 0
+let dcgain = 0
+let margin = 0
+let supply = 0
+
+* one mim unit against its typical 206.04 ff sets c_m = 1.0085*36 us*125 ns at this corner
+alter vmref acmag = 1
+ac lin 1 1meg 1meg
+let const.cunit = imag(-i(vmref))/(2*pi*1e6)
+let const.gmtarget = 1.0085*36e-6*cunit/206.04e-15
+alter vmref acmag = 0
+
+* vtune for gm = 2*c_m/t, from the load cell's output current into the ammeters
+while it < 6
+  alter vtset dc = vtv
+  ac lin 1 1k 1k
+  let const.gmv = mag(i(vo5p)-i(vo5n))/mag(v(n1p)-v(n1n))
+  let const.vtv = vtv*gmtarget/gmv
+  if vtv > 0.5
+    let const.vtv = 0.5
+  end
+  if vtv < 0.03
+    let const.vtv = 0.03
+  end
+  let const.it = it + 1
+end
+alter vtset dc = vtv
+echo "calibrated vtune $&vtv V"
+
+* gm of the load cell in place, its excess phase from 1 khz (index 0) to 1 mhz (index 30)
+ac dec 10 1k 10meg
+let gmc = (i(vo5p)-i(vo5n))/(v(n1p)-v(n1n))
+let gph = 180/pi*cph(gmc)
+let const.gmv = mag(gmc[0])
+let const.gmphase = gph[30] - gph[0]
+
+* output conductance of one cell per side, its outputs driven differentially
+alter vdp acmag = 0
+alter vdn acmag = 0
+alter vo5p acmag = 0.5
+alter vo5n acmag = 0.5
+ac lin 1 1k 1k
+let const.gout = -real((i(vo5p)-i(vo5n))/(v(o5p)-v(o5n)))
+alter vo5p acmag = 0
+alter vo5n acmag = 0
+
+* assistant loops, t = z(x, output shorted)/z(x) - 1; a loop that starts near -180 deg
+* (positive feedback) or never crosses unity reads as no margin
+foreach cell x1 x3 x4
+foreach s a b
+  set side = {$cell}{$s}
+  alter i$side acmag = 1
+  ac dec 20 1k 10g
+  let zcl = v({$cell}.x{$s})
+  set pclosed = $curplot
+  alter c$side = 1
+  ac dec 20 1k 10g
+  let tl = v({$cell}.x{$s})/{$pclosed}.zcl - 1
+  alter c$side = 1e-21
+  alter i$side acmag = 0
+  let tm = mag(tl)
+  let tp = 180/pi*cph(tl)
+  let np = length(tl)
+  let k = 1
+  let const.pmv = 0
+  let found = 0
+  while k < np
+    if (found = 0) and (tm[k-1] >= 1) and (tm[k] < 1)
+      let x = ln(tm[k-1])/(ln(tm[k-1])-ln(tm[k]))
+      let pc = tp[k-1] + x*(tp[k]-tp[k-1])
+      let const.pmv = 180 - abs(tp[0]) - (tp[0] - pc)
+      let found = 1
+    end
+    let k = k + 1
+  end
+  if pmv < pmworst
+    let const.pmworst = pmv
+  end
+end
+end
+
+* cmfb of node 1, the four sense mirrors shorted together in the open-loop run
+alter icmp acmag = 0.5
+alter icmn acmag = 0.5
+ac dec 20 1k 10g
+let zcl = (v(n1p)+v(n1n))/2
+set pclosed = $curplot
+alter cs1 = 1
+alter cs2 = 1
+alter cs3 = 1
+alter cs4 = 1
+ac dec 20 1k 10g
+let tl = (v(n1p)+v(n1n))/2/{$pclosed}.zcl - 1
+alter cs1 = 1e-21
+alter cs2 = 1e-21
+alter cs3 = 1e-21
+alter cs4 = 1e-21
+alter icmp acmag = 0
+alter icmn acmag = 0
+let tm = mag(tl)
+let tp = 180/pi*cph(tl)
+let np = length(tl)
+let k = 1
+let found = 0
+while k < np
+  if (found = 0) and (tm[k-1] >= 1) and (tm[k] < 1)
+    let x = ln(tm[k-1])/(ln(tm[k-1])-ln(tm[k]))
+    let pc = tp[k-1] + x*(tp[k]-tp[k-1])
+    let const.pmcmfb = 180 - abs(tp[0]) - (tp[0] - pc)
+    let found = 1
+  end
+  let k = k + 1
+end
+
+* phase error of the node 1 integrator at 1 mhz: the cell's excess gm phase plus the lead
+* of the four cells' output conductance on c1 (4.57 pf at typical mim); dc gain of the same node
+let const.c1 = 4.57e-12*cunit/206.04e-15
+let const.phaseerr = gmphase + 180/pi*atan(2*gout/(2*pi*1e6*c1))
+let const.dcgain = 20*log10(gmv/(4*gout))
+
+* triode headroom at the 0.9 v input trough, from the input device's own vdsat and vds
+alter vdp dc = 0.9
+alter vdn dc = 1.1
+op
+let const.margin = 1000*(@m.x1.xm1a.msky130_fd_pr__nfet_01v8[vdsat] - @m.x1.xm1a.msky130_fd_pr__nfet_01v8[vds] - 0.05)
+alter vdp dc = 1.0
+alter vdn dc = 1.0
+op
+let const.supply = 1e6*i(vsup1)
+
+let gmus = 1e6*gmv
+echo "assist_pm_deg = $&pmworst"
+echo "cmfb_pm_deg = $&pmcmfb"
+echo "gm_us = $&gmus"
+echo "dc_gain_db = $&dcgain"
+echo "phase_error_deg = $&phaseerr"
+echo "vdsat_margin_mv = $&margin"
+echo "supply_ua = $&supply"
+.endc
+.end
