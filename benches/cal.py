@@ -22,6 +22,7 @@ TONE_HZ = 200e3
 TONE_RECORD = (30e-6, 40e-6)
 SECOND_RESET = 41e-6
 SAMPLE_RATE = 40e6
+FIRST_PRECHARGE_CYCLES = 22
 
 
 def expand(path, seen=()):
@@ -66,11 +67,13 @@ def calibration(folder, vdd):
         "recal_code": codes[1],
     }
 
+    # judged from reset release until the first precharge, after which the master is in use
     time, (master_p, master_n, master_bias, preamp_bias) = waveforms(folder / "enable.txt", 4)
-    start, finish = releases[0], dones[0]
-    window = (time > start) & (time < finish)
+    start = releases[0]
+    first_precharge = start + FIRST_PRECHARGE_CYCLES / CLOCK_HZ
+    window = (time > start) & (time < first_precharge)
     common = (master_p + master_n) / 2
-    settled_bias = [np.interp(finish - 1e-6, time, node) for node in (master_bias, preamp_bias)]
+    settled_bias = [np.interp(first_precharge, time, node) for node in (master_bias, preamp_bias)]
     wrong = window & ((np.abs(common - 1.0) > 1e-3)
                       | (np.abs(master_bias - settled_bias[0]) > 0.01 * abs(settled_bias[0]))
                       | (np.abs(preamp_bias - settled_bias[1]) > 0.01 * abs(settled_bias[1])))

@@ -38,8 +38,10 @@ x2 vdd 0 inp inn n1p n1n vt vcm b2 gm_cell
 x3 vdd 0 n1p n1n n1p n1n vt vcm b3 gm_cell
 x4 vdd 0 n2p n2n n1p n1n vt vcm b4 gm_cell
 
-* cell from node 1 to node 2, crossed, outputs held at vcm through ammeters
-x5 vdd 0 n1n n1p o5p o5n vt vcm b5 gm_cell
+* cell from node 1 to node 2, crossed, ammeters on its inputs, outputs held at vcm through ammeters
+vi5p n1n i5p 0
+vi5n n1p i5n 0
+x5 vdd 0 i5p i5n o5p o5n vt vcm b5 gm_cell
 vo5p o5p 0 dc {vcmv} ac 0
 vo5n o5n 0 dc {vcmv} ac 0 180
 
@@ -94,7 +96,7 @@ cs4 x4.cd vdd 1e-21
 
 .control
 set num_threads=1
-save v(n1p) v(n1n) v(o5p) v(o5n) i(vo5p) i(vo5n) i(vmref) i(vsup1) v(x1.xa) v(x1.xb) v(x3.xa) v(x3.xb) v(x4.xa) v(x4.xb)
+save v(n1p) v(n1n) v(o5p) v(o5n) i(vo5p) i(vo5n) i(vi5p) i(vi5n) i(vmref) i(vsup1) v(x1.xa) v(x1.xb) v(x3.xa) v(x3.xb) v(x4.xa) v(x4.xb)
 
 setplot const
 let vtv = 0.15
@@ -102,12 +104,11 @@ let it = 0
 let cunit = 0
 let gmtarget = 0
 let gmv = 0
-let gmphase = 0
+let gmphase = 999
 let gout = 0
 let pmv = 0
 let pmworst = 999
 let pmcmfb = 0
-let c1 = 0
 let phaseerr = 0
 let dcgain = 0
 let margin = 0
@@ -137,22 +138,33 @@ end
 alter vtset dc = vtv
 echo "calibrated vtune $&vtv V"
 
-* gm of the load cell in place, its excess phase from 1 khz (index 0) to 1 mhz (index 30)
+* differential admittances of the load cell in place, y11 and y21 with its outputs held,
+* then y12 and y22 with its outputs driven, from 1 khz (index 0) to 1 mhz (index 30)
 ac dec 10 1k 10meg
-let gmc = (i(vo5p)-i(vo5n))/(v(n1p)-v(n1n))
-let gph = 180/pi*cph(gmc)
-let const.gmv = mag(gmc[0])
-let const.gmphase = gph[30] - gph[0]
-
-* output conductance of one cell per side, its outputs driven differentially
+let vin = v(n1n)-v(n1p)
+let yin = (i(vi5p)-i(vi5n))/2/vin
+let yfwd = -(i(vo5p)-i(vo5n))/2/vin
+set pheld = $curplot
 alter vdp acmag = 0
 alter vdn acmag = 0
 alter vo5p acmag = 0.5
 alter vo5n acmag = 0.5
-ac lin 1 1k 1k
-let const.gout = -real((i(vo5p)-i(vo5n))/(v(o5p)-v(o5n)))
+ac dec 10 1k 10meg
+let vin = v(n1n)-v(n1p)
+let vout = v(o5p)-v(o5n)
+let yrev = ((i(vi5p)-i(vi5n))/2 - {$pheld}.yin*vin)/vout
+let yout = (-(i(vo5p)-i(vo5n))/2 - {$pheld}.yfwd*vin)/vout
 alter vo5p acmag = 0
 alter vo5n acmag = 0
+
+* a capacitance from input to output appears in yfwd and yrev alike and cancels between the two
+* cells of a leapfrog pair, so the ladder integrates with yfwd - yrev. Its phase at 1 mhz against
+* 1 khz, negative for lag, is the phase error. The loss is left out and reported as dc_gain_db.
+let ynet = {$pheld}.yfwd - yrev
+let gph = 180/pi*cph(ynet)
+let const.gmv = 2*mag(ynet[0])
+let const.gmphase = gph[30] - gph[0]
+let const.gout = 2*real(yout[0])
 
 * assistant loops, t = z(x, output shorted)/z(x) - 1; a loop that starts near -180 deg
 * (positive feedback) or never crosses unity reads as no margin
@@ -222,10 +234,8 @@ while k < np
   let k = k + 1
 end
 
-* phase error of the node 1 integrator at 1 mhz: the cell's excess gm phase plus the lead
-* of the four cells' output conductance on c1 (4.57 pf at typical mim); dc gain of the same node
-let const.c1 = 4.57e-12*cunit/206.04e-15
-let const.phaseerr = gmphase + 180/pi*atan(2*gout/(2*pi*1e6*c1))
+* dc gain of node 1, four cells' output conductance against one cell's gm
+let const.phaseerr = gmphase
 let const.dcgain = 20*log10(gmv/(4*gout))
 
 * triode headroom at the 0.9 v input trough, from the input device's own vdsat and vds

@@ -13,7 +13,8 @@ vinn inn_s 0 1.0
 .control
 save v(outp) v(outn)
 tran 10n 10u
-meas tran out_avg avg par('v(outp)-v(outn)') from=8u to=10u
+let out_diff = v(outp)-v(outn)
+meas tran out_avg avg out_diff from=8u to=10u
 let offset_mv = 1000*out_avg
 echo "offset_mv = $&offset_mv"
 .endc

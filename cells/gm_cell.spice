@@ -5,8 +5,8 @@ xm1a xa inp vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=3 nf=2 ad=0.899 as=0.899 pd=
 xm1b xb inn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=3 nf=2 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ as xm1a
 
 * cascodes
-xm3a outp ga xa vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=0.6 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ gm/id 13 at 13 ua, small gate keeps ga's coupling to xa low
-xm3b outn gb xb vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=0.6 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as xm3a
+xm3a outp ga xa vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.6 nf=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/id 12 at 13 ua, 0.5 um fingers at 2.2 ua each, the finger and density of xm4a and xmca
+xm3b outn gb xb vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.6 nf=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xm3a
 
 * assistant a
 xpta ta pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 4 ua, vdsat 0.12 v for the tail at 1.62 v
@@ -25,40 +25,42 @@ xnmb2 gb mb vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=11 ad=0.238 as=0.238 pd=2.2
 * replica
 xm2a xr inp vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=3 ad=0.449 as=0.449 pd=3.68 ps=3.68 $ half of xm1a, one of its fingers
 xm2b xr inn vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=3 ad=0.449 as=0.449 pd=3.68 ps=3.68 $ as xm2a
-xm4a pm ga xr vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.6 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ halves on ga and gb hold xr at vtune, width trimmed for a centred output common mode
-xm4b pm gb xr vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.6 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as xm4a
+xm4a pm ga xr vss sky130_fd_pr__nfet_01v8_lvt w=2.15 l=0.6 nf=4 ad=0.623 as=0.623 pd=4.88 ps=4.88 $ halves on ga and gb hold xr at vtune, fingers of xm3a, widened 7 % for its lower drain (output cm within 15 mv at every corner)
+xm4b pm gb xr vss sky130_fd_pr__nfet_01v8_lvt w=2.15 l=0.6 nf=4 ad=0.623 as=0.623 pd=4.88 ps=4.88 $ as xm4a
 
 * loads
-xpd1 yd pm vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/id 7, vdsat 0.22 v, 54 um2
-xpd3 pm ibias yd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ vdsat 0.12 v, gm/gds 130
-xp1a ya pm vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as xpd1
-xp3a outp ibias ya vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xpd3
-xp1b yb pm vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as xpd1
-xp3b outn ibias yb vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xpd3
+xpd1 yd pm vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ gm/id 13, vdsat 0.12 v, low vsg keeps pm 0.3 v above xr at ss 1.62 v
+xpd3 pm ibias yd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ vdsat 0.12 v, l 4 for 60 db at ss_hot where it keeps only 0.28 v
+xp1a ya pm vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ as xpd1
+xp3a outp ibias ya vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as xpd3
+xp1b yb pm vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ as xpd1
+xp3b outn ibias yb vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as xpd3
 
 * cmfb
-xmsa xs outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=10.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode sense, beta of xm1a/11, 1.3 ua
-xmsb xs outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmsa
-xmra xr vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=10.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference, as xmsa
-xmrb xr vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=10.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmra
-xmca cd ga xs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum halves, hold xs near vtune
-xmcb cd gb xs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmca
-xpcd cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/id 9, mirror pole above 100 mhz
-xpcm pm cd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 into the load diode
+xmsa xs outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode sense, beta of xm1a/5.5, 2.3 ua, 6 us each
+xmsb xs outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmsa
+xmra xr vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference, as xmsa
+xmrb xr vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmra
+xmca cd ga xs vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ one finger of xm4a at its current, holds xs at xr
+xmcb cd gb xs vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ as xmca
+xpcd cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id 8, vsg of xpd1, so cd sits near pm
+xpcm pm cd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 into the load diode
 
 * bias
-xpt0 pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ current density of xp3a, so ibias sits at vdd - vsg - 0.39 v
-xrb pt ibias vss sky130_fd_pr__res_high_po_0p35 l=150 $ 156 kohm, 0.39 v sets the vsd of xp1a
+xpt0 pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the current per square of xp3a, so xp1a keeps 0.30 v (0.34 v at ss_hot)
+xrb pt ibias vss sky130_fd_pr__res_high_po_0p35 l=140 $ 146 kohm, 0.37 v below pt
 
 * assistant compensation
-xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 77 ff, crossover near 20 mhz for 50 deg
-xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ as xcca
+xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 88 ff, 46 deg or more with xcxa on xa
+xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ as xcca
 
-* The gate-drain transcapacitance of the triode pair (about 35 fF) feeds the input into the
-* held drain and lags the transconductance by 0.3 deg at 1 MHz, and the assistant adds as much
-* again. These cross-coupled capacitors cancel both at tt.
-xcxa inn outp sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35 $ 84 ff
-xcxb inp outn sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35 $ as xcxa
+* the gate-drain capacitance of the triode pair feeds each input into its held drain, and with
+* the assistant's finite gain this lags the transconductance by about 1 deg at 1 mhz. capacitors
+* from each input to the opposite held drain cancel it. they must not go to the outputs, because a
+* capacitor from input to output couples both ways and cancels out between the two cells of a
+* leapfrog pair, so the ladder would still see the whole lag.
+xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=7.33 l=7.33 $ 112 ff, centres the phase over the corners (-0.16 to +0.15 deg)
+xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=7.33 l=7.33 $ as xcxa
 
 * wire estimates
 cw_xa xa vss 2f
@@ -70,7 +72,7 @@ cw_mb mb vss 2f
 cw_ta ta vss 2f
 cw_tb tb vss 2f
 cw_xr xr vss 3f
-cw_pm pm vss 5f
+cw_pm pm vss 10f
 cw_yd yd vss 2f
 cw_ya ya vss 2f
 cw_yb yb vss 2f

@@ -37,7 +37,6 @@ xc1_18 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_19 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_20 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_21 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1_22 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C2 = 1.0967 C_unit less the node's cell and wire capacitance
 xc2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -54,7 +53,6 @@ xc2_11 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_12 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_13 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_14 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2_15 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C3 = 1.5963 C_unit less the 0.5 pF loads and the node's cells
 xc3_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -76,8 +74,6 @@ xc3_16 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_17 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_18 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_19 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc3_20 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc3_21 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * wire estimates
 cw_n1p n1p vss 20f
