@@ -35,14 +35,18 @@ def startup_figures(table, step_time=30e-6, tolerance=1e-3):
         raise measure.MeasureError("a node is still moving when the common-mode step arrives")
     figures = {"settle_us": 1e6 * time[away].max() if away.any() else 0.0}
 
+    # the feed-forward cancels most of the step, so node 1 answers with a blip: its ringing is the
+    # excursion past the final value after the largest one, as a share of the largest one
     common = (n1_p + n1_n) / 2
     after = time >= step_time
-    final = common[-1]
-    change = final - settled[3]
-    if abs(change) < 1e-4:
+    excursion = common[after] - common[-1]
+    largest = int(np.argmax(np.abs(excursion)))
+    if abs(excursion[largest]) < 1e-4:
         figures["cm_overshoot_pct"] = 0.0
     else:
-        figures["cm_overshoot_pct"] = 100.0 * max(0.0, np.max((common[after] - final) / change))
+        sign = np.sign(excursion[largest])
+        figures["cm_overshoot_pct"] = 100.0 * max(0.0, np.max(-sign * excursion[largest:])) / abs(excursion[largest])
+    figures["cm_peak_mv"] = 1e3 * abs(excursion[largest])
     return figures
 
 

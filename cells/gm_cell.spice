@@ -10,17 +10,17 @@ xm3b outn gb xb vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.6 nf=6 ad=0.87 as=0.87 p
 
 * assistant a
 xpta ta pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 4 ua, vdsat 0.12 v for the tail at 1.62 v
-xpia1 ma vtune ta vdd sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/id 16 at 2 ua, 20 um2 (1.3 mv), area bounded by its own ft
-xpia2 ga xa ta vdd sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xpia1
-xnma1 ma ma vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=11 ad=0.238 as=0.238 pd=2.22 ps=2.22 $ gm/id 6, weight 0.4 on its mismatch, pole far below crossover
-xnma2 ga ma vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=11 ad=0.238 as=0.238 pd=2.22 ps=2.22 $ as xnma1
+xpia1 ma vtune ta vdd sky130_fd_pr__pfet_01v8 w=56 l=1.43 ad=16.2 as=16.2 pd=112.6 ps=112.6 $ gm/id 18 at 1.7 ua, 80 um2 (0.65 mv, weight 1.75), wide and short, since a longer gate on xa costs assistant margin
+xpia2 ga xa ta vdd sky130_fd_pr__pfet_01v8 w=56 l=1.43 ad=16.2 as=16.2 pd=112.6 ps=112.6 $ as xpia1
+xnma1 ma ma vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=20 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ gm/id 4, weight 0.4 on its mismatch, l 20 keeps its pole far below crossover
+xnma2 ga ma vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=20 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as xnma1
 
 * assistant b
 xptb tb pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ as xpta
-xpib1 mb vtune tb vdd sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xpia1
-xpib2 gb xb tb vdd sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xpia1
-xnmb1 mb mb vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=11 ad=0.238 as=0.238 pd=2.22 ps=2.22 $ as xnma1
-xnmb2 gb mb vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=11 ad=0.238 as=0.238 pd=2.22 ps=2.22 $ as xnma1
+xpib1 mb vtune tb vdd sky130_fd_pr__pfet_01v8 w=56 l=1.43 ad=16.2 as=16.2 pd=112.6 ps=112.6 $ as xpia1
+xpib2 gb xb tb vdd sky130_fd_pr__pfet_01v8 w=56 l=1.43 ad=16.2 as=16.2 pd=112.6 ps=112.6 $ as xpia1
+xnmb1 mb mb vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=20 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as xnma1
+xnmb2 gb mb vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=20 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as xnma1
 
 * replica
 xm2a xr inp vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=3 ad=0.449 as=0.449 pd=3.68 ps=3.68 $ half of xm1a, one of its fingers
@@ -29,11 +29,11 @@ xm4a pm ga xr vss sky130_fd_pr__nfet_01v8_lvt w=2.15 l=0.6 nf=4 ad=0.623 as=0.62
 xm4b pm gb xr vss sky130_fd_pr__nfet_01v8_lvt w=2.15 l=0.6 nf=4 ad=0.623 as=0.623 pd=4.88 ps=4.88 $ as xm4a
 
 * loads
-xpd1 yd pm vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ gm/id 13, vdsat 0.12 v, low vsg keeps pm 0.3 v above xr at ss 1.62 v
+xpd1 yd pm vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ gm/id 12, 450 um2 (0.28 mv, weight 4.3), vdsat 0.14 v, low vsg keeps pm 0.3 v above xr at ss 1.62 v
 xpd3 pm ibias yd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ vdsat 0.12 v, l 4 for 60 db at ss_hot where it keeps only 0.28 v
-xp1a ya pm vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ as xpd1
+xp1a ya pm vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ as xpd1
 xp3a outp ibias ya vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as xpd3
-xp1b yb pm vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ as xpd1
+xp1b yb pm vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ as xpd1
 xp3b outn ibias yb vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as xpd3
 
 * cmfb
@@ -51,8 +51,8 @@ xpt0 pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xrb pt ibias vss sky130_fd_pr__res_high_po_0p35 l=140 $ 146 kohm, 0.37 v below pt
 
 * assistant compensation
-xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 88 ff, 46 deg or more with xcxa on xa
-xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ as xcca
+xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 108 ff, 45 deg or more at ff_cold with xcxa on xa
+xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ as xcca
 
 * the gate-drain capacitance of the triode pair feeds each input into its held drain, and with
 * the assistant's finite gain this lags the transconductance by about 1 deg at 1 mhz. capacitors

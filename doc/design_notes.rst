@@ -56,3 +56,20 @@ Tune DAC string
 Each res_high_po carries a fixed end resistance of 278 Ohm with no temperature coefficient, which would skew the
 graded ratios of the string. The segment lengths are computed with it taken out, on the 1.41 um width, because the
 0.35 um width cannot reach the shortest segment at 2 uA. scripts/tune_dac.py holds the fit and writes the cell.
+
+Common-mode oscillation through node 2
+--------------------------------------
+
+The first cal run at ss_hot (schematic) gave -43 dBc of THD, with HD3 at -43.7 dB, and its output common mode
+swung 187 mV peak to peak. The swing was a 6.2 MHz oscillation of about 56 mV amplitude. The common mode inverts
+from node 1 to node 2 and back, a positive loop that only each cell's feed-forward and CMFB hold, and the floating
+capacitors leave the common mode with little more than the cells' own capacitance. The startup bench's 100 mV
+input common-mode step made node 1 ring with 18 zero crossings (27 % excursion past the final value) on a scratch
+copy of the same run. With 1 pF a side to vss on every node the ringing was gone (two crossings, none past the
+final value) and node 1 settled to 1 mV in 0.24 us; 0.5 pF on node 2 alone still rang. Every node now carries five
+cap_mim_m3_1 units a side to vss, and the floating capacitors are smaller by half of that.
+
+The startup bench first reported the common-mode step as an overshoot against the final change. Because the
+feed-forward cancels most of an input common-mode step, the final change of node 1 is about 1 mV and that figure
+read 1400 %. It now reports cm_overshoot_pct as the excursion past the final value after the largest one, as a
+share of the largest one, and cm_peak_mv as the largest one.

@@ -14,7 +14,7 @@ xg23 vdd vss outp outn n2p n2n vtune vcm ib6 gm_cell
 xg32 vdd vss n2n n2p outp outn vtune vcm ib7 gm_cell
 xg3t vdd vss outp outn outp outn vtune vcm ib8 gm_cell
 
-* C1 = 1.5963 C_unit less the node's cell and wire capacitance
+* C1 = 1.5963 C_unit less half the node's capacitance to vss
 * units alternate their top plate between the sides to keep both sides loaded alike
 xc1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -35,10 +35,8 @@ xc1_16 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_17 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_18 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_19 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1_20 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1_21 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* C2 = 1.0967 C_unit less the node's cell and wire capacitance
+* C2 = 1.0967 C_unit less half the node's capacitance to vss
 xc2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -51,10 +49,8 @@ xc2_9 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_10 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_11 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_12 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2_13 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2_14 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* C3 = 1.5963 C_unit less the 0.5 pF loads and the node's cells
+* C3 = 1.5963 C_unit less half the node's capacitance to vss, 0.5 pF loads included
 xc3_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_2 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_3 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -72,8 +68,42 @@ xc3_14 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_15 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_16 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_17 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc3_18 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc3_19 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* The common mode inverts from node 1 to node 2 and back, a positive loop that only the
+* feed-forward and the CMFB hold. Floating capacitors leave the common mode unloaded, so every
+* node also carries 1 pF a side to vss, which damps it at every corner.
+xcg1p_1 n1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1p_2 n1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1p_3 n1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1p_4 n1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1p_5 n1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1n_1 n1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1n_2 n1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1n_3 n1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1n_4 n1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1n_5 n1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+xcg2p_1 n2p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2p_2 n2p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2p_3 n2p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2p_4 n2p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2p_5 n2p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2n_1 n2n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2n_2 n2n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2n_3 n2n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2n_4 n2n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2n_5 n2n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+xcg3p_1 outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg3p_2 outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg3p_3 outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg3p_4 outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg3p_5 outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg3n_1 outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg3n_2 outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg3n_3 outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg3n_4 outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg3n_5 outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * wire estimates
 cw_n1p n1p vss 20f
