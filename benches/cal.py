@@ -72,7 +72,12 @@ def calibration(folder, vdd):
     start = releases[0]
     first_precharge = start + FIRST_PRECHARGE_CYCLES / CLOCK_HZ
     window = (time > start) & (time < first_precharge)
-    common = (master_p + master_n) / 2
+    # the parked outputs carry a few mV of spikes at every clock edge, so the common mode is judged
+    # as its mean over each clock period
+    period = 1 / CLOCK_HZ
+    uniform = np.arange(time[0], time[-1], period / 64)
+    common = np.interp(uniform, time, (master_p + master_n) / 2)
+    common = np.interp(time, uniform, np.convolve(common, np.ones(64) / 64, mode="same"))
     settled_bias = [np.interp(first_precharge, time, node) for node in (master_bias, preamp_bias)]
     wrong = window & ((np.abs(common - 1.0) > 1e-3)
                       | (np.abs(master_bias - settled_bias[0]) > 0.01 * abs(settled_bias[0]))

@@ -29,11 +29,11 @@ xm4a pm ga xr vss sky130_fd_pr__nfet_01v8_lvt w=2.15 l=0.6 nf=4 ad=0.623 as=0.62
 xm4b pm gb xr vss sky130_fd_pr__nfet_01v8_lvt w=2.15 l=0.6 nf=4 ad=0.623 as=0.623 pd=4.88 ps=4.88 $ as xm4a
 
 * loads
-xpd1 yd pm vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ gm/id 12, 450 um2 (0.28 mv, weight 4.3), vdsat 0.14 v, low vsg keeps pm 0.3 v above xr at ss 1.62 v
+xpd1 yd pm vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ gm/id 13, vdsat 0.12 v, low vsg keeps pm 0.3 v above xr at ss 1.62 v; larger gates slow the cmff mirror until the ladder's common mode oscillates
 xpd3 pm ibias yd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ vdsat 0.12 v, l 4 for 60 db at ss_hot where it keeps only 0.28 v
-xp1a ya pm vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ as xpd1
+xp1a ya pm vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ as xpd1
 xp3a outp ibias ya vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as xpd3
-xp1b yb pm vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ as xpd1
+xp1b yb pm vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ as xpd1
 xp3b outn ibias yb vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as xpd3
 
 * cmfb

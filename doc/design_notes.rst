@@ -73,3 +73,61 @@ The startup bench first reported the common-mode step as an overshoot against th
 feed-forward cancels most of an input common-mode step, the final change of node 1 is about 1 mV and that figure
 read 1400 %. It now reports cm_overshoot_pct as the excursion past the final value after the largest one, as a
 share of the largest one, and cm_peak_mv as the largest one.
+
+Offset of the gm_cell
+---------------------
+
+The first offset run (30 samples, tt, schematic) gave a sigma of 11.1 mV and |mean| + 3 sigma of 33.7 mV against
+25 mV. Because mismatch in the kit moves only each device's threshold, a 0 V source in series with every gate of a
+scratch copy gave each device's linear weight on the output, and combined with each device's sigma from the kit it
+predicted 8.9 mV for the filter alone (60 seeded runs of the filter alone gave 8.2 mV). The assistant input pairs
+gave 7.4 mV of it (a weight of 1.75 on each device, through gds1/gm1), the PMOS loads 4.0 mV (gm_p/Gm, 4.3), the
+triode pair 2.2 mV and the assistant mirrors 1.9 mV. The assistant inputs are now 56/1.43 (80 um2), wide and short
+because a longer gate on xa costs phase margin (a 16/5 pair cut assist_pm at ff_cold from 46 to 26 degrees), the
+mirrors 1.64/20, and the loads 90/5. A 0.9/20 mirror raised its gate until the diode-side input lost headroom and
+the tail's mismatch took over, and a 60/5 load lost 1 dB of DC gain at ss_hot. The predicted output sigma is now
+5.0 mV for the filter alone.
+
+Master trial
+------------
+
+Comparator decisions were wrong at tt and ff_cold in the first comparator bench, because the latch regenerates in
+about 0.2 ns and the default time step skipped over it. The comparator and master benches now limit the time step
+(20 ps in the comparator bench) and set reltol=1e-5, because the trial's end voltage moved by up to 2 mV (1 % of
+the step) with the time step. The comparator's input capacitance changes with its differential input, so the
+capacitance on the plates is timed over the whole -0.2 to 0 V range (measuring it at -0.2 V left a k error of
+0.8 %). Park and window switches overlapped on coincident edges and gave a k error of -1.9 % at ff_cold, so
+cal_switch now holds park off by break-before-make gates while a window is open. Charge injected when the
+precharge gates open left 0.23 mV on the plates at tt, and half-size dummies on the capacitor side of those gates
+bring it to 0.06 mV or less. The SR latch after the StrongARM is metastable at an operating point with the strobe
+low, so idle current and settled levels are taken from transients.
+
+Logic clock gating in the master
+--------------------------------
+
+The logic gates the clock into the two windows and the strobe (win_s = clk and en_s, win_c = not clk and en_c,
+strobe = clk and en_strobe), with every enable changing half a period away from the edges it gates, so both ends of
+both windows are clock edges through the same path.
+
+Common-mode feed-forward slowed by the loads
+--------------------------------------------
+
+The offset work widened the PMOS loads from 72/3 to 90/5 (450 um2 each). With them the startup bench (schematic)
+found the ladder's common mode still swinging about 40 mV, with a period of about 10 us, when the input
+common-mode step arrived at 30 us at tt and ff_cold, the ringing reached 38 % at ss_cold and ff_hot, and the cal
+bench at ff_hot read -28.8 dBc of THD. Swapping back one change at a time on scratch copies at tt showed that the
+loads alone did it: the three load gates hang on the feed-forward node pm, and their capacitance moved the
+feed-forward pole down until the loop of node 1 and node 2 oscillated, as the second design review had warned.
+With the 72/3 loads restored and the rest of the offset work kept, startup settles in 3.1 to 4.1 us and rings at
+most 3.8 % at every corner, ff_hot reads -75.6 dBc, and the offset is 20.2 mV at tt and 17.9 mV at ss_cold
+(|mean| + 3 sigma of 30 samples, against 25 mV).
+
+gm_loops on 30 mismatch samples at ff_cold
+------------------------------------------
+
+The design review asked for 30 mismatch samples of gm_loops at ff_cold (make mismatch_ff_cold) to bound the
+master-to-filter Gm spread from the assistant offsets. Run on the schematic before the load change above, it gave
+gm_us 31.683 to 31.755 (sigma 0.018 uS) and assist_pm_deg 44.8 to 47.0. The gm_us figure does not bound the spread,
+because the bench calibrates Vtune on the same sample that it then measures. From the kit's sigma of the 80 um2
+assistant inputs (0.65 mV a device), a cell's Gm error is about 0.65 mV / 108 mV, 0.6 % at one sigma at ff_cold,
+which is an estimate and not a run. The model, once built, takes the offset sigma and gives the three-sigma residual.

@@ -34,7 +34,6 @@ xc1_15 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_16 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_17 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_18 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1_19 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C2 = 1.0967 C_unit less half the node's capacitance to vss
 xc2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -48,7 +47,6 @@ xc2_8 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_9 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_10 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2_11 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2_12 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C3 = 1.5963 C_unit less half the node's capacitance to vss, 0.5 pF loads included
 xc3_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -67,7 +65,6 @@ xc3_13 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_14 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_15 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_16 outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc3_17 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * The common mode inverts from node 1 to node 2 and back, a positive loop that only the
 * feed-forward and the CMFB hold. Floating capacitors leave the common mode unloaded, so every
