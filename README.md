@@ -24,9 +24,68 @@ integrator, built from the same cell, integrates a reference step by exactly its
    +-> sel, pre, park, windows, strobe               inp,inn -> outp,outn
 ```
 
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| gm_cell | cells/gm_cell.spice | triode pair, two assistant amplifiers, lvt cascodes, cascoded PMOS loads, half-size replica (CMFF), CMFB |
+| tune_dac | cells/tune_dac.spice | 6-bit res_high_po string graded by 1.017 a code, nfet tree, bit inverters (written by scripts/tune_dac.py) |
+| dac_buffer | cells/dac_buffer.spice | two-stage Miller amplifier in unity gain, drives Vtune |
+| comparator | cells/comparator.spice | NMOS preamplifier, StrongARM latch, SR latch |
+| cal_switch | cells/cal_switch.spice | master's input selector, output chopper, precharge and park switches |
+| bias | cells/bias.spice | mirrors of the 10 uA reference, with enables for the master and the preamplifier |
+| filter | netlist/filter.spice | eight gm_cell instances and the ladder capacitors |
+| master | netlist/master.spice | one gm_cell, cal_switch and the integrating capacitor |
+| achora | netlist/achora.spice | the top without the logic, with the kit buffers that carry the logic's outputs |
+| sar | rtl/sar.sv | sequencer, SAR register, pin-mode multiplexer |
+
+The benches are plain ngspice decks in benches/, except the cal bench, whose script (benches/cal.py) runs the
+calibration transient with the logic through d_cosim and Icarus, then an AC deck at the code read at done with the
+code entered by pins. The co-simulated logic gives no outputs at an operating point, so the AC deck drives the code
+pins straight into the kit buffers, as the pin-mode multiplexer does with cal_en low.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/achora.toml
+BENCH --corner CORNER` runs of 2026-12-23 on the sources as committed with this table. The worst corner is named,
+with the range over the corners that the row covers. The CI run of `signoff run` re-measures all of them.
+
+| Row | Limit | Worst figure | Range | Corners | Bench |
+|---|---|---|---|---|---|
+| Ripple-edge error, code by pins | within ±5 % | +0.79 % | | tt | pins |
+| Ripple-edge error, calibrated | within ±5 % | +1.47 % (ss_cold) | -0.45 to +1.47 % | all five | cal |
+| Calibration time | ≤ 120 cycles | 95 cycles | 95 | all five | cal |
+| Attenuation at 3 MHz | ≥ 27 dB | 29.8 dB (ss_cold) | 29.8 to 30.5 dB | all five | cal |
+| Passband ripple | ≤ 1.0 dB | 0.54 dB (ff_cold) | 0.50 to 0.54 dB | all five | cal |
+| Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 20.2 mV (tt) | 17.9 to 20.2 mV | tt, ss_cold | offset |
+| THD, 0.4 Vpp, 200 kHz | ≤ -40 dBc (stretch -50) | -57.0 dBc (ss_hot) | -75.6 to -57.0 dBc | all five | cal |
+| Supply current, calibration idle | ≤ 600 uA | 501 uA | | tt | idle |
+| Output noise, 10 kHz to 1 MHz (stretch) | ≤ 150 uVrms | not built (model) | | | model |
+| Model against transistors | within ±3 % | not built (model) | | | model |
+| Assistant loop phase margin | ≥ 45 deg | 47.2 deg (ff_cold) | 47.2 to 55.4 deg | all five | gm_loops |
+| CMFB phase margin, four loops on node 1 | ≥ 45 deg | 62.9 deg (ff_hot) | 62.9 to 66.9 deg | all five | gm_loops |
+| Vtune buffer phase margin | ≥ 45 deg | 77.7 deg (ff_cold) | 77.7 to 79.6 deg | all five | buffer |
+| Start-up from a supply ramp | ≤ 20 us | 4.1 us (ss_cold) | 3.1 to 4.1 us | all five | startup |
+| Logic bench, reset test, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | | sar_bench, sar_flow |
+
+The project's own rows hold the design review's cases:
+
+| Row | Limit | Worst figure | Corners | Bench |
+|---|---|---|---|---|
+| Master and preamplifier enable | ≤ 16 cycles | 13.7 cycles (ss_cold) | all five | cal |
+| Passband gain, code by pins | within ±0.2 dB | -0.004 dB | tt | pins |
+| Output common mode against vcm | within ±25 mV | +0.56 mV | tt | pins |
+| Lag of a cell in place, 1 MHz | within ±0.1 deg | -0.152 deg (ff_cold), unmet | all five | gm_loops |
+| DC gain of node 1 | ≥ 60 dB | 59.9 dB (ss_hot), unmet | all five | gm_loops |
+| Triode headroom margin | ≥ 0 mV | 45 mV (ss_hot) | all five | gm_loops |
+| Common-mode ringing after a 100 mV input step | ≤ 25 % | 3.8 % (ff_cold) | all five | startup |
+| Comparator decision with 0.35 mV | ≤ 125 ns, right sign | 1.16 ns | ss_cold | comparator |
+| Calibration switch on-resistance | ≤ 8 kOhm | 6.19 kOhm | ss_cold, ss_hot | switch_ron |
+| Precharge residue | ≤ 0.2 mV | 0.015 mV | ss_cold, ss_hot | switch_ron |
+| Master crossing against k = 1 | within ±0.3 % | -0.18 % (ss_hot) | tt, ss_cold, ss_hot | master_trial |
+
+The calibrated codes are 28 (tt), 29 (ss_cold), 55 (ss_hot), 9 (ff_cold) and 35 (ff_hot). signoff/pending lists what
+is open, with reasons.
 
 ## Use
 
