@@ -1,8 +1,5 @@
-"""Calibration bench: transient with the logic, then an AC at the code read at done, entered by pins.
-
-The AC runs as a second deck because an operating point after a transient is computed afresh, and the
-co-simulated logic gives no outputs at an operating point (its Icarus run can't be reused).
-"""
+# The AC runs as a second deck with the code entered by pins, because an operating point after a
+# transient is computed afresh and the co-simulated logic gives no outputs at an operating point.
 import os
 import re
 import subprocess
@@ -20,7 +17,6 @@ from achora.post import filter_figures, print_figures  # noqa: E402
 CLOCK_HZ = 4e6
 TONE_HZ = 200e3
 TONE_RECORD = (30e-6, 40e-6)
-SECOND_RESET = 41e-6
 SAMPLE_RATE = 40e6
 FIRST_PRECHARGE_CYCLES = 22
 

@@ -32,7 +32,7 @@ the other's crossed, so their coupling cancels and the ladder saw the cell's own
 capacitors now run from each input to the opposite held drain (xa, xb), where they cancel the feedthrough without
 coupling back, and are 112 fF to centre the phase over the corners. gm_loops now reports phase_error_deg as the
 phase at 1 MHz of y21 - y12 of a cell in place on node 1, which is the part that survives in a leapfrog pair; the
-earlier figure added the lead of the output conductance and hid the lag.
+earlier figure added the phase advance of the output conductance and hid the lag.
 
 Common mode and DC gain of the gm_cell
 --------------------------------------
