@@ -131,3 +131,17 @@ gm_us 31.683 to 31.755 (sigma 0.018 uS) and assist_pm_deg 44.8 to 47.0. The gm_u
 because the bench calibrates Vtune on the same sample that it then measures. From the kit's sigma of the 80 um2
 assistant inputs (0.65 mV a device), a cell's Gm error is about 0.65 mV / 108 mV, 0.6 % at one sigma at ff_cold,
 which is an estimate and not a run. The model, once built, takes the offset sigma and gives the three-sigma residual.
+
+Bench faults
+------------
+
+The first buffer bench read tap 62 (0.2635 V) as code 63, because its b0 waveform rose at 6 us instead of 3 us. The
+bit waveforms were mended. After a new AC analysis, ngspice no longer sees the vectors of the earlier one, so an
+alter of the code bits failed and two phase margins were lost; the bench now holds those values in control
+variables. The first offset deck measured with par() inside a control section, which ngspice refuses there; it now
+takes the difference into a vector first.
+
+The ladder's sign was first checked with ideal stand-in cells whose controlled sources injected current into
+outp instead of drawing it out. An AC analysis cannot tell the two apart, because negating every Gm leaves the
+magnitude of the response unchanged, so the stand-in check was repeated with a transient step, which settles only with the
+right sign.

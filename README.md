@@ -48,7 +48,8 @@ pins straight into the kit buffers, as the pin-mode multiplexer does with cal_en
 
 Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/achora.toml
 BENCH --corner CORNER` runs of 2026-12-23 on the sources as committed with this table. The worst corner is named,
-with the range over the corners that the row covers. The CI run of `signoff run` re-measures all of them.
+with the range over the corners that the row covers. A full `signoff run` on a clean clone (`make test`) gave the same
+figures.
 
 | Row | Limit | Worst figure | Range | Corners | Bench |
 |---|---|---|---|---|---|
@@ -103,3 +104,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending, which CI prints.
+
+The verdict today is SIGNOFF OPEN. The rows that miss (the lag of a cell in place and the DC gain of node 1,
+both the design review's own rows) and the parts that are not built yet (the model, the logic's bench and flow,
+the drawn gm_cell, three planted faults, the datasheet and the 2 MHz range) stand in signoff/pending.
