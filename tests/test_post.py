@@ -36,6 +36,7 @@ def test_common_mode_overshoot_grows_with_ringing():
     ringing = startup_figures(startup_table(5e-6, 1e-6))["cm_overshoot_pct"]
     assert calm < 0.1
     assert ringing == pytest.approx(100 * np.exp(-0.5), abs=1.0)
+    assert startup_figures(startup_table(5e-6, 0.0))["cm_peak_mv"] == pytest.approx(50.0, abs=0.5)
 
 
 def test_unsettled_record_fails():
