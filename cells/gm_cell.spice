@@ -51,16 +51,16 @@ xpt0 pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xrb pt ibias vss sky130_fd_pr__res_high_po_0p35 l=140 $ 146 kohm, 0.37 v below pt
 
 * assistant compensation
-xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 108 ff, 45 deg or more at ff_cold with xcxa on xa
-xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ as xcca
+xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 ff, 51 deg at ff_cold on the schematic, margin for mismatch (sigma 1.5 deg) and the drawn xa
+xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xcca
 
 * the gate-drain capacitance of the triode pair feeds each input into its held drain, and with
 * the assistant's finite gain this lags the transconductance by about 1 deg at 1 mhz. capacitors
 * from each input to the opposite held drain cancel it. they must not go to the outputs, because a
 * capacitor from input to output couples both ways and cancels out between the two cells of a
 * leapfrog pair, so the ladder would still see the whole lag.
-xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=7.33 l=7.33 $ 112 ff, centres the phase over the corners (-0.16 to +0.15 deg)
-xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=7.33 l=7.33 $ as xcxa
+xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 134 ff, centres the phase over the corners with xcca at 150 ff
+xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as xcxa
 
 * wire estimates
 cw_xa xa vss 2f
