@@ -67,6 +67,12 @@ xc18 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc19 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc20 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* triode headroom sense: a copy of xm1a at its gate and drain voltages, because the extracted
+* cell renumbers its devices and @m of the cell's own xm1a then has no name
+esg sg 0 inp 0 1
+esd sd 0 x1.xa 0 1
+xsense sd sg 0 0 sky130_fd_pr__nfet_01v8 w=3.1 l=3 nf=2 ad=0.899 as=0.899 pd=6.78 ps=6.78
+
 * one mim unit measured against its typical value
 xcref mref 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 vmref mref 0 dc 0 ac 0
@@ -242,7 +248,7 @@ let const.dcgain = 20*log10(gmv/(4*gout))
 alter vdp dc = 0.9
 alter vdn dc = 1.1
 op
-let const.margin = 1000*(@m.x1.xm1a.msky130_fd_pr__nfet_01v8[vdsat] - @m.x1.xm1a.msky130_fd_pr__nfet_01v8[vds] - 0.05)
+let const.margin = 1000*(@m.xsense.msky130_fd_pr__nfet_01v8[vdsat] - @m.xsense.msky130_fd_pr__nfet_01v8[vds] - 0.05)
 alter vdp dc = 1.0
 alter vdn dc = 1.0
 op
