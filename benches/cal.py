@@ -1,8 +1,6 @@
 # The AC runs as a second deck with the code entered by pins, because an operating point after a
 # transient is computed afresh and the co-simulated logic gives no outputs at an operating point.
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from achora import measure  # noqa: E402
+from achora.decks import expand, require_logic_image, simulate  # noqa: E402
 from achora.post import filter_figures, print_figures  # noqa: E402
 
 CLOCK_HZ = 4e6
@@ -19,28 +18,6 @@ TONE_HZ = 200e3
 TONE_RECORD = (30e-6, 40e-6)
 SAMPLE_RATE = 40e6
 FIRST_PRECHARGE_CYCLES = 22
-
-
-def expand(path, seen=()):
-    """Deck text with the project's includes read in and $ROOT set."""
-    lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match and (ROOT / match[1]).is_file() and (ROOT / match[1]) not in seen:
-            lines += expand(ROOT / match[1], (*seen, path)).splitlines()
-        elif not line.strip().lower() == ".end" or not seen:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def simulate(name, body, folder, parameters=""):
-    deck = folder / f"{name}.sp"
-    title, rest = body.split("\n", 1)
-    deck.write_text(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{parameters}{rest}")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    sys.stdout.write(done.stdout + done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"cal: ngspice failed on {deck.name} (exit {done.returncode})")
 
 
 def waveforms(path, count):
@@ -63,23 +40,7 @@ def calibration(folder, vdd):
         "recal_code": codes[1],
     }
 
-    # judged from reset release until the first precharge, after which the master is in use
-    time, (master_p, master_n, master_bias, preamp_bias) = waveforms(folder / "enable.txt", 4)
-    start = releases[0]
-    first_precharge = start + FIRST_PRECHARGE_CYCLES / CLOCK_HZ
-    window = (time > start) & (time < first_precharge)
-    # the parked outputs carry a few mV of spikes at every clock edge, so the common mode is judged
-    # as its mean over each clock period
-    period = 1 / CLOCK_HZ
-    uniform = np.arange(time[0], time[-1], period / 64)
-    common = np.interp(uniform, time, (master_p + master_n) / 2)
-    common = np.interp(time, uniform, np.convolve(common, np.ones(64) / 64, mode="same"))
-    settled_bias = [np.interp(first_precharge, time, node) for node in (master_bias, preamp_bias)]
-    wrong = window & ((np.abs(common - 1.0) > 1e-3)
-                      | (np.abs(master_bias - settled_bias[0]) > 0.01 * abs(settled_bias[0]))
-                      | (np.abs(preamp_bias - settled_bias[1]) > 0.01 * abs(settled_bias[1])))
-    last_wrong = time[wrong].max() if wrong.any() else start
-    figures["enable_cycles"] = (last_wrong - start) * CLOCK_HZ
+    figures["enable_cycles"] = enable_cycles(folder, releases[0])
 
     time, (out_p, out_n) = waveforms(folder / "tone.txt", 2)
     sample_times = TONE_RECORD[0] + np.arange(int(round((TONE_RECORD[1] - TONE_RECORD[0]) * SAMPLE_RATE))) / SAMPLE_RATE
@@ -87,13 +48,43 @@ def calibration(folder, vdd):
     return figures
 
 
+def enable_cycles(folder, start):
+    """Cycles from reset release until the master and preamplifier are settled for the first trial."""
+    time, (master_p, master_n, master_bias, preamp_bias) = waveforms(folder / "enable.txt", 4)
+    first_precharge = start + FIRST_PRECHARGE_CYCLES / CLOCK_HZ
+    reference = first_precharge - 2 / CLOCK_HZ
+    window = (time > start) & (time < first_precharge)
+    # each node is judged against its own level two cycles before the first precharge, because
+    # mismatch alone can hold the parked outputs a few mV away from vcm
+    if not window.any() or time[-1] < first_precharge:
+        raise measure.MeasureError("the enable record does not span the wake time")
+
+    # the parked outputs carry a few mV of spikes at every clock edge, so they are judged as their
+    # mean over each clock period
+    period = 1 / CLOCK_HZ
+    uniform = np.arange(time[0], time[-1], period / 64)
+    outputs = [np.interp(time, uniform, np.convolve(np.interp(uniform, time, node), np.ones(64) / 64, mode="same"))
+               for node in (master_p, master_n)]
+
+    wrong = np.zeros_like(time, dtype=bool)
+    for node in outputs:
+        wrong |= np.abs(node - np.interp(reference, time, node)) > 1e-3
+    for node in (master_bias, preamp_bias):
+        settled = np.interp(reference, time, node)
+        wrong |= np.abs(node - settled) > 0.01 * abs(settled)
+    wrong &= window
+    last_wrong = time[wrong].max() if wrong.any() else start
+    return (last_wrong - start) * CLOCK_HZ
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    simulate("cal_tran", expand(ROOT / "benches/cal_tran.sp"), folder)
+    require_logic_image("cal")
+    simulate("cal", "cal_tran", expand(ROOT / "benches/cal_tran.sp"), folder)
     try:
         figures = calibration(folder, vdd)
-        simulate("cal_ac", expand(ROOT / "benches/cal_ac.sp"), folder, f".param code={figures['code']}\n")
+        simulate("cal", "cal_ac", expand(ROOT / "benches/cal_ac.sp"), folder, f".param code={figures['code']}\n")
         levels = measure.load_table(folder / "bits.txt", 12, min_rows=1)[0, 1::2]
         figures["ac_code"] = measure.check_ac_code(figures["code"], measure.code_from_levels(levels, vdd / 2))
         figures |= filter_figures(measure.load_table(folder / "ac.txt", 2))

@@ -22,7 +22,7 @@ def write_pairs(path, time, columns):
     np.savetxt(path, table)
 
 
-def synthetic_run(folder, codes=(41, 41), cycles=(95, 95), enable_time=2e-6):
+def synthetic_run(folder, codes=(41, 41), cycles=(95, 95), enable_time=2e-6, parked=(1.1, 0.9)):
     time = np.arange(0, 67e-6, 2e-9)
     clock = VDD * ((time - 125e-9) % 250e-9 < 125e-9) * (time > 125e-9)
     releases = (1e-6, 42e-6)
@@ -38,7 +38,7 @@ def synthetic_run(folder, codes=(41, 41), cycles=(95, 95), enable_time=2e-6):
     write_pairs(folder / "logic.txt", time, [clock, reset, done, *bits])
 
     settling = np.exp(-np.maximum(time - 1e-6, 0) / (enable_time / 5))
-    write_pairs(folder / "enable.txt", time, [1.1 + 0.05 * settling, 0.9 + 0.05 * settling,
+    write_pairs(folder / "enable.txt", time, [parked[0] + 0.05 * settling, parked[1] + 0.05 * settling,
                                                1.2 - 0.5 * settling, 0.8 - 0.3 * settling])
 
     tone = 0.2 * np.sin(2 * np.pi * 200e3 * (time - 25e-6)) + 0.002 * np.sin(2 * np.pi * 600e3 * (time - 25e-6))
@@ -73,3 +73,28 @@ def test_missing_waveform_fails(tmp_path):
     (tmp_path / "tone.txt").unlink()
     with pytest.raises(MeasureError):
         cal_bench.calibration(tmp_path, VDD)
+
+
+def test_enable_is_judged_against_each_node_own_settled_level(tmp_path):
+    synthetic_run(tmp_path, parked=(1.104, 0.903))
+    assert 4 < cal_bench.calibration(tmp_path, VDD)["enable_cycles"] < 8
+
+
+def test_enable_of_a_node_still_moving_at_the_first_precharge_is_the_whole_wake(tmp_path):
+    synthetic_run(tmp_path, enable_time=30e-6)
+    assert cal_bench.calibration(tmp_path, VDD)["enable_cycles"] > 20
+
+
+def test_slower_enable_reads_more_cycles(tmp_path):
+    synthetic_run(tmp_path, enable_time=1e-6)
+    fast = cal_bench.calibration(tmp_path, VDD)["enable_cycles"]
+    synthetic_run(tmp_path, enable_time=3e-6)
+    slow = cal_bench.calibration(tmp_path, VDD)["enable_cycles"]
+    assert slow == pytest.approx(3 * fast, rel=0.1)
+
+
+def test_missing_logic_image_stops_the_bench_and_names_make_rtl(tmp_path, monkeypatch):
+    from achora import decks
+    monkeypatch.setattr(decks, "LOGIC_IMAGE", decks.ROOT / "build/rtl/absent.vvp")
+    with pytest.raises(SystemExit, match=r"absent\.vvp is missing; run make rtl"):
+        decks.require_logic_image("idle")
