@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIM := signoff sim signoff/achora.toml
 RTL := rtl/sar.sv rtl/sar_cosim.sv
 
-.PHONY: all deps rtl gmid cal test pytest signoff pending crossings mismatch_ff_cold master_trial switch_ron comparator clean
+.PHONY: all deps rtl gmid cal test pytest signoff pending crossings mismatch_ff_cold mismatch_cal master_trial switch_ron comparator clean
 
 all: deps rtl gmid cal
 
@@ -50,6 +50,10 @@ comparator:
 
 mismatch_ff_cold:
 	$(SIM) gm_loops --corner ff_cold --samples 30
+
+# the calibrated code and edge of 8 fixed-seed samples at the ends of the tuning range
+mismatch_cal: rtl
+	$(SIM) cal --corner ss_hot,ff_cold --samples 8 --out build/signoff/mismatch_cal
 
 crossings: rtl
 	for bench in gm_loops buffer comparator; do \
