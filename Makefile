@@ -3,12 +3,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIM := signoff sim signoff/achora.toml
 RTL := rtl/sar.sv rtl/sar_cosim.sv
 
-.PHONY: all deps rtl gmid cal test pytest signoff pending crossings mismatch_ff_cold master_trial switch_ron comparator clean
+.PHONY: all deps rtl gds layout_plot gmid cal test pytest signoff pending crossings mismatch_ff_cold master_trial switch_ron comparator clean
 
-all: deps rtl gmid cal
+all: deps rtl gds gmid cal
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@for tool in signoff ngspice iverilog vvp yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 rtl: build/rtl/sar.vvp
@@ -17,18 +17,25 @@ build/rtl/sar.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
+gds:
+	mkdir -p build/gds
+	$(PYTHON) scripts/gm_cell_layout.py build/gds/gm_cell.gds
+
+layout_plot: gds
+	$(PYTHON) scripts/gm_cell_plot.py build/gds/gm_cell.gds doc/gm_cell_layout.png
+
 gmid:
 	$(PYTHON) scripts/gmid.py
 
 cal: rtl
 	$(SIM) cal --corner tt
 
-test: deps rtl pytest signoff pending
+test: deps rtl gds pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

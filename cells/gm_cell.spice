@@ -59,6 +59,6 @@ xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xcca
 * from each input to the opposite held drain cancel it. they must not go to the outputs, because a
 * capacitor from input to output couples both ways and cancels out between the two cells of a
 * leapfrog pair, so the ladder would still see the whole lag.
-xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 134 ff, centres the phase over the corners with xcca at 150 ff
-xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as xcxa
+xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15 $ 139 ff, centres the phase of the extracted cell over the corners with xcca at 150 ff
+xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15 $ as xcxa
 .ends gm_cell

@@ -9,7 +9,7 @@ import gdstk
 
 # mim sizes, retuned after extraction
 COMPENSATION_SIDE = 8.5
-CROSS_SIDE = 8.0
+CROSS_SIDE = 8.15
 
 GRID = 0.005
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vtune", "vcm", "ibias"]
@@ -444,7 +444,7 @@ def build():
     nets += ["vss"]
     fingers += [("vss", "t")]
     plan.band("triode", [(2.0, 0.775, 3.0, nets, fingers, False)],
-              below=["vss", "xb", "inn"], above=["inp", "xa", "xr"])
+              below=["inn", "vss", "xb"], above=["inp", "xr", "xa"])
     plan.tap(left, right, False)
 
     # cascodes, replica cascodes and cmfb cascodes, lvt
@@ -455,7 +455,7 @@ def build():
         (19.13, 0.535, 0.6, ["pm", "xr"] * 4 + ["pm"], [("ga", "t")] * 4 + [("gb", "b")] * 4, True),
         (28.04, 0.55, 0.6, ["cd", "xs", "cd"], [("ga", "t"), ("gb", "b")], True),
         (31.61, 0.5, 0.6, m3b, [("gb", "t")] * 6, True)],
-        below=["xa", "xb", "xr", "xs"], above=["ga", "gb", "outp", "outn", "pm", "cd"])
+        below=["xa", "xr", "xs", "xb"], above=["ga", "outp", "pm", "cd", "outn", "gb"])
     plan.tap(left, right, False)
     nmos_top = plan.y
 
@@ -525,7 +525,7 @@ def build():
     # mim capacitors beside the triode and cascode rows, a side left and b side right
     tracks = {band.name: band.tracks for band in b.bands}
     rail = min(y for net, y, *_ in plan.taps if net == "vss" and y > tracks["cascode"]["ga"])
-    low = snap(tracks["triode"]["inn"] - 1.15)
+    low = snap(min(tracks["triode"][net] for net in ("inn", "xa", "inp", "xb")) - 1.0)
     high = snap(low + CROSS_SIDE + 1.5)
     for x, facing, cross_top, cross_bottom, comp_top in (
             (-1.5 - CROSS_SIDE, 1, "inn", "xa", "ga"),
