@@ -107,7 +107,6 @@ class Strip:
         self.pitch = l + DIFF_END
         self.length = len(gates) * self.pitch + DIFF_END
         self.verticals = []
-        self.pmos = pmos
         d = drawing
 
         # diffusion and implants
@@ -134,8 +133,7 @@ class Strip:
             d.box("li1.drawing", cx - LICON / 2, li0, cx + LICON / 2, li1)
             for cy in mcons:
                 d.square("mcon.drawing", cx, cy, MCON)
-            if net is not None:
-                self.verticals.append(Vertical(net, cx, mcons[0] - 0.145, mcons[-1] + 0.145))
+            self.verticals.append(Vertical(net, cx, mcons[0] - 0.145, mcons[-1] + 0.145))
 
         # gates, each contacted on its own side
         pad_offset = POLY_LICON_DIFF + LICON / 2
@@ -178,7 +176,7 @@ class Strip:
 class Resistor:
     """res_high_po_0p35 segments laid along x, stacked in y, joined end to end in met1."""
 
-    def __init__(self, drawing, x, y, length, segments, pitch, first, last, body):
+    def __init__(self, drawing, x, y, length, segments, pitch, first, last):
         d = drawing
         self.verticals = []
         width = 0.35
@@ -207,10 +205,6 @@ class Resistor:
         self.verticals.append(Vertical(first, snap(start_x - 0.6), ys[0] - 0.15, ys[0] + 0.15))
         self.verticals.append(Vertical(last, snap(end_x + (0.6 if segments % 2 else -0.6)),
                                        ys[-1] - 0.15, ys[-1] + 0.15))
-        self.x1 = x1
-        self.top = ys[-1] + 0.95
-        self.bottom = ys[0] - 0.95
-        self.body = body
 
 
 def tap_column(drawing, x, y0, y1, pmos):
@@ -230,7 +224,7 @@ def tap_column(drawing, x, y0, y1, pmos):
 
 
 def tap_row(drawing, x0, x1, y, pmos):
-    """A tap strip centred on y with li and met1 along it; returns the met1 span."""
+    """A tap strip centred on y with li and met1 along it."""
     d = drawing
     h = TAP_HEIGHT
     d.box("tap.drawing", x0, y - h / 2, x1, y + h / 2)
@@ -243,7 +237,6 @@ def tap_row(drawing, x0, x1, y, pmos):
     for cx in contact_centres(x0, x1, MCON, MCON_SPACE, 0.1):
         d.square("mcon.drawing", cx, y, MCON)
     d.box("met1.drawing", x0, y - 0.16, x1, y + 0.16)
-    return [Vertical(None, cx, y, y) for cx in contact_centres(x0 + 0.2, x1 - 0.2, VIA1, 1.5, 0)]
 
 
 class Band:
@@ -253,7 +246,6 @@ class Band:
         self.name = name
         self.parts = []
         self.tracks = {}
-        self.extra = {}
 
     def add(self, part):
         self.parts.append(part)
@@ -292,8 +284,6 @@ class Builder:
         spans = {}
         for v in band.verticals():
             net = v.net
-            if net is None:
-                continue
             ty = band.tracks[net]
             y0 = min(v.y0, ty - 0.16)
             y1 = max(v.y1, ty + 0.16)
@@ -351,7 +341,7 @@ def mim(builder, x, y, side, facing, top_net, top_y, bottom_net, bottom_y):
     builder.reach.setdefault((bottom_net, bottom_y), []).append(bx)
 
 
-def pairs(order, inner, outer, drains, gates):
+def pairs(order, outer, drains, gates):
     """Regions and gates of pairs of fingers that share a drain, with outer between pairs."""
     nets, fingers = [outer], []
     for unit in order:
@@ -411,7 +401,7 @@ def build():
     plan.tap(left, right, False)
     band = Band("resistor")
     res_y = snap(plan.y + 1.6)
-    band.add(Resistor(d, 2.0, res_y, 46.315, 3, 1.5, "pt", "ibias", "vss"))
+    band.add(Resistor(d, 2.0, res_y, 46.315, 3, 1.5, "pt", "ibias"))
     band.tracks = {"pt": snap(res_y - 1.25), "ibias": snap(res_y + 3.0 + 1.25)}
     band.top = res_y + 3.0 + 1.5
     b.bands.append(band)
@@ -435,7 +425,6 @@ def build():
     # triode pair and replica in common centroid, dummies at both ends
     drains = {"a": "xa", "b": "xb", "r": "xr", "s": "xr"}
     gates = {"a": ("inp", "t"), "b": ("inn", "b"), "r": ("inp", "t"), "s": ("inn", "b")}
-    nets, fingers = pairs("ab", "", "vss", drains, gates)
     order = [("a", "a"), ("b", "b"), ("r", "s"), ("s", "r"), ("b", "b"), ("a", "a")]
     nets, fingers = ["vss", "vss"], [("vss", "t")]
     for first, second in order:
@@ -457,7 +446,6 @@ def build():
         (31.61, 0.5, 0.6, m3b, [("gb", "t")] * 6, True)],
         below=["xa", "xr", "xs", "xb"], above=["ga", "outp", "pm", "cd", "outn", "gb"])
     plan.tap(left, right, False)
-    nmos_top = plan.y
 
     # pmos region in one nwell
     plan.y += 0.8
@@ -468,10 +456,10 @@ def build():
     # assistant input pairs, interdigitated
     drains = {"1": "ma", "2": "ga"}
     gates = {"1": ("vtune", "t"), "2": ("xa", "b")}
-    nets_a, fingers_a = pairs("12211221", "", "ta", drains, gates)
+    nets_a, fingers_a = pairs("12211221", "ta", drains, gates)
     drains = {"1": "mb", "2": "gb"}
     gates = {"1": ("vtune", "t"), "2": ("xb", "b")}
-    nets_b, fingers_b = pairs("12211221", "", "tb", drains, gates)
+    nets_b, fingers_b = pairs("12211221", "tb", drains, gates)
     plan.band("assistant", [(-2.5, 7.0, 1.43, nets_a, fingers_a, False),
                             (26.69, 7.0, 1.43, nets_b, fingers_b, False)],
               below=["xa", "xb"], over=["ta", "ma", "ga", "gb", "mb", "tb"], above=["vtune"], pmos=True)
