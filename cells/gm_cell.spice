@@ -1,8 +1,8 @@
 .subckt gm_cell vdd vss inp inn outp outn vtune vcm ibias
 
 * triode pair
-xm1a xa inp vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=3 nf=4 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ triode k' 253 u/v2 (gm/id tables, l 2 to 3), gm 36 us near vtune 0.155, fingers of the replica, four for the common-centroid row
-xm1b xb inn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=3 nf=4 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ as xm1a
+xm1a xa inp vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=3 nf=2 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ triode k' 253 u/v2 (gm/id tables, l 2 to 3), gm 36 us near vtune 0.155, fingers of the replica
+xm1b xb inn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=3 nf=2 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ as xm1a
 
 * cascodes
 xm3a outp ga xa vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.6 nf=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/id 12 at 13 ua, 0.5 um fingers at 2.2 ua each, the finger and density of xm4a and xmca
@@ -23,8 +23,8 @@ xnmb1 mb mb vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=20 ad=0.476 as=0.476 pd=3.8
 xnmb2 gb mb vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=20 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as xnma1
 
 * replica
-xm2a xr inp vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=3 nf=2 ad=0.449 as=0.449 pd=3.68 ps=3.68 $ half of xm1a, two of its fingers
-xm2b xr inn vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=3 nf=2 ad=0.449 as=0.449 pd=3.68 ps=3.68 $ as xm2a
+xm2a xr inp vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=3 ad=0.449 as=0.449 pd=3.68 ps=3.68 $ half of xm1a, one of its fingers
+xm2b xr inn vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=3 ad=0.449 as=0.449 pd=3.68 ps=3.68 $ as xm2a
 xm4a pm ga xr vss sky130_fd_pr__nfet_01v8_lvt w=2.14 l=0.6 nf=4 ad=0.621 as=0.621 pd=4.86 ps=4.86 $ halves on ga and gb hold xr at vtune, fingers of xm3a, widened 7 % for its lower drain (output cm within 15 mv at every corner)
 xm4b pm gb xr vss sky130_fd_pr__nfet_01v8_lvt w=2.14 l=0.6 nf=4 ad=0.621 as=0.621 pd=4.86 ps=4.86 $ as xm4a
 
@@ -59,6 +59,6 @@ xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xcca
 * from each input to the opposite held drain cancel it. they must not go to the outputs, because a
 * capacitor from input to output couples both ways and cancels out between the two cells of a
 * leapfrog pair, so the ladder would still see the whole lag.
-xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15 $ 139 ff, centres the phase of the extracted cell over the corners with xcca at 150 ff
-xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15 $ as xcxa
+xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 147 ff, centres the phase of the extracted cell over the corners with xcca at 150 ff
+xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ as xcxa
 .ends gm_cell

@@ -9,7 +9,7 @@ import gdstk
 
 # mim sizes, retuned after extraction
 COMPENSATION_SIDE = 8.5
-CROSS_SIDE = 8.15
+CROSS_SIDE = 8.38
 
 GRID = 0.005
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vtune", "vcm", "ibias"]
@@ -18,7 +18,7 @@ PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vtune", "vcm", "ibias"]
 LICON = 0.17
 LICON_SPACE = 0.17
 LICON_GATE = 0.06
-DIFF_END = 0.29
+DIFF_END = LICON + 2 * LICON_GATE
 POLY_OVERHANG = 0.13
 POLY_LICON_DIFF = 0.235
 POLY_LICON_ENCLOSURE = 0.08
@@ -27,7 +27,6 @@ MCON = 0.17
 MCON_SPACE = 0.19
 IMPLANT_ENCLOSURE = 0.125
 LVTN_ENCLOSURE = 0.18
-NWELL_ENCLOSURE = 0.18
 VIA1 = 0.15
 VIA2 = 0.2
 VIA3 = 0.2
@@ -167,10 +166,6 @@ class Strip:
                 d.box("li1.drawing", run[0][0] - 0.185, py - LICON / 2, run[-1][0] + 0.185, py + LICON / 2)
                 run = [pad]
             d.box("npc.drawing", row[0][0] - 0.185, py - 0.185, row[-1][0] + 0.185, py + 0.185)
-
-    @property
-    def x1(self):
-        return self.x + self.length
 
 
 class Resistor:
@@ -365,7 +360,7 @@ class Plan:
         vias = contact_centres(x0 + 0.2, x1 - 0.2, VIA1, 1.2, 0)
         for vx in vias:
             self.b.d.square("via.drawing", vx, y, VIA1)
-        self.taps.append((net, y, x0, x1, vias))
+        self.taps.append((net, y, x0, x1))
         self.y = y + 0.6
         return y
 
@@ -384,8 +379,6 @@ class Plan:
                                          pad_bottom, pad_top)
         band.bottom = min(lowest, pad_bottom - 0.3)
         band.top = max(highest, pad_top + 0.3)
-        band.x0 = min(s.x for s in band.parts)
-        band.x1 = max(s.x1 for s in band.parts)
         b.bands.append(band)
         self.y = band.top
         return band
@@ -422,18 +415,14 @@ def build():
               below=["gb", "vss"], above=["mb"])
     plan.tap(left, right, False)
 
-    # triode pair and replica in common centroid, dummies at both ends
-    drains = {"a": "xa", "b": "xb", "r": "xr", "s": "xr"}
-    gates = {"a": ("inp", "t"), "b": ("inn", "b"), "r": ("inp", "t"), "s": ("inn", "b")}
-    order = [("a", "a"), ("b", "b"), ("r", "s"), ("s", "r"), ("b", "b"), ("a", "a")]
-    nets, fingers = ["vss", "vss"], [("vss", "t")]
-    for first, second in order:
-        nets += [drains[first], "vss"]
-        fingers += [gates[first], gates[second]]
-    nets += ["vss"]
-    fingers += [("vss", "t")]
-    plan.band("triode", [(2.0, 0.775, 3.0, nets, fingers, False)],
-              below=["inn", "vss", "xb"], above=["inp", "xr", "xa"])
+    # triode pair and replica in common centroid (a b ra rb b a), dummies at both ends; the
+    # diffusion breaks between the held drains xa and xb, which no shared region can join
+    inp, inn, dummy = ("inp", "t"), ("inn", "b"), ("vss", "t")
+    plan.band("triode", [
+        (11.0, 1.55, 3.0, ["vss", "vss", "xa"], [dummy, inp], False),
+        (18.52, 1.55, 3.0, ["xb", "vss", "xr", "vss", "xb"], [inn, inp, inn, inn], False),
+        (32.62, 1.55, 3.0, ["xa", "vss", "vss"], [inp, dummy], False)],
+        below=["inn", "vss", "xb"], above=["inp", "xr", "xa"])
     plan.tap(left, right, False)
 
     # cascodes, replica cascodes and cmfb cascodes, lvt
@@ -504,12 +493,13 @@ def build():
 
     # net spines in met3
     b.spines = {
-        "vss": 1.5, "pt": 2.3, "ibias": 3.1, "outp": 3.9, "ma": 4.7, "ta": 5.5,
+        "outp": 1.5, "ma": 2.3, "ta": 3.1, "vss": 3.9, "pt": 4.7, "ibias": 5.5,
         "xa": 10.0, "ga": 11.0, "ya": 13.0,
         "xs": 22.0, "xr": 23.0, "cd": 24.5, "pm": 25.5, "yd": 26.5, "vdd": 27.5,
         "yb": 37.0, "gb": 39.0, "xb": 40.0,
         "tb": 43.1, "mb": 43.9, "outn": 44.7,
     }
+
     # mim capacitors beside the triode and cascode rows, a side left and b side right
     tracks = {band.name: band.tracks for band in b.bands}
     rail = min(y for net, y, *_ in plan.taps if net == "vss" and y > tracks["cascode"]["ga"])
@@ -525,7 +515,7 @@ def build():
 
     for band in b.bands:
         b.wire_band(band)
-    for net, ty, x0, x1, vias in plan.taps:
+    for net, ty, x0, x1 in plan.taps:
         xs = [x0, x1] + b.reach.get((net, ty), [])
         d.box("met2.drawing", min(xs) - 0.25, ty - TRACK / 2, max(xs) + 0.25, ty + TRACK / 2)
         b.track_list.append((net, ty, min(xs) - 0.25, max(xs) + 0.25))
@@ -544,8 +534,6 @@ def build():
             d.label("met2.label", net, x0 + 0.3, ty)
     assert labelled >= set(PORTS), set(PORTS) - labelled
     return b
-
-
 
 
 if __name__ == "__main__":
