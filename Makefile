@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIM := signoff sim signoff/achora.toml
 RTL := rtl/sar.sv rtl/sar_cosim.sv
 
-.PHONY: all deps rtl gmid cal test pytest signoff pending crossings $(CROSSING_RUNS) mismatch_ff_cold master_trial switch_ron comparator clean
+.PHONY: all deps rtl gmid cal test pytest signoff pending crossings mismatch_ff_cold master_trial switch_ron comparator clean
 
 all: deps rtl gmid cal
 
@@ -51,23 +51,18 @@ comparator:
 mismatch_ff_cold:
 	$(SIM) gm_loops --corner ff_cold --samples 30
 
-# each block's shortest bench once at the crossings, outside CI. make -j2 crossings runs two benches at once and
-# never one bench twice, because the runs of a bench share one folder.
+# each block's shortest bench once at the crossings, outside CI, two runs at a time; figures and rows go to
+# build/crossings/*.log, and the target fails if a row is missed or a run gives no value
 CROSS := signoff sim crossings/achora.toml
-CROSSING_CORNERS := ss_cold ff_hot_low ss_passive_low_cold ss_passive_low_hot ff_passive_high_cold ff_passive_high_hot
-CROSSING_BENCHES := startup_ramp gm_loops buffer comparator switch_ron master_trial startup cal
-CROSSING_RUNS := $(CROSSING_BENCHES:%=crossing_%)
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_passive_low_cold,ss_passive_low_hot,ff_passive_high_cold,ff_passive_high_hot
+CROSSING_BENCHES := cal master_trial startup gm_loops buffer comparator switch_ron
 
-crossings: $(CROSSING_RUNS)
-	@cat $(CROSSING_BENCHES:%=build/crossings/%.log) | grep -E '^(row |exit )'
-	@! cat $(CROSSING_BENCHES:%=build/crossings/%.log) | grep -qE '^(row .*(missed|not measured)|exit )'
-
-$(CROSSING_RUNS): crossing_%: rtl
+crossings: rtl
 	@mkdir -p build/crossings
-	@rm -f build/crossings/$*.log
-	@for corner in $(if $(filter startup_ramp,$*),tt) $(CROSSING_CORNERS); do \
-	  $(CROSS) $* --corner $$corner >> build/crossings/$*.log 2>&1 || echo "exit $$?: $* $$corner" >> build/crossings/$*.log; \
-	done
+	-$(CROSS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
+	-$(CROSS) startup_ramp --corner tt,$(CROSSING_CORNERS) -j 2 --out build/crossings/ramp > build/crossings/ramp.log 2>&1
+	@grep -hE '^row ' build/crossings/blocks.log build/crossings/ramp.log
+	@! grep -qhE '^row .*(missed|not measured)|SIGNOFF ERROR' build/crossings/blocks.log build/crossings/ramp.log
 
 clean:
 	rm -rf build
