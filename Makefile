@@ -45,28 +45,35 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # design-review cases that are not rows of the specification; results go to doc/design_notes.rst
-master_trial: rtl
+master_trial: rtl gds
 	for corner in tt ss_cold ss_hot; do $(SIM) master_trial --corner $$corner; done
 
-switch_ron:
+switch_ron: gds
 	for corner in ss_cold ss_hot; do $(SIM) switch_ron --corner $$corner; done
 	$(SIM) switch_ron --corner ff_cold --at vdd=1.62
 
-comparator:
+comparator: gds
 	$(SIM) comparator --corner ss_cold
 
-mismatch_ff_cold:
+mismatch_ff_cold: gds
 	$(SIM) gm_loops --corner ff_cold --samples 30
 
 # the calibrated code and edge of 8 fixed-seed samples at the ends of the tuning range
 mismatch_cal: rtl gds
 	$(SIM) cal --corner ss_hot,ff_cold --samples 8 --out build/signoff/mismatch_cal
 
-crossings: rtl
-	for bench in gm_loops buffer comparator; do \
-	  $(SIM) $$bench --corner ss_cold; \
-	  $(SIM) $$bench --corner ff_hot --at vdd=1.62; \
-	done
+# each block's shortest bench once at the crossings, outside CI, two runs at a time; figures and rows go to
+# build/crossings/*.log, and the target fails if a row is missed or a run gives no value
+CROSS := signoff sim crossings/achora.toml
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_passive_low_cold,ss_passive_low_hot,ff_passive_high_cold,ff_passive_high_hot
+CROSSING_BENCHES := cal master_trial startup gm_loops buffer comparator switch_ron
+
+crossings: rtl gds
+	@mkdir -p build/crossings
+	-$(CROSS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
+	-$(CROSS) startup_ramp --corner tt,$(CROSSING_CORNERS) -j 2 --out build/crossings/ramp > build/crossings/ramp.log 2>&1
+	@grep -hE '^row ' build/crossings/blocks.log build/crossings/ramp.log
+	@! grep -qhE '^row .*(missed|not measured)|SIGNOFF ERROR' build/crossings/blocks.log build/crossings/ramp.log
 
 clean:
 	rm -rf build
