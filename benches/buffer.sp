@@ -10,7 +10,7 @@ vdd_buffer vdd_buffer 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
 
 * references through 1 kohm and 1 pf
-vvrefh vrefh_s 0 dc 0.27 ac 1
+vvrefh vrefh_s 0 dc 0.29 ac 1
 rvrefh vrefh_s vrefh 1k
 cvrefh vrefh 0 1p
 viref_top iref_top 0 {vdd}

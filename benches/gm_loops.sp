@@ -120,11 +120,11 @@ let dcgain = 0
 let margin = 0
 let supply = 0
 
-* one mim unit against its typical 206.04 ff sets c_m = 1.0085*36 us*125 ns at this corner
+* one mim unit against its typical 206.04 ff sets c_m = 1.0100*36 us*125 ns at this corner
 alter vmref acmag = 1
 ac lin 1 1meg 1meg
 let const.cunit = imag(-i(vmref))/(2*pi*1e6)
-let const.gmtarget = 1.0085*36e-6*cunit/206.04e-15
+let const.gmtarget = 1.0100*36e-6*cunit/206.04e-15
 alter vmref acmag = 0
 
 * vtune for gm = 2*c_m/t, from the load cell's output current into the ammeters

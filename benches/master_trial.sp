@@ -74,10 +74,10 @@ let cell_side = 0
 let run = 0
 while const.run < 5
   if const.run eq 0
-    let const.tuning[0] = 0.093
+    let const.tuning[0] = 0.083
   end
   if const.run eq 1
-    let const.tuning[1] = 0.27
+    let const.tuning[1] = 0.29
   end
   if const.run eq 2
     let const.tuning[2] = const.tuning[0] - const.vcap[0]*(const.tuning[1] - const.tuning[0])/(const.vcap[1] - const.vcap[0])

@@ -2,7 +2,7 @@
 vvcm vcm_s 0 1.0
 rvcm vcm_s vcm 1k
 cvcm vcm 0 1p
-vvrefh vrefh_s 0 0.27
+vvrefh vrefh_s 0 0.29
 rvrefh vrefh_s vrefh 1k
 cvrefh vrefh 0 1p
 vvstepp vstepp_s 0 1.1

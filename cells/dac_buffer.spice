@@ -11,7 +11,7 @@ xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xm4 first mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
-xm6 out first vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 12 times the load, gm/id 21 and vdsat 0.07 V so it holds 0.093 V
+xm6 out first vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 12 times the load, gm/id 21 and vdsat 0.07 V so it holds 0.083 V
 xm7 out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 6 times the diode, 15 uA
 
 * compensation

@@ -4,8 +4,8 @@ xcell vdd vss minp minn moutp moutn vtune vcm ibias gm_cell
 xswitch vdd vss vcm vstepp vstepn minp minn moutp moutn capp capn sel_pos sel_neg pre park win_s win_c cal_switch
 
 * integrating capacitor C_m
-* 21 units give C_eff = 1.0085 Gm T/2 at 36 uS and tt once the comparator's inputs, the plates' wiring
-* and the cell side of the output switches are counted (4.53 pF against 4.54 pF). The units alternate
+* 21 units give C_eff = sqrt(1.020) Gm T/2 at 36 uS and tt once the comparator's inputs, the plates' wiring
+* and the cell side of the output switches are counted (4.53 pF against 4.545 pF on the schematic). The units alternate
 * their top plate between the sides to keep both sides loaded alike.
 xcm_1 capp capn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcm_2 capn capp sky130_fd_pr__cap_mim_m3_1 w=10 l=10

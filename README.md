@@ -29,7 +29,7 @@ integrator, built from the same cell, integrates a reference step by exactly its
 | Block | File | Contents |
 |---|---|---|
 | gm_cell | cells/gm_cell.spice | triode pair, two assistant amplifiers, lvt cascodes, cascoded PMOS loads, half-size replica (CMFF), CMFB |
-| tune_dac | cells/tune_dac.spice | 6-bit res_high_po string graded by 1.017 a code, nfet tree, bit inverters (written by scripts/tune_dac.py) |
+| tune_dac | cells/tune_dac.spice | 6-bit res_high_po string graded by 1.020 a code, nfet tree, bit inverters (written by scripts/tune_dac.py) |
 | dac_buffer | cells/dac_buffer.spice | two-stage Miller amplifier in unity gain, drives Vtune |
 | comparator | cells/comparator.spice | NMOS preamplifier, StrongARM latch, SR latch |
 | cal_switch | cells/cal_switch.spice | master's input selector, output chopper, precharge and park switches |
