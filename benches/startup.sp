@@ -2,7 +2,7 @@ achora start-up from a supply ramp in pin mode, then an input common-mode step
 .include netlist/achora.spice
 .include netlist/filter.spice
 .include netlist/master.spice
-.param code=28
+.param code=30
 .include benches/pin_mode.spice
 .include benches/references.spice
 

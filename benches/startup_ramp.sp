@@ -5,7 +5,7 @@ achora start-up from a 100 us supply ramp in pin mode with the pins following th
 .include benches/references.spice
 
 * code pins from the parameter code
-.param code=28
+.param code=30
 .param bit5={floor(code/32)}
 .param bit4={floor(code/16)-2*floor(code/32)}
 .param bit3={floor(code/8)-2*floor(code/16)}
