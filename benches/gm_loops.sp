@@ -45,27 +45,27 @@ x5 vdd 0 i5p i5n o5p o5n vt vcm b5 gm_cell
 vo5p o5p 0 dc {vcmv} ac 0
 vo5n o5n 0 dc {vcmv} ac 0 180
 
-* c1 from cap_mim_m3_1 units, the rest is the node's own parasitics
-xc01 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc02 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc03 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc04 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc05 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc06 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc07 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc08 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc09 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc10 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc11 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc12 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc13 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc14 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc15 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc16 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc17 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc18 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc19 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc20 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* c1 from cap_mim_m3_1 units of the filter's 9.95 um, the rest is the node's own parasitics
+xc01 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc02 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc03 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc04 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc05 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc06 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc07 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc08 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc09 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc10 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc11 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc12 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc13 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc14 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc15 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc16 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc17 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc18 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc19 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc20 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
 
 * triode headroom sense: a copy of xm1a at its gate and drain voltages, because the extracted
 * cell renumbers its devices and @m of the cell's own xm1a then has no name

@@ -145,3 +145,48 @@ The ladder's sign was first checked with ideal stand-in cells whose controlled s
 outp instead of drawing it out. An AC analysis cannot tell the two apart, because negating every Gm leaves the
 magnitude of the response unchanged, so the stand-in check was repeated with a transient step, which settles only with the
 right sign.
+
+Assistant margin at ff_cold
+---------------------------
+
+With 134 fF on ga and gb, assist_pm at ff_cold was 47.2 deg (gm_loops, schematic), and 30 fixed-seed samples
+there spanned 44.4 to 50.5 deg, so some samples missed 45 deg, and the layout was still to add capacitance on
+xa and ga. The compensation capacitors are now 150 fF (8.5 um a side) and the cross capacitors were recentred
+with them. On the schematic this gave 51.0 deg at ff_cold and 54.4 deg at ss_hot, and on the extracted cell
+52.1 to 54.1 deg over the five corners (`signoff run signoff/gm_cell.toml`).
+
+Triode headroom of the extracted cell
+-------------------------------------
+
+gm_loops first read the triode headroom from the operating point of xm1a inside the cell. Extraction renames
+and splits devices, so that vector does not exist in the extracted netlist. The bench now reads it from a
+sense copy of xm1a outside the cell, whose gate and drain follow inp and xa through controlled sources, and
+gave the same figure as before on the schematic (45.1 mV at ss_hot).
+
+Enable time under mismatch
+--------------------------
+
+The cal bench first took the enable time as the moment the master's parked outputs came within 1 mV of vcm.
+One of eight ss_hot samples (schematic) never did, because mismatch leaves the parked outputs a few millivolts
+off vcm, and read 22.0 cycles, the whole wake time. The bench now judges each parked output (its mean over a
+clock period) and each bias against its own level two cycles before the first precharge, as the startup bench
+does, so the figure says whether the first trial starts from settled levels. A node that is still moving
+there reads as the whole wake time. The same eight samples then read 13.51 to 13.66 cycles (`signoff sim
+signoff/achora.toml cal --corner ss_hot --samples 8`, schematic, before the range change below).
+
+Drawing gm_cell
+---------------
+
+scripts/gm_cell_layout.py draws the cell in rows placed by hand, from the bias resistor at the bottom to the
+load cascodes at the top, with one n-well over the PMOS rows (66.8 by 124.8 um, 8335 um2 with the MIMs, from
+`signoff run signoff/gm_cell.toml`). The triode pair and the replica share one row (dummy, xm1a, xm1b, xm2a,
+xm2b, xm1b, xm1a, dummy), with a diffusion break between the held drains xa and xb, which no shared region can
+join. Each assistant's input pair is interdigitated (ABBAABBA), the three PMOS loads are one common-centroid
+row (xpd1, xp1a, xp1b, xp1b, xp1a, xpd1) with dummies, and the CMFB sense pair sits outside its reference pair.
+Nets run on met3 spines mirrored about the cell's centre, so that the a and b sides see the same wiring.
+
+The schematic was refolded to the drawn fingers (nf on the assistant inputs and the loads) and lost its wire
+estimates, which the extraction now gives (1181 fF of wiring in all). The extracted cell's lag at 1 MHz moved
+from the schematic's -0.162 to +0.141 deg to -0.201 (ff_cold) to +0.167 deg (ss_hot), and the cross
+capacitors were resized from 134 to 147 fF to centre it. Both figures still miss the plan's 0.1 deg, which
+stays open.

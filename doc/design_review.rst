@@ -109,3 +109,114 @@ Second review
      - A configuration of kind analog for gm_cell with DRC, LVS and a layout fault, and the cal bench on the
        freshly extracted netlist in all nine positions, failing when it is missing.
      - Not built: the cell is not drawn yet. Listed in signoff/pending under gm_cell_layout.
+
+Review of the first cut
+-----------------------
+
+The first cut met every built row on the schematic at the five corners. Its review worked the calibration
+through mismatch and through the layout still to come, and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - C1
+     - Eight fixed-seed samples of the cal bench ended on codes 6 to 13 at ff_cold (one sigma about 2.2
+       codes) and 54 to 57 at ss_hot. At three sigma the search reaches code 2 at ff_cold, and the extracted
+       cell's capacitance moves every code upward. A sample that ends on code 0 or 63 stops tracking.
+     - serious
+     - The tuning range is widened to 0.083 to 0.29 V at 2.0 % a code (reviewed below as an architecture
+       change), so the nominal code lies at least three sigma plus three codes from either end.
+     - make mismatch_cal (8 samples of cal at ss_hot and ff_cold, extracted gm_cell). STATE_C1
+   * - C2
+     - assist_pm was 47.2 deg at ff_cold, and 30 samples of gm_loops at ff_cold spanned 44.4 to 50.5 deg, so
+       some samples missed 45 deg. Layout adds capacitance on xa and ga.
+     - serious
+     - Compensation on ga and gb raised to 150 fF, cross capacitors recentred (147 fF on the extracted cell).
+     - The locked assist_pm row of signoff/gm_cell.toml on the extracted cell at every corner, and the own row
+       assist_pm_mismatch (30 samples at ff_cold). STATE_C2
+   * - C3
+     - One of eight ss_hot samples read enable_cycles = 22.0, because its parked master outputs never came
+       within 1 mV of vcm, which mismatch alone can prevent.
+     - serious
+     - enable_cycles judges each parked output (its mean over a clock period) and each bias against its own
+       level two cycles before the first precharge, as the startup bench does.
+     - cal enable_cycles at every corner, and its figure on the samples of make mismatch_cal. STATE_C3
+   * - C4
+     - Before `make rtl`, the cal bench ran with dead logic and failed with "0 done edges".
+     - minor
+     - The cal and idle benches stop at once with a message that names build/rtl/sar.vvp and `make rtl`.
+     - tests/test_cal_bench.py. Met: the tests pass.
+   * - C5
+     - The startup bench ramps the supply in 1 us while the code pins sit at the full supply.
+     - minor
+     - benches/startup_ramp.sp ramps the supply in 100 us with the code and park pins following it.
+     - make crossings (crossings/achora.toml, outside CI) at tt and the six crossing corners. STATE_C5
+   * - R2.2
+     - As in the second review.
+     - serious
+     - signoff/gm_cell.toml (kind analog) with DRC, LVS, extraction and the planted layout fault
+       cascode_gate_on_ga; gm_cell's layout key in signoff/achora.toml, so every bench there simulates the
+       extracted cell in all nine places.
+     - `signoff run signoff/gm_cell.toml`: DRC clean, LVS match (38 devices, 9 ports), the layout fault
+       caught by LVS. Met.
+
+Review of the tuning range change
+---------------------------------
+
+The change of the tune DAC (2.0 % a code instead of 1.7 %, top 0.30 V instead of 0.27 V) was reviewed by a
+reviewer with no part in it, given only the specification and the changed plan. The reviewer's cases are
+below. The range was then set to 0.083 to 0.29 V (top 0.29 V) because of F2 and F5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - F1
+     - The fixed lines of the edge budget (code step 1.0 %, phase 0.65 %, C_m 1.0 %, windows 0.5 %) add to
+       3.15 %, above the 3.0 % that the plan allows without mismatch, where 1.7 % a code gave 3.0 %.
+     - serious
+     - None in the circuit. The lines are worst-case bounds that stack, and the edge without mismatch is
+       measured directly at every corner.
+     - cal edge_error_pct at every corner (signoff run signoff/achora.toml). STATE_F1
+   * - F2
+     - With the plan's Vth of 0.51 V at ss_hot, the triode rule allows Vtune up to 0.262 V, so the codes
+       above about 56 at ss_hot break it and a wider top adds no usable range.
+     - serious
+     - Top lowered from 0.30 to 0.29 V. The headroom is taken from the transistors rather than the hand
+       value: gm_loops measured 45 mV beyond the 50 mV rule at ss_hot's calibrated Vtune on the extracted
+       cell, so the ceiling there lies about 0.28 V.
+     - gm_loops vdsat_margin_mv at every corner; THD of the mismatch samples at ss_hot (make mismatch_cal).
+       STATE_F2
+   * - F3
+     - The plan writes C_m = sqrt(r) Gm T/2 + C_o, but C_o integrates in parallel with C_m, so the drawn
+       capacitor must be the target less C_o. As written the threshold moves by about 1.3 %.
+     - serious
+     - The plan's sign was wrong. The built master sizes C_m on the whole effective capacitance (21 units,
+       C_eff 4.537 pF at tt with the extracted cell), so C_o is already taken off.
+     - master_trial ceff_pf and k_error_pct at tt, ss_cold and ss_hot. Met: k_error_pct +0.18 to +0.27 %
+       (master_trial, extracted gm_cell, other blocks schematic).
+   * - F4
+     - 100 um2 per assistant input gives 0.59 mV with the plan's A_VT, not 0.5 mV, which raises the random
+       line of the edge budget to 1.79 % and the total to 4.94 %.
+     - serious
+     - None in this change. The built inputs are 80 um2, and the whole calibration is run on mismatch
+       samples, which measures the random edge error itself.
+     - make mismatch_cal edge figures; the model, once built, gives the three-sigma residual. STATE_F4
+   * - F5
+     - The ff_cold sigma of 2.2 codes comes from 8 samples. Its one-sided 95 % upper bound is 3.95 old
+       codes, which asks for 13.1 new codes at the bottom, more than the 11.7 that the schematic gives with a
+       top of 0.30 V.
+     - minor
+     - Top lowered to 0.29 V, which moves every code up by 1.7 codes (ff_cold about 13.5 on the schematic).
+     - make mismatch_cal at ff_cold. STATE_F5
