@@ -108,7 +108,8 @@ Second review
      - serious
      - A configuration of kind analog for gm_cell with DRC, LVS and a layout fault, and the cal bench on the
        freshly extracted netlist in all nine positions, failing when it is missing.
-     - Not built: the cell is not drawn yet. Listed in signoff/pending under gm_cell_layout.
+     - signoff/gm_cell.toml and the cal bench of signoff/achora.toml on the extracted cell. Met: see its row under
+       the review of the first cut below.
 
 Review of the first cut
 -----------------------
