@@ -190,3 +190,135 @@ estimates, which the extraction now gives (1181 fF of wiring in all). The extrac
 from the schematic's -0.162 to +0.141 deg to -0.201 (ff_cold) to +0.167 deg (ss_hot), and the cross
 capacitors were resized from 134 to 147 fF to centre it. Both figures still miss the plan's 0.1 deg, which
 stays open.
+
+Tuning range under mismatch
+---------------------------
+
+The first tune DAC ran from 0.093 to 0.27 V at 1.7 % a code. Eight fixed-seed samples of the cal bench
+(schematic) ended on codes 6 to 13 at ff_cold and 54 to 57 at ss_hot, so a three-sigma sample at ff_cold came
+within two codes of the bottom, and the extracted cell was expected to move every code upward. The string now
+runs from 0.083 to 0.29 V at 2.0 % a code (scripts/tune_dac.py), which puts the nominal codes near 13 and 53
+and keeps every trial code the search reaches inside the triode headroom at ss_hot. The typical code by pins
+moved from 28 to 30. The change was reviewed as an architecture change (doc/design_review.rst).
+
+`make mismatch_cal` (8 fixed-seed samples of cal at ss_hot and ff_cold, extracted gm_cell, other blocks
+schematic, run on commit f0711f7, after the ladder change below) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal code
+     - Sample codes
+     - Code sigma
+     - Three sigma plus three codes
+     - Sample edges (%)
+     - Edge mean, sigma (%)
+   * - ss_hot
+     - 53
+     - 52 to 54
+     - 0.83
+     - 5.5 (10 codes to the top)
+     - -2.01 to +0.44
+     - -0.95, 0.85
+   * - ff_cold
+     - 13
+     - 11 to 16
+     - 1.81
+     - 8.4 (13 codes to the bottom)
+     - -2.06 to +1.71
+     - -0.14, 1.28
+
+The nominal edge errors were -1.16 % (ss_hot) and -1.25 % (ff_cold). Over the samples, enable_cycles was 14.01
+to 14.12 at ss_hot and 10.28 to 10.38 at ff_cold, THD -58.2 to -55.3 dBc and -68.4 to -62.6 dBc, attenuation at
+3 MHz 29.66 to 30.24 dB and 30.06 to 30.91 dB, and ripple 0.51 to 0.52 dB and 0.55 to 0.60 dB. With eight
+samples the sigmas are rough. The one-sided 95 % upper bound on the ff_cold sigma is about 3.3 codes, which
+would ask for 12.8 codes, and the nominal 13 just clears it.
+
+Calibrated edge of the extracted filter
+---------------------------------------
+
+With the extracted gm_cell in all nine places, the calibrated edge sat low at most corners (schematic of the
+other blocks, same runs as above but with the ladder units at 10 um): -2.11 % at ff_cold, -2.01 % at ss_hot,
++0.49 % at ss_cold and -3.16 % at the crossing ff_hot_low, with the ss_hot samples between -2.84 and -1.98 %.
+These runs do not separate the causes (the cells' extracted capacitance on the ladder nodes against the
+master's, and the cell's lag, which moves with the corner). Every
+ladder unit (the floating capacitors and the capacitors to vss) is now 9.95 um, 1 % smaller than the master's
+10 um unit, which raised the edge by about 0.9 % at every corner (-1.25 % at ff_cold, -1.16 % at ss_hot,
++1.38 % at ss_cold and -2.30 % at ff_hot_low). The spread over the corners, about 3.7 %, stays. It follows the
+cell's lag at 1 MHz, which is still open.
+
+Crossings
+---------
+
+`make crossings` runs each block's shortest bench in crossings/achora.toml, outside CI, at slow and cold
+(ss_cold), fast and hot at 1.62 V (ff_hot_low), and passives against transistors (ss at 1.62 V with res and
+cap low, at 0 and 85 C; ff at 1.98 V with res and cap high, at 0 and 85 C). The figures below are from that
+run on commit f0711f7 (extracted gm_cell in all nine places, other blocks schematic). The run had not finished
+when these figures were taken: master_trial had finished at ss_cold and ff_hot_low only, and the 100 us ramp
+of the startup bench (startup_ramp) had not started. Both stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cal code, edge (%)
+     - THD (dBc), atten. (dB)
+     - gm_loops assist_pm, 30 samples (deg)
+     - dc_gain (dB), lag (deg)
+     - startup settle (us), ringing (%)
+     - buffer pm (deg)
+   * - ss_cold
+     - 31, +1.38
+     - -60.9, 29.72
+     - 52.5, 51.6 to 53.0
+     - 65.1, -0.014
+     - 4.27, 0.8
+     - 79.1
+   * - ff_hot_low
+     - 35, -2.30
+     - -65.7, 30.99
+     - 54.6, 53.5 to 55.8
+     - 57.6, -0.135
+     - 3.41, 0.3
+     - 76.7
+   * - ss_passive_low_cold
+     - 17, -0.27
+     - -65.2, 30.55
+     - 51.5, 49.0 to 52.3
+     - 63.5, -0.249
+     - 3.95, 3.9
+     - 77.0
+   * - ss_passive_low_hot
+     - 39, -1.50
+     - -67.6, 30.72
+     - 54.8, 53.8 to 55.9
+     - 59.2, -0.144
+     - 3.84, 0.2
+     - 76.6
+   * - ff_passive_high_cold
+     - 26, -0.94
+     - -67.5, 30.39
+     - 52.5, 51.7 to 52.8
+     - 67.9, +0.002
+     - 3.37, 0.2
+     - 79.1
+   * - ff_passive_high_hot
+     - 49, -1.28
+     - -75.2, 30.19
+     - 52.0, 51.3 to 52.6
+     - 66.9, +0.167
+     - 4.06, 0.2
+     - 79.4
+
+Every row of the specification holds at every crossing, and enable_cycles stays at 14.1 or less. The
+comparator decides both signs of 0.35 mV in 1.16 ns or less, the switches stay at 6.19 kOhm or less with a
+precharge residue of 0.19 mV or less (ff with passives high), and master_trial reads k_error_pct +0.18 %
+(ss_cold) and +0.03 % (ff_hot_low) with the right sign at both ends of the range. Two of the design review's
+own rows, both already open at the five corners, miss at crossings: the DC gain of node 1 is 57.6 dB at
+ff_hot_low and 59.2 dB at ss_passive_low_hot against the plan's 60 dB, and the lag of a cell in place reaches
+-0.249 deg at ss_passive_low_cold. The calibrated edge, which both of them move, stays within -2.30 to +1.38 %.
+
+The second calibration after done ended one code away from the first at ff_hot (35 against 36, signoff run of
+commit 27f58b7), because that corner's trial sits on a threshold between two codes. Both codes are valid
+results of the search.

@@ -25,7 +25,7 @@ First review
      - critical
      - Phase error within 0.1 degree at 1 MHz at every corner, DC gain 60 dB or more, assistant amplifiers of
        150 MHz or more into the cascode gate.
-     - gm_loops phase_error_deg and dc_gain_db at every corner; cal edge_error_pct. Open: phase_error_deg spans -0.152 (ff_cold) to +0.120 (ss_hot), dc_gain_db 59.9 at ss_hot; edge within 0.8 % of 1.0 MHz at every corner (cal, schematic).
+     - gm_loops phase_error_deg and dc_gain_db at every corner; cal edge_error_pct. Open: phase_error_deg spans -0.200 (ff_cold) to +0.168 (ss_hot), dc_gain_db 59.7 at ss_hot (gm_loops, extracted gm_cell); calibrated edge -1.52 to +1.38 % at every corner (cal, .ci/run of 27f58b7).
    * - DR2
      - With the cell's inversion unaccounted for, the node 1 and node 2 loop has no inversion and the outputs
        rail, and in the master every trial reads negative.
@@ -75,7 +75,7 @@ First review
      - serious
      - startup runs in pin mode; the cal bench measures enable_cycles and repeats calibration after a second
        reset.
-     - startup settle_us at every corner; cal enable_cycles and recal_code. Met: settle_us 4.1 or less at every corner (startup); enable_cycles 13.7 or less and recal_code equal to code at every corner (cal, schematic).
+     - startup settle_us at every corner; cal enable_cycles and recal_code. Met: settle_us 4.3 or less at every corner (startup); enable_cycles 14.1 or less at every corner, and recal_code equal to code except at ff_hot, where it is one code away on a threshold (cal, extracted gm_cell, .ci/run of 27f58b7).
    * - DR10
      - The StrongARM must regenerate at ss_cold, 1.62 V, where the pfet and nfet thresholds add to about the
        supply.
@@ -133,21 +133,25 @@ through mismatch and through the layout still to come, and found the cases below
      - serious
      - The tuning range is widened to 0.083 to 0.29 V at 2.0 % a code (reviewed below as an architecture
        change), so the nominal code lies at least three sigma plus three codes from either end.
-     - make mismatch_cal (8 samples of cal at ss_hot and ff_cold, extracted gm_cell). STATE_C1
+     - make mismatch_cal (8 samples of cal at ss_hot and ff_cold, extracted gm_cell). Met: ss_hot codes 52 to 54 around 53 (sigma 0.83, 10 codes
+       to the top against 5.5), ff_cold 11 to 16 around 13 (sigma 1.81, 13 codes to the bottom against 8.4).
+       The crossings end on codes 17 to 49 (make crossings).
    * - C2
      - assist_pm was 47.2 deg at ff_cold, and 30 samples of gm_loops at ff_cold spanned 44.4 to 50.5 deg, so
        some samples missed 45 deg. Layout adds capacitance on xa and ga.
      - serious
      - Compensation on ga and gb raised to 150 fF, cross capacitors recentred (147 fF on the extracted cell).
      - The locked assist_pm row of signoff/gm_cell.toml on the extracted cell at every corner, and the own row
-       assist_pm_mismatch (30 samples at ff_cold). STATE_C2
+       assist_pm_mismatch (30 samples at ff_cold). Met: 52.1 to 54.1 deg over the five corners on the extracted cell, and 49.1 to 53.2 deg
+       over the 30 samples at ff_cold (.ci/run of 27f58b7).
    * - C3
      - One of eight ss_hot samples read enable_cycles = 22.0, because its parked master outputs never came
        within 1 mV of vcm, which mismatch alone can prevent.
      - serious
      - enable_cycles judges each parked output (its mean over a clock period) and each bias against its own
        level two cycles before the first precharge, as the startup bench does.
-     - cal enable_cycles at every corner, and its figure on the samples of make mismatch_cal. STATE_C3
+     - cal enable_cycles at every corner, and its figure on the samples of make mismatch_cal. Met: 14.01 to 14.12 cycles on the ss_hot samples and 10.28 to
+       10.38 on the ff_cold samples (make mismatch_cal, extracted gm_cell).
    * - C4
      - Before `make rtl`, the cal bench ran with dead logic and failed with "0 done edges".
      - minor
@@ -157,7 +161,8 @@ through mismatch and through the layout still to come, and found the cases below
      - The startup bench ramps the supply in 1 us while the code pins sit at the full supply.
      - minor
      - benches/startup_ramp.sp ramps the supply in 100 us with the code and park pins following it.
-     - make crossings (crossings/achora.toml, outside CI) at tt and the six crossing corners. STATE_C5
+     - make crossings (crossings/achora.toml, outside CI) at tt and the six crossing corners. Open: the ramp had not run to its end when this table was
+       written. Listed in signoff/pending (crossings_ramp).
    * - R2.2
      - As in the second review.
      - serious
@@ -189,7 +194,9 @@ below. The range was then set to 0.083 to 0.29 V (top 0.29 V) because of F2 and 
      - serious
      - None in the circuit. The lines are worst-case bounds that stack, and the edge without mismatch is
        measured directly at every corner.
-     - cal edge_error_pct at every corner (signoff run signoff/achora.toml). STATE_F1
+     - cal edge_error_pct at every corner (signoff run signoff/achora.toml). Met at the five corners: -1.52 to +1.38 % (.ci/run of
+       27f58b7, extracted gm_cell), after the ladder units were made 1 % smaller. The crossing ff_hot_low
+       reads -2.30 % (make crossings).
    * - F2
      - With the plan's Vth of 0.51 V at ss_hot, the triode rule allows Vtune up to 0.262 V, so the codes
        above about 56 at ss_hot break it and a wider top adds no usable range.
@@ -198,7 +205,7 @@ below. The range was then set to 0.083 to 0.29 V (top 0.29 V) because of F2 and 
        value: gm_loops measured 45 mV beyond the 50 mV rule at ss_hot's calibrated Vtune on the extracted
        cell, so the ceiling there lies about 0.28 V.
      - gm_loops vdsat_margin_mv at every corner; THD of the mismatch samples at ss_hot (make mismatch_cal).
-       STATE_F2
+       The eight ss_hot samples read -58.2 to -55.3 dBc of THD (make mismatch_cal, extracted gm_cell).
    * - F3
      - The plan writes C_m = sqrt(r) Gm T/2 + C_o, but C_o integrates in parallel with C_m, so the drawn
        capacitor must be the target less C_o. As written the threshold moves by about 1.3 %.
@@ -213,11 +220,13 @@ below. The range was then set to 0.083 to 0.29 V (top 0.29 V) because of F2 and 
      - serious
      - None in this change. The built inputs are 80 um2, and the whole calibration is run on mismatch
        samples, which measures the random edge error itself.
-     - make mismatch_cal edge figures; the model, once built, gives the three-sigma residual. STATE_F4
+     - make mismatch_cal edge figures; the model, once built, gives the three-sigma residual. The eight samples at ff_cold gave edges of -2.06 to +1.71 % (sigma 1.28 %), at
+       ss_hot -2.01 to +0.44 % (sigma 0.85 %), extracted gm_cell. The model is not built.
    * - F5
      - The ff_cold sigma of 2.2 codes comes from 8 samples. Its one-sided 95 % upper bound is 3.95 old
        codes, which asks for 13.1 new codes at the bottom, more than the 11.7 that the schematic gives with a
        top of 0.30 V.
      - minor
      - Top lowered to 0.29 V, which moves every code up by 1.7 codes (ff_cold about 13.5 on the schematic).
-     - make mismatch_cal at ff_cold. STATE_F5
+     - make mismatch_cal at ff_cold. Met on 8 samples: nominal code 13 against 8.4 codes from the sample sigma and 12.8 from its
+       95 % upper bound.

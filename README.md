@@ -46,47 +46,61 @@ pins straight into the kit buffers, as the pin-mode multiplexer does with cal_en
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/achora.toml
-BENCH --corner CORNER` runs of 2026-12-23 on the sources as committed with this table. The worst corner is named,
-with the range over the corners that the row covers. A full `signoff run` on a clean clone (`make test`) gave the same
-figures.
+Every figure below comes from transistors, with gm_cell extracted from its drawn layout in all nine places
+(eight ladder cells and the master) and the other blocks on the schematic. Attenuation at 3 MHz, which the
+specification states on extracted cells, comes from the same runs. The figures are from `.ci/run` (`make test`)
+on a clean clone of commit 27f58b7, which ran `signoff run` on signoff/achora.toml and signoff/gm_cell.toml. The
+worst corner is named, with the range over the corners that the row covers.
 
 | Row | Limit | Worst figure | Range | Corners | Bench |
 |---|---|---|---|---|---|
-| Ripple-edge error, code by pins | within ±5 % | +0.79 % | | tt | pins |
-| Ripple-edge error, calibrated | within ±5 % | +1.47 % (ss_cold) | -0.45 to +1.47 % | all five | cal |
+| Ripple-edge error, code by pins (code 30) | within ±5 % | +0.41 % | | tt | pins |
+| Ripple-edge error, calibrated | within ±5 % | -1.52 % (tt) | -1.52 to +1.38 % | all five | cal |
 | Calibration time | ≤ 120 cycles | 95 cycles | 95 | all five | cal |
-| Attenuation at 3 MHz | ≥ 27 dB | 29.8 dB (ss_cold) | 29.8 to 30.5 dB | all five | cal |
-| Passband ripple | ≤ 1.0 dB | 0.54 dB (ff_cold) | 0.50 to 0.54 dB | all five | cal |
-| Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 20.2 mV (tt) | 17.9 to 20.2 mV | tt, ss_cold | offset |
-| THD, 0.4 Vpp, 200 kHz | ≤ -40 dBc (stretch -50) | -57.0 dBc (ss_hot) | -75.6 to -57.0 dBc | all five | cal |
-| Supply current, calibration idle | ≤ 600 uA | 501 uA | | tt | idle |
+| Attenuation at 3 MHz | ≥ 27 dB | 29.7 dB (ss_cold) | 29.7 to 30.8 dB | all five | cal |
+| Passband ripple | ≤ 1.0 dB | 0.57 dB (ff_cold) | 0.50 to 0.57 dB | all five | cal |
+| Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 22.6 mV (tt) | 20.1 to 22.6 mV | tt, ss_cold | offset |
+| THD, 0.4 Vpp, 200 kHz | ≤ -40 dBc (stretch -50) | -56.6 dBc (ss_hot) | -75.8 to -56.6 dBc | all five | cal |
+| Supply current, calibration idle | ≤ 600 uA | 490 uA | | tt | idle |
 | Output noise, 10 kHz to 1 MHz (stretch) | ≤ 150 uVrms | not built (model) | | | model |
 | Model against transistors | within ±3 % | not built (model) | | | model |
-| Assistant loop phase margin | ≥ 45 deg | 47.2 deg (ff_cold) | 47.2 to 55.4 deg | all five | gm_loops |
-| CMFB phase margin, four loops on node 1 | ≥ 45 deg | 62.9 deg (ff_hot) | 62.9 to 66.9 deg | all five | gm_loops |
-| Vtune buffer phase margin | ≥ 45 deg | 77.7 deg (ff_cold) | 77.7 to 79.6 deg | all five | buffer |
-| Start-up from a supply ramp | ≤ 20 us | 4.1 us (ss_cold) | 3.1 to 4.1 us | all five | startup |
+| Assistant loop phase margin | ≥ 45 deg | 52.1 deg (ff_cold) | 52.1 to 54.1 deg | all five | gm_loops |
+| CMFB phase margin, four loops on node 1 | ≥ 45 deg | 65.2 deg (ss_hot) | 65.2 to 69.1 deg | all five | gm_loops |
+| Vtune buffer phase margin | ≥ 45 deg | 76.9 deg (ff_cold) | 76.9 to 79.1 deg | all five | buffer |
+| Start-up from a supply ramp | ≤ 20 us | 4.3 us (ss_hot) | 3.4 to 4.3 us | all five | startup |
 | Logic bench, reset test, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | | sar_bench, sar_flow |
 
 The project's own rows hold the design review's cases:
 
 | Row | Limit | Worst figure | Corners | Bench |
 |---|---|---|---|---|
-| Master and preamplifier enable | ≤ 16 cycles | 13.7 cycles (ss_cold) | all five | cal |
-| Passband gain, code by pins | within ±0.2 dB | -0.004 dB | tt | pins |
-| Output common mode against vcm | within ±25 mV | +0.56 mV | tt | pins |
-| Lag of a cell in place, 1 MHz | within ±0.1 deg | -0.152 deg (ff_cold), unmet | all five | gm_loops |
-| DC gain of node 1 | ≥ 60 dB | 59.9 dB (ss_hot), unmet | all five | gm_loops |
-| Triode headroom margin | ≥ 0 mV | 45 mV (ss_hot) | all five | gm_loops |
-| Common-mode ringing after a 100 mV input step | ≤ 25 % | 3.8 % (ff_cold) | all five | startup |
+| Master and preamplifier enable | ≤ 16 cycles | 14.1 cycles (ss_cold, ss_hot) | all five | cal |
+| Passband gain, code by pins | within ±0.2 dB | -0.007 dB | tt | pins |
+| Output common mode against vcm | within ±25 mV | -0.88 mV | tt | pins |
+| Assistant loop phase margin, 30 mismatch samples | ≥ 45 deg | 49.1 deg | ff_cold | gm_loops |
+| Lag of a cell in place, 1 MHz | within ±0.1 deg | -0.200 deg (ff_cold), +0.168 (ss_hot), unmet | all five | gm_loops |
+| DC gain of node 1 | ≥ 60 dB | 59.7 dB (ss_hot), unmet | all five | gm_loops |
+| Triode headroom margin | ≥ 0 mV | 44.7 mV (ss_hot) | all five | gm_loops |
+| Common-mode ringing after a 100 mV input step | ≤ 25 % | 2.0 % (ff_cold) | all five | startup |
 | Comparator decision with 0.35 mV | ≤ 125 ns, right sign | 1.16 ns | ss_cold | comparator |
 | Calibration switch on-resistance | ≤ 8 kOhm | 6.19 kOhm | ss_cold, ss_hot | switch_ron |
-| Precharge residue | ≤ 0.2 mV | 0.015 mV | ss_cold, ss_hot | switch_ron |
-| Master crossing against k = 1 | within ±0.3 % | -0.18 % (ss_hot) | tt, ss_cold, ss_hot | master_trial |
+| Precharge residue | ≤ 0.2 mV | 0.0144 mV | ss_cold, ss_hot | switch_ron |
+| Master crossing against k = 1 | within ±0.3 % | +0.27 % (tt) | tt, ss_cold, ss_hot | master_trial |
 
-The calibrated codes are 28 (tt), 29 (ss_cold), 55 (ss_hot), 9 (ff_cold) and 35 (ff_hot). signoff/pending lists what
-is open, with reasons.
+The calibrated codes are 29 (tt), 31 (ss_cold), 53 (ss_hot), 13 (ff_cold) and 36 (ff_hot), on a tune DAC of 0.083
+to 0.29 V at 2.0 % a code. `make mismatch_cal` and `make crossings`, which CI does not run, are recorded in
+doc/design_notes.rst. signoff/pending lists what is open, with reasons.
+
+## Layout
+
+gm_cell is drawn by scripts/gm_cell_layout.py (gdstk) into build/gds/gm_cell.gds (`make gds`). It is 66.8 by
+124.8 um, 8335 um2 (gm_cell.area_um2 of the run above), clean in KLayout's and Magic's DRC and matched by netgen.
+The triode pair and the replica share one common-centroid row with dummies at both ends, the assistant input
+pairs are interdigitated, and the three PMOS loads form one common-centroid row.
+
+![gm_cell layout](doc/gm_cell_layout.png)
+
+doc/gm_cell_layout.png is written by scripts/gm_cell_plot.py (`make layout_plot`).
 
 ## Use
 
@@ -105,6 +119,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending, which CI prints.
 
-The verdict today is SIGNOFF OPEN. The rows that miss (the lag of a cell in place and the DC gain of node 1,
-both the design review's own rows) and the parts that are not built yet (the model, the logic's bench and flow,
-the drawn gm_cell, three planted faults, the datasheet and the 2 MHz range) stand in signoff/pending.
+signoff/gm_cell.toml (the drawn cell alone, kind analog) ends SIGNOFF PASS. signoff/achora.toml ends SIGNOFF
+OPEN: the rows that miss (the lag of a cell in place and the DC gain of node 1, both the design review's own
+rows) and the parts that are not built yet (the model, the logic's bench and flow, two planted faults, the
+datasheet and the 2 MHz range) stand in signoff/pending.
