@@ -186,7 +186,8 @@ row (xpd1, xp1a, xp1b, xp1b, xp1a, xpd1) with dummies, and the CMFB sense pair s
 Nets run on met3 spines mirrored about the cell's centre, so that the a and b sides see the same wiring.
 
 The schematic was refolded to the drawn fingers (nf on the assistant inputs and the loads) and lost its wire
-estimates, which the extraction now gives (1181 fF of wiring in all). The extracted cell's lag at 1 MHz moved
+estimates, which the extraction now gives (1181 fF of wiring in all, `signoff run signoff/gm_cell.toml` on commit 635340e). The extracted cell's lag at
+1 MHz moved
 from the schematic's -0.162 to +0.141 deg to -0.201 (ff_cold) to +0.167 deg (ss_hot), and the cross
 capacitors were resized from 134 to 147 fF to centre it. Both figures still miss the plan's 0.1 deg, which
 stays open.
@@ -198,7 +199,9 @@ The first tune DAC ran from 0.093 to 0.27 V at 1.7 % a code. Eight fixed-seed sa
 (schematic) ended on codes 6 to 13 at ff_cold and 54 to 57 at ss_hot, so a three-sigma sample at ff_cold came
 within two codes of the bottom, and the extracted cell was expected to move every code upward. The string now
 runs from 0.083 to 0.29 V at 2.0 % a code (scripts/tune_dac.py), which puts the nominal codes near 13 and 53
-and keeps every trial code the search reaches inside the triode headroom at ss_hot. The typical code by pins
+and keeps the codes that a search at ss_hot reaches (about 0.25 V) below the triode ceiling of about 0.28 V
+that gm_loops implies there (44.7 mV of margin at 0.24 V). The ceiling is an estimate from that margin, not a
+run at the highest code. The typical code by pins
 moved from 28 to 30. The change was reviewed as an architecture change (doc/design_review.rst).
 
 `make mismatch_cal` (8 fixed-seed samples of cal at ss_hot and ff_cold, extracted gm_cell, other blocks
@@ -239,7 +242,7 @@ Calibrated edge of the extracted filter
 ---------------------------------------
 
 With the extracted gm_cell in all nine places, the calibrated edge sat low at most corners (schematic of the
-other blocks, same runs as above but with the ladder units at 10 um): -2.11 % at ff_cold, -2.01 % at ss_hot,
+other blocks, make mismatch_cal and make crossings on commit d354882, with the ladder units at 10 um): -2.11 % at ff_cold, -2.01 % at ss_hot,
 +0.49 % at ss_cold and -3.16 % at the crossing ff_hot_low, with the ss_hot samples between -2.84 and -1.98 %.
 These runs do not separate the causes (the cells' extracted capacitance on the ladder nodes against the
 master's, and the cell's lag, which moves with the corner). Every
@@ -311,7 +314,8 @@ of the startup bench (startup_ramp) had not started. Both stand in signoff/pendi
      - 4.06, 0.2
      - 79.4
 
-Every row of the specification holds at every crossing, and enable_cycles stays at 14.1 or less. The
+Every row of the specification that these benches measure holds at every crossing (offset and idle current
+were not run there), and enable_cycles stays at 14.1 or less. The
 comparator decides both signs of 0.35 mV in 1.16 ns or less, the switches stay at 6.19 kOhm or less with a
 precharge residue of 0.19 mV or less (ff with passives high), and master_trial reads k_error_pct +0.18 %
 (ss_cold) and +0.03 % (ff_hot_low) with the right sign at both ends of the range. Two of the design review's
