@@ -242,7 +242,8 @@ Calibrated edge of the extracted filter
 ---------------------------------------
 
 With the extracted gm_cell in all nine places, the calibrated edge sat low at most corners (schematic of the
-other blocks, make mismatch_cal and make crossings on commit d354882, with the ladder units at 10 um): -2.11 % at ff_cold, -2.01 % at ss_hot,
+other blocks, make mismatch_cal on f093802 and make crossings on d354882, which differ only in the typical code by pins,
+with the ladder units at 10 um): -2.11 % at ff_cold, -2.01 % at ss_hot,
 +0.49 % at ss_cold and -3.16 % at the crossing ff_hot_low, with the ss_hot samples between -2.84 and -1.98 %.
 These runs do not separate the causes (the cells' extracted capacitance on the ladder nodes against the
 master's, and the cell's lag, which moves with the corner). Every
