@@ -258,9 +258,8 @@ Crossings
 `make crossings` runs each block's shortest bench in crossings/achora.toml, outside CI, at slow and cold
 (ss_cold), fast and hot at 1.62 V (ff_hot_low), and passives against transistors (ss at 1.62 V with res and
 cap low, at 0 and 85 C; ff at 1.98 V with res and cap high, at 0 and 85 C). The figures below are from that
-run on commit f0711f7 (extracted gm_cell in all nine places, other blocks schematic). The run had not finished
-when these figures were taken: master_trial had finished at ss_cold and ff_hot_low only, and the 100 us ramp
-of the startup bench (startup_ramp) had not started. Both stand in signoff/pending.
+run on commit f0711f7 (extracted gm_cell in all nine places, other blocks schematic), read from
+build/crossings/blocks.log and build/crossings/ramp.log once both groups had run to their end.
 
 .. list-table::
    :header-rows: 1
@@ -318,11 +317,53 @@ of the startup bench (startup_ramp) had not started. Both stand in signoff/pendi
 Every row of the specification that these benches measure holds at every crossing (offset and idle current
 were not run there), and enable_cycles stays at 14.1 or less. The
 comparator decides both signs of 0.35 mV in 1.16 ns or less, the switches stay at 6.19 kOhm or less with a
-precharge residue of 0.19 mV or less (ff with passives high), and master_trial reads k_error_pct +0.18 %
-(ss_cold) and +0.03 % (ff_hot_low) with the right sign at both ends of the range. Two of the design review's
+precharge residue of 0.19 mV or less (ff with passives high), and master_trial decides the right sign at both
+ends of the range at every crossing (its crossing error is in the table below). Two of the design review's
 own rows, both already open at the five corners, miss at crossings: the DC gain of node 1 is 57.6 dB at
 ff_hot_low and 59.2 dB at ss_passive_low_hot against the plan's 60 dB, and the lag of a cell in place reaches
 -0.249 deg at ss_passive_low_cold. The calibrated edge, which both of them move, stays within -2.30 to +1.38 %.
+
+The master trial and the slow ramp of the same run read as follows. k_error_pct is the trial's crossing against
+Gm T / (2 C_eff) = 1, with the small-signal Gm of the crossing Vtune. The ramp brings the supply up in 100 us
+with the code and park pins following it, and the input common mode steps by 100 mV 30 us after the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - master_trial k_error (%), Vtune at the crossing (mV)
+     - startup_ramp settle after the ramp (us), ringing (%)
+   * - tt
+     - not run at the crossings (+0.27 in the signoff run of 27f58b7)
+     - 0, 0.31
+   * - ss_cold
+     - +0.18, 154.8
+     - 0, 0.80
+   * - ff_hot_low
+     - +0.03, 169.3
+     - 0, 0.33
+   * - ss_passive_low_cold
+     - +0.32, 117.7
+     - 0, 3.90
+   * - ss_passive_low_hot
+     - +0.02, 181.4
+     - 0, 0.22
+   * - ff_passive_high_cold
+     - +0.20, 141.1
+     - 0, 0.22
+   * - ff_passive_high_hot
+     - +0.07, 219.8
+     - 0, 0.21
+
+Every node reaches its operating point before the 100 us ramp ends, at every corner of the ramp, so the slow
+ramp with the pins following the supply raises no start-up fault (C5 of the design review). The master trial
+gives the right decision at both ends of the range everywhere, but its crossing error is +0.32 % at
+ss_passive_low_cold against the design review's 0.3 % (DR5), a miss of 0.02 %. The error grows as the
+crossing Vtune falls and as the temperature falls (+0.02 % at 181 mV and 85 C, +0.32 % at 118 mV and 0 C).
+It moves the calibrated edge by the same fraction, and the cal bench's edge at that crossing is -0.27 %. The
+case stays a row of crossings/achora.toml (crossing_master_crossing) and is listed in signoff/pending
+(crossings_master). Its cause within the trial (window edges, switch charge or large-signal Gm) has not been
+separated yet.
 
 The second calibration after done ended one code away from the first at ff_hot (35 against 36, signoff run of
 commit 27f58b7), because that corner's trial sits on a threshold between two codes. Both codes are valid

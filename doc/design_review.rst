@@ -161,8 +161,8 @@ through mismatch and through the layout still to come, and found the cases below
      - The startup bench ramps the supply in 1 us while the code pins sit at the full supply.
      - minor
      - benches/startup_ramp.sp ramps the supply in 100 us with the code and park pins following it.
-     - make crossings (crossings/achora.toml, outside CI) at tt and the six crossing corners. Open: the ramp had not run to its end when this table was
-       written. Listed in signoff/pending (crossings_ramp).
+     - make crossings (crossings/achora.toml, outside CI) at tt and the six crossing corners. Met: every node at its operating point by the end of the
+       ramp at all seven, common-mode ringing 3.9 % or less (ss_passive_low_cold), make crossings on f0711f7.
    * - R2.2
      - As in the second review.
      - serious
