@@ -362,8 +362,15 @@ ss_passive_low_cold against the design review's 0.3 % (DR5), a miss of 0.02 %. T
 crossing Vtune falls and as the temperature falls (+0.02 % at 181 mV and 85 C, +0.32 % at 118 mV and 0 C).
 It moves the calibrated edge by the same fraction, and the cal bench's edge at that crossing is -0.27 %. The
 case stays a row of crossings/achora.toml (crossing_master_crossing) and is listed in signoff/pending
-(crossings_master). Its cause within the trial (window edges, switch charge or large-signal Gm) has not been
-separated yet.
+(crossings_master).
+
+A first look at its cause ran master_trial at ss_passive_low_cold with the calibration step halved to 0.1 V
+(vstepp 1.05 V, vstepn 0.95 V, the capacitance taken over the halved range), on a scratch copy of the bench.
+The crossing Vtune rose from 117.7 to 118.2 mV, so the trial loses a fixed charge of about 0.45 % of the 0.2 V
+step rather than compressing at large signal, which would have lowered the crossing with the smaller step.
+The effective capacitance read 0.5 % higher over the halved range, which is as large as the miss, so the
+decomposition is approximate. A charge lost at the window edges or by the output switches is the likely
+cause, and it has not been separated further.
 
 The second calibration after done ended one code away from the first at ff_hot (35 against 36, signoff run of
 commit 27f58b7), because that corner's trial sits on a threshold between two codes. Both codes are valid
