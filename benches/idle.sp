@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vrst rst_s 0 {vdd}
 vcal cal_s 0 0
 vcode0 code_in0_s 0 0
-vcode1 code_in1_s 0 0
+vcode1 code_in1_s 0 {vdd}
 vcode2 code_in2_s 0 {vdd}
 vcode3 code_in3_s 0 {vdd}
 vcode4 code_in4_s 0 {vdd}
