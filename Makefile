@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIM := signoff sim signoff/achora.toml
 RTL := rtl/sar.sv rtl/sar_cosim.sv
 
-.PHONY: all deps rtl gds layout_plot gmid cal test pytest signoff pending crossings mismatch_ff_cold mismatch_cal master_trial switch_ron comparator clean
+.PHONY: all deps rtl gds layout_plot datasheet gmid cal test pytest signoff pending crossings mismatch_ff_cold mismatch_cal master_trial switch_ron comparator clean
 
 all: deps rtl gds gmid cal
 
@@ -23,6 +23,12 @@ gds:
 
 layout_plot: gds
 	$(PYTHON) scripts/gm_cell_plot.py build/gds/gm_cell.gds doc/gm_cell_layout.png
+
+# plots of doc/datasheet.rst from a finished signoff run of signoff/achora.toml
+DATASHEET_RUN ?= build/signoff/achora
+
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN)
 
 gmid:
 	$(PYTHON) scripts/gmid.py
