@@ -50,7 +50,9 @@ Every figure below comes from transistors, with gm_cell extracted from its drawn
 (eight ladder cells and the master) and the other blocks on the schematic. Attenuation at 3 MHz, which the
 specification states on extracted cells, comes from the same runs. The figures are from `.ci/run` (`make test`)
 on a clean clone of commit 27f58b7, which ran `signoff run` on signoff/achora.toml and signoff/gm_cell.toml. The
-worst corner is named, with the range over the corners that the row covers.
+worst corner is named, with the range over the corners that the row covers. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) adds the typical figure, the source and the run of every row, and gives
+the pins, the operating conditions, the calibration sequence and plots of the calibrated response.
 
 | Row | Limit | Worst figure | Range | Corners | Bench |
 |---|---|---|---|---|---|
@@ -104,12 +106,13 @@ doc/gm_cell_layout.png is written by scripts/gm_cell_plot.py (`make layout_plot`
 
 ## Use
 
-A fresh machine needs the two commands below, from the project's root.
+A fresh machine needs the first two commands below, from the project's root.
 
 | Command | What it does |
 |---|---|
 | `make` | installs missing Python packages, builds the logic's Icarus image and the gm/ID tables, and runs the calibration at tt, printing the code and the edge |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make datasheet` | writes the datasheet's plots into doc/ from a finished signoff run (build/signoff/achora, or `DATASHEET_RUN=folder`) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
