@@ -48,7 +48,7 @@ def corners():
 
 
 def colour(corner):
-    return COLOURS.get(corner, None)
+    return COLOURS.get(corner)
 
 
 def printed_figures(path, names):
