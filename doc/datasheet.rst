@@ -675,8 +675,10 @@ and with the passives against the transistors (Design notes, Crossings, run on c
 schematic). Every row of the specification that those benches measure holds there (offset and idle current were
 not run). The calibrated edge stays within -2.30 % (ff_hot_low) and +1.38 % (ss_cold). The two unmet design
 review rows miss further there: the DC gain of node 1 is 57.6 dB at ff_hot_low and the lag of a cell reaches
--0.249 deg at ss_passive_low_cold. When those figures were recorded, master_trial had not finished at four of
-the crossings and the 100 us supply ramp had not been run to its end.
+-0.249 deg at ss_passive_low_cold. With a 100 us supply ramp and the code pins following the supply, every node
+reaches its operating point before the ramp ends, at tt and at every crossing. The master trial's crossing
+against k = 1 reads +0.02 to +0.20 % at five crossings and +0.32 % at ss_passive_low_cold, 0.02 % outside the
+design review's 0.3 %.
 
 Layout
 ------
@@ -720,9 +722,9 @@ These items stand in the pending list of the project and are not met or not buil
    * - Logic bench and flow
      - The self-checking bench, the reset test in Icarus, the OpenROAD flow with its setup slack, hold slack and
        routing, and the planted logic fault are not built yet.
-   * - Crossings
-     - master_trial at four crossings and the 100 us supply ramp had not run to their end when the crossings
-       were recorded.
+   * - Master trial at a crossing
+     - +0.321 % at ss_passive_low_cold against the design review's ±0.3 % (make crossings on f0711f7, layout and
+       schematic). The calibrated edge there is -0.27 %.
    * - This datasheet
      - The model's and the logic's rows and the noise plot wait for those parts.
    * - 2 MHz range
