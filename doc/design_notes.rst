@@ -252,6 +252,46 @@ ladder unit (the floating capacitors and the capacitors to vss) is now 9.95 um, 
 +1.38 % at ss_cold and -2.30 % at ff_hot_low). The spread over the corners, about 3.7 %, stays. It follows the
 cell's lag at 1 MHz, which is still open.
 
+Lag and DC gain of a cell in place
+----------------------------------
+
+Two of the design review's own rows stay unmet: the lag of a cell in place at 1 MHz (within ±0.1 deg) and the DC
+gain of node 1 (at least 60 dB). Both move the ladder's response only a little, so the specification's rows
+hold (edge -1.52 to +1.38 %, ripple 0.57 dB or less, in the signoff run of 27f58b7 with the extracted gm_cell).
+Three attempts at each are on record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt
+     - Result
+   * - cell_phase
+     - Cancelling capacitors moved from the outputs to the held drains and centred at 112 fF (Lag of the gm_cell
+       in the ladder)
+     - ladder ripple back to 0.50 dB at tt, lag still spread over the corners (schematic)
+   * - cell_phase
+     - Cross capacitors recentred on the extracted cell with the 150 fF compensation (Assistant margin at ff_cold)
+     - -0.200 deg (ff_cold) to +0.168 deg (ss_hot), extracted gm_cell, .ci/run of 27f58b7
+   * - cell_phase
+     - Larger assistant tail for a faster assistant loop
+     - spread narrowed only to 0.24 deg on the schematic, so the change was not kept
+   * - cell_gain
+     - Loads 72/3 with 160/4 cascodes (Common mode and DC gain of the gm_cell)
+     - from 46 to 56 dB at the hot corners up to 59.7 dB at ss_hot (extracted, .ci/run of 27f58b7)
+   * - cell_gain
+     - Low-threshold loads
+     - lower gain, from their output conductance
+   * - cell_gain
+     - Loads widened to 90/5 (Common-mode feed-forward slowed by the loads)
+     - the feed-forward pole fell until the common mode of nodes 1 and 2 oscillated, so 72/3 was restored
+
+The lag comes from the triode pair's gate-drain capacitance, which changes with Vtune over a 3.5 to 1 range,
+while the cancelling capacitor is fixed, so one value can centre the lag but not hold it within ±0.1 deg at
+both ends of the range. The DC gain is bound by the PMOS loads, which must hold two saturation voltages in the
+0.52 V left between vdd and the output at 1.62 V, and a longer or wider load slows the common-mode feed-forward
+that keeps the ladder stable. Both rows stay printed as unmet with these figures.
+
 Crossings
 ---------
 
