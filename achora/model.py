@@ -150,7 +150,7 @@ def output_noise_density(ladder, freq, current_density):
     """Output noise of uncorrelated cells, each injecting its own output noise current into its node."""
     impedance = np.abs(ladder.transfer_impedance(freq)) ** 2
     power = np.zeros(np.shape(freq))
-    for name, _, destination, _ in LADDER:
+    for _, _, destination, _ in LADDER:
         power += impedance[..., destination - 1] * np.asarray(current_density) ** 2
     return np.sqrt(power)
 

@@ -327,3 +327,217 @@ ff_hot_low and 59.2 dB at ss_passive_low_hot against the plan's 60 dB, and the l
 The second calibration after done ended one code away from the first at ff_hot (35 against 36, signoff run of
 commit 27f58b7), because that corner's trial sits on a threshold between two codes. Both codes are valid
 results of the search.
+
+Model
+-----
+
+achora/model.py describes the calibrated filter at one corner. The ladder is solved as four differential
+nodes (the filter input and nodes 1 to 3), with i = (ip - in)/2 and v = vp - vn. Each gm_cell is a two-port
+stamped with its wiring (straight or crossed) into the nodal matrix:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Form
+     - Taken from
+   * - forward, y21
+     - Gm/2 + jw Cf
+     - Gm at 1 kHz, Cf (lag and feedthrough) at 1 MHz
+   * - input, y11
+     - Gi + jw Ci
+     - 1 kHz and 1 MHz
+   * - reverse, y12
+     - Gr + jw Cr
+     - 1 kHz and 1 MHz
+   * - output, y22
+     - Go + jw Co
+     - 1 kHz and 1 MHz
+
+Each node adds the capacitors of netlist/filter.spice, a floating unit whole and a unit or wire estimate to
+vss a quarter, because both sides carry one. Node 3 adds half of each 0.5 pF load, and the input node is
+driven through the DAC's 1 kOhm a side. With ideal cells and the prototype's C = g Gm/(4 pi fp) the ladder is
+the 0.5 dB Chebyshev prototype (tests/test_model.py).
+
+The master trial ends at V (k - 1) plus the residue V_res that the precharge release leaves on the plates,
+with k = Gm T/(2 C_eff) and V = 0.2 V. The parked cell side shares its charge with the plates as the crossed
+window opens, so with C the plates' differential capacitance and c the cell side's,
+C_eff = 2 (C^2 - c^2)/(2 C + c). The search keeps a trial bit while Gm at that code lies below
+2 C_eff k_th/T, where k_th = 1 + (V_os - V_res)/V and V_os is the comparator's offset. Because C_m is built
+sqrt(r) larger, the code is the nearest one. The model's C_eff at tt, 4.546 pF, lies within 0.2 % of
+master_trial's ceff_pf of 4.537 pF (.ci/run of 27f58b7).
+
+The code step residual is the edge at the code against the edge with Gm at the centre of that code's step,
+and the output-conductance residual the edge with Go against the edge without it. The random residual comes
+from 2000 draws seeded by SIGNOFF_SEED: the Gm of the master cell and of each ladder cell (the assistant
+offsets enter through Gm = K (Vtune + Vos)), the MIM ratio of C_m and of each ladder node, the comparator's
+offset and the offset of the tune DAC with its buffer. Each draw runs the search and solves the ladder.
+residual_3sigma_pct is three times the sigma of the calibrated edge over the draws, and code_sigma the sigma
+of the code.
+
+Output noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent
+in transient. Each cell's output noise current is injected into its node and reaches the output through the
+ladder's transfer impedance, with the cells uncorrelated. noise_uvrms integrates the differential output from
+10 kHz to 1 MHz at zero input. The source resistors and the references' resistors are left out, because
+their noise is the bench's. Noise on the Vtune line moves every Gm together and gives no output at zero
+input, so it is given apart as tune_line_noise_uvrms, the sidebands that it puts on a 0.4 Vpp, 200 kHz tone
+through -f dH/df.
+
+Parameters
+~~~~~~~~~~
+
+benches/model.py measures every parameter at the corner it runs at, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, and writes them to model_parameters.json in its run folder, which the model reads back. A
+missing or garbled file stops the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Simulation
+   * - y11, y12, y21, y22 of gm_cell at 24 Vtune levels from 0.075 to 0.305 V, MIM unit of the ladder and of the master
+     - benches/model_cell.sp, AC with the ports held by ammeters and driven in turn
+   * - Vtune at each of the 64 codes
+     - operating points of bias, tune_dac and dac_buffer, code by pins
+   * - plate and cell-side capacitance of the master, precharge residue
+     - benches/model_master.sp, AC into capp and capn and into the cell side with precharge and park on, at
+       the middle of the trial's range, then a transient of the precharge release
+   * - Gm sigma of a cell, MIM unit sigma, comparator offset sigma, tune DAC offset sigma
+     - one run at the code's Vtune with the kit's mismatch on, 16 cells, 16 units, 8 comparators and 8 tune
+       DACs with buffers, each instance its own draw. The comparator's offset is the preamplifier's output
+       offset over its gain, so the latch's own offset is left out.
+   * - output noise current of a cell, noise on the Vtune line
+     - benches/model_noise.sp, .noise with the sparse solver (KLU breaks .noise), the cell loaded by noiseless
+       1 kOhm resistors and its own output admittance taken out, and tune_dac, dac_buffer and bias driving the
+       nine cells' Vtune inputs
+
+The poly resistors make noise: the DAC output's density at 10 kHz is 0.96 to 0.98 of sqrt(4kT Re Z) at every
+corner run (dac_noise_ratio), and the bench fails outside 0.5 to 2.
+
+Results
+~~~~~~~
+
+The bench then runs the filter on transistors at the model's code, entered by pins, and compares the two
+edges. The figures below are from `signoff sim signoff/achora.toml model --corner X` on commit 3d98080,
+with the extracted gm_cell and the other blocks on the schematic. Edges are errors against 1.0 MHz. The cal
+code is that of the .ci/run of 27f58b7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cal code
+     - Model code
+     - Predicted edge (%)
+     - Transistor edge at the model's code (%)
+     - edge_match_pct
+     - Edge three sigma (%)
+     - Code sigma
+     - Output noise, .noise estimate (uVrms)
+     - Vtune line on a 0.4 Vpp tone (uVrms)
+   * - tt
+     - 29
+     - 30
+     - -0.16
+     - +0.41
+     - -0.57
+     - 2.23
+     - 1.41
+     - 195
+     - 37.4
+   * - ss_cold
+     - 31
+     - 31
+     - +0.72
+     - +1.38
+     - -0.65
+     - 2.11
+     - 1.34
+     - 161
+     - 34.4
+   * - ss_hot
+     - 53
+     - 54
+     - +0.29
+     - +0.64
+     - -0.35
+     - 1.81
+     - 0.91
+     - 154
+     - 24.5
+   * - ff_cold
+     - 13
+     - 14
+     - +0.21
+     - +0.71
+     - -0.50
+     - 2.48
+     - 1.91
+     - 242
+     - 48.0
+   * - ff_hot
+     - 36
+     - 36
+     - -1.22
+     - -1.01
+     - -0.21
+     - 2.10
+     - 1.23
+     - 231
+     - 36.5
+
+The model's code equals the cal bench's at ss_cold and ff_hot and is one above it at tt, ss_hot and ff_cold,
+where the transistors' edge at the model's code stays within +0.41 to +0.71 %. The cause was not isolated.
+The model leaves out the charge of the window and park switches and the timing of the windows, which
+master_trial measures as k_error_pct (+0.27 % at tt, 27f58b7).
+
+The comparison with `make mismatch_cal` (8 samples a corner, commit f0711f7) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code sigma, model
+     - Code sigma, 8 samples
+     - Edge three sigma, model (%)
+     - Edge three sigma, 8 samples (%)
+   * - ss_hot
+     - 0.91
+     - 0.83
+     - 1.81
+     - 2.55
+   * - ff_cold
+     - 1.91
+     - 1.81
+     - 2.48
+     - 3.84
+
+The code spread agrees. It comes mostly from the tune DAC and buffer offset (4.0 mV sigma at every corner),
+which moves the master and the filter together and so hardly moves the edge. The model's edge spread is 29 to
+35 % below the samples' at both corners, so the edge residual does not agree. With 8 samples the 95 %
+interval of a sigma runs from about 0.66 to 2.0 times the figure. The ss_hot figure lies inside it and the
+ff_cold figure just below it. The model leaves out the mismatch of the cells' lag and output conductance and
+the latch's offset, which may account for part of the difference. This was not run further.
+
+Output noise misses the stretch limit of 150 uVrms at every corner run, from 154 uVrms at ss_hot to
+242 uVrms at ff_cold (a .noise estimate). A cell's differential output noise current, (ip - in)/2, is about
+2.3 pA/rtHz at 1 MHz at tt.
+A breakdown by device was not run, because the extracted cell renumbers its devices.
+
+Failures met while building the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first master run read 1.18 pF on the cell side, against about 0.2 pF a side in master_trial. The
+references' 1 pF capacitors, seen through the park switches and their 1 kOhm resistors, appeared as
+capacitance. The bench now shorts the reference resistors for the AC, so that the switches leave only a real
+part.
+
+The first ladder counted a unit to vss as half of its capacitance, twice the right weight, and put the model's
+edge 12.7 % below the transistors' at tt. Each side carries its own unit, so a unit counts a quarter.
+
+`ac lin 2 1k 1meg` gave one point, not two, and the cell's 1 MHz terms failed. The deck now uses
+`ac dec 1 1k 1meg` and reads the first and fourth points.
+
+The first Monte Carlo drew only the cells, capacitors and comparator, and gave a code sigma of 0.50 at ff_cold
+against 1.81 for the samples. Eight tune DACs with buffers in the mismatch run showed 4.0 mV of Vtune sigma,
+about two codes at ff_cold, and the model now draws it.

@@ -50,7 +50,8 @@ Every figure below comes from transistors, with gm_cell extracted from its drawn
 (eight ladder cells and the master) and the other blocks on the schematic. Attenuation at 3 MHz, which the
 specification states on extracted cells, comes from the same runs. The figures are from `.ci/run` (`make test`)
 on a clean clone of commit 27f58b7, which ran `signoff run` on signoff/achora.toml and signoff/gm_cell.toml. The
-worst corner is named, with the range over the corners that the row covers.
+worst corner is named, with the range over the corners that the row covers. The model's rows come instead from
+`signoff sim signoff/achora.toml model` at each corner on commit 3d98080, with the same cells.
 
 | Row | Limit | Worst figure | Range | Corners | Bench |
 |---|---|---|---|---|---|
@@ -62,8 +63,8 @@ worst corner is named, with the range over the corners that the row covers.
 | Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 22.6 mV (tt) | 20.1 to 22.6 mV | tt, ss_cold | offset |
 | THD, 0.4 Vpp, 200 kHz | ≤ -40 dBc (stretch -50) | -56.6 dBc (ss_hot) | -75.8 to -56.6 dBc | all five | cal |
 | Supply current, calibration idle | ≤ 600 uA | 490 uA | | tt | idle |
-| Output noise, 10 kHz to 1 MHz (stretch) | ≤ 150 uVrms | not built (model) | | | model |
-| Model against transistors | within ±3 % | not built (model) | | | model |
+| Output noise, 10 kHz to 1 MHz (stretch), .noise estimate | ≤ 150 uVrms | 242 uVrms (ff_cold), unmet | 154 to 242 uVrms | all five | model |
+| Model's edge against the transistors' | within ±3 % | -0.65 % (ss_cold) | -0.65 to -0.21 % | all five | model |
 | Assistant loop phase margin | ≥ 45 deg | 52.1 deg (ff_cold) | 52.1 to 54.1 deg | all five | gm_loops |
 | CMFB phase margin, four loops on node 1 | ≥ 45 deg | 65.2 deg (ss_hot) | 65.2 to 69.1 deg | all five | gm_loops |
 | Vtune buffer phase margin | ≥ 45 deg | 76.9 deg (ff_cold) | 76.9 to 79.1 deg | all five | buffer |
@@ -86,6 +87,7 @@ The project's own rows hold the design review's cases:
 | Calibration switch on-resistance | ≤ 8 kOhm | 6.19 kOhm | ss_cold, ss_hot | switch_ron |
 | Precharge residue | ≤ 0.2 mV | 0.0144 mV | ss_cold, ss_hot | switch_ron |
 | Master crossing against k = 1 | within ±0.3 % | +0.27 % (tt) | tt, ss_cold, ss_hot | master_trial |
+| Calibrated edge predicted by the model, no mismatch | within ±3 % | -1.22 % (ff_hot) | all five | model |
 
 The calibrated codes are 29 (tt), 31 (ss_cold), 53 (ss_hot), 13 (ff_cold) and 36 (ff_hot), on a tune DAC of 0.083
 to 0.29 V at 2.0 % a code. `make mismatch_cal` and `make crossings`, which CI does not run, are recorded in
@@ -121,5 +123,5 @@ pending list, signoff/pending, which CI prints.
 
 signoff/gm_cell.toml (the drawn cell alone, kind analog) ends SIGNOFF PASS. signoff/achora.toml ends SIGNOFF
 OPEN: the rows that miss (the lag of a cell in place and the DC gain of node 1, both the design review's own
-rows) and the parts that are not built yet (the model, the logic's bench and flow, two planted faults, the
-datasheet and the 2 MHz range) stand in signoff/pending.
+rows, and the stretch row on output noise) and the parts that are not built yet (the logic's bench and flow,
+the planted logic fault, the datasheet and the 2 MHz range) stand in signoff/pending.
