@@ -19,7 +19,7 @@ def load_table(path, columns, min_rows=2):
         raise MeasureError(f"{path}: no such file")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         fields = line.split()
         if len(fields) != columns:
