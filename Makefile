@@ -3,13 +3,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIM := signoff sim signoff/achora.toml
 RTL := rtl/sar.sv rtl/sar_cosim.sv
 
-.PHONY: all deps rtl gds layout_plot gmid cal test pytest signoff pending crossings mismatch_ff_cold mismatch_cal master_trial switch_ron comparator clean
+.PHONY: all deps rtl gds layout_plot gmid cal test pytest signoff pending sar_bench sar_flow crossings mismatch_ff_cold mismatch_cal master_trial switch_ron comparator clean
 
 all: deps rtl gds gmid cal
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in signoff ngspice iverilog vvp yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in signoff ngspice iverilog vvp yosys openroad; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 rtl: build/rtl/sar.vvp
 
@@ -43,6 +43,13 @@ signoff: rtl gds
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# the logic's testbench in Icarus, and the OpenROAD flow (build/sar_bench, build/sar_flow)
+sar_bench:
+	$(PYTHON) scripts/sar_bench.py
+
+sar_flow:
+	$(PYTHON) scripts/sar_flow.py
 
 # design-review cases that are not rows of the specification; results go to doc/design_notes.rst
 master_trial: rtl gds

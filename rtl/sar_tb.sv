@@ -1,0 +1,330 @@
+`timescale 1ns/1ps
+
+module sar_tb;
+
+  localparam real PERIOD    = 250.0;
+  localparam real RATIO     = 1.020;
+  localparam real STEP_V    = 0.2;
+  localparam real LATCH_NS  = 2.0;
+  localparam int  DONE_EDGE = 95;
+  localparam int  WAKE      = 16;
+  localparam int  BIT_STEPS = 13;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'bx;
+  logic       cal_en = 1'b1;
+  logic       comp = 1'bx;
+  logic [5:0] code_in = '0;
+
+  logic [5:0] code;
+  logic       done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe;
+
+  sar dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  int failures = 0;
+  int searches = 0;
+  int releases = 0;
+  int logged_bits = 0;
+  int log_file;
+
+  task automatic fail(input string message);
+    failures++;
+    if (failures <= 30)
+      $display("FAIL at %0.3f ns: %s", $realtime, message);
+  endtask
+
+  // reset test: every output known from the first assertion of reset on
+  logic [14:0] outputs;
+  logic [14:0] unknown_mask = '0;
+  bit          reset_seen = 0;
+
+  assign outputs = {code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe};
+
+  always @(negedge rst_n) reset_seen = 1;
+
+  always @(outputs or posedge reset_seen) begin
+    if (reset_seen)
+      fork
+        begin
+          #0.01;
+          for (int i = 0; i < 15; i++)
+            if ($isunknown(outputs[i]) && !unknown_mask[i]) begin
+              unknown_mask[i] = 1'b1;
+              fail($sformatf("output bit %0d of {code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe} is %b",
+                             i, outputs[i]));
+            end
+        end
+      join_none
+  end
+
+  // rising edges since reset release
+  int edges = 0;
+
+  always @(posedge clk)
+    if (rst_n === 1'b1 && cal_en === 1'b1)
+      edges++;
+
+  always @(negedge rst_n) edges = 0;
+
+  // master integrator and comparator
+  real target = 0.0;
+  bit  tie_high = 1'b1;
+  real plate = 0.0;
+  real opened = 0.0;
+
+  function automatic real gain_ratio(input logic [5:0] trial);
+    return RATIO ** trial / (RATIO ** 0.5 * RATIO ** target);
+  endfunction
+
+  function automatic real input_sign();
+    if (sel_pos && sel_neg) return 0.0;
+    if (sel_pos) return 1.0;
+    if (sel_neg) return -1.0;
+    return 0.0;
+  endfunction
+
+  always @(posedge pre) plate = -STEP_V;
+  always @(negedge pre) plate = -STEP_V;
+
+  always @(posedge win_s or posedge win_c) opened = $realtime;
+
+  always @(negedge win_s)
+    plate += gain_ratio(code) * STEP_V * input_sign() * ($realtime - opened) / PERIOD;
+
+  // the second half-window drives the capacitor crossed
+  always @(negedge win_c)
+    plate -= gain_ratio(code) * STEP_V * input_sign() * ($realtime - opened) / PERIOD;
+
+  always @(posedge strobe) begin
+    logic decision;
+    if (plate > 1e-9) decision = 1'b1;
+    else if (plate < -1e-9) decision = 1'b0;
+    else decision = tie_high;
+    comp <= #(LATCH_NS) decision;
+  end
+
+  // expected sequence, sampled in the middle of every half period
+  logic [5:0] reference_code;
+  logic [5:0] trial_code;
+  logic       comp_at_register;
+  int         done_edge;
+
+  task automatic expect_bit(input string name, input logic seen, input logic wanted);
+    if (seen !== wanted)
+      fail($sformatf("%s is %b, expected %b (edge %0d, %s phase)", name, seen, wanted, edges, clk ? "high" : "low"));
+  endtask
+
+  task automatic check_idle(input logic [5:0] wanted_code);
+    expect_bit("done", done, 1'b0);
+    expect_bit("en_cal", en_cal, 1'b0);
+    expect_bit("pre", pre, 1'b0);
+    expect_bit("win_s", win_s, 1'b0);
+    expect_bit("win_c", win_c, 1'b0);
+    expect_bit("park", park, 1'b1);
+    expect_bit("strobe", strobe, 1'b0);
+    expect_bit("sel_pos", sel_pos, 1'b0);
+    expect_bit("sel_neg", sel_neg, 1'b0);
+    if (code !== wanted_code)
+      fail($sformatf("code is %b, expected %b while idle", code, wanted_code));
+  endtask
+
+  task automatic check_search(input bit high);
+    int  n, step, bit_index;
+    bit  searching;
+    n = edges;
+    searching = n > WAKE && n < DONE_EDGE;
+    step = (n - WAKE - 1) % BIT_STEPS;
+    bit_index = 5 - (n - WAKE - 1) / BIT_STEPS;
+
+    // register and log, once a bit
+    if (high && searching && step == 0) begin
+      reference_code[bit_index] = 1'b1;
+      trial_code = reference_code;
+    end
+    if (high && searching && step == 12) begin
+      reference_code[bit_index] = !comp_at_register;
+      $fdisplay(log_file, "%0d %0.2f %0d %0d %0d %0d", releases, target, bit_index, trial_code,
+                comp_at_register, code[bit_index]);
+      logged_bits++;
+    end
+    if (!high && searching && step == 11)
+      comp_at_register = comp;
+    if (high && done === 1'b1 && done_edge < 0)
+      done_edge = n;
+
+    expect_bit("pre", pre, searching && (high ? (step == 7 || step == 8) : (step == 6 || step == 7)));
+    expect_bit("win_s", win_s, searching && high && step == 9);
+    expect_bit("win_c", win_c, searching && !high && step == 10);
+    expect_bit("park", park, !(searching && ((high && step == 9) || (!high && step == 10))));
+    expect_bit("strobe", strobe, searching && high && step == 11);
+    expect_bit("sel_pos", sel_pos, searching && (step == 8 || step == 9));
+    expect_bit("sel_neg", sel_neg, searching && (step == 10 || step == 11));
+    expect_bit("done", done, n >= DONE_EDGE);
+    expect_bit("en_cal", en_cal, n < DONE_EDGE);
+    if (code !== reference_code)
+      fail($sformatf("code is %b, expected %b (edge %0d)", code, reference_code, n));
+  endtask
+
+  always @(posedge clk or negedge clk) begin
+    bit high;
+    high = clk;
+    #(PERIOD / 4);
+    if (rst_n === 1'b0)
+      check_idle(cal_en ? 6'b100000 : code_in);
+    else if (rst_n === 1'b1 && cal_en === 1'b0)
+      check_idle(code_in);
+    else if (rst_n === 1'b1 && cal_en === 1'b1)
+      check_search(high);
+  end
+
+  // window order within a bit, counted from the pulses themselves
+  int pre_pulses, first_windows, second_windows, strobes;
+  real pre_end, first_end, second_start, second_end, strobe_start;
+
+  always @(negedge pre) begin pre_end = $realtime; pre_pulses++; end
+  always @(negedge win_s) begin first_end = $realtime; first_windows++; end
+  always @(posedge win_c) second_start = $realtime;
+  always @(negedge win_c) begin second_end = $realtime; second_windows++; end
+
+  always @(posedge strobe) begin
+    strobe_start = $realtime;
+    strobes++;
+    if (!(pre_end < first_end && first_end < second_start && second_end <= strobe_start))
+      fail("precharge, first window, second window and strobe out of order");
+    if (second_start - first_end != PERIOD)
+      fail($sformatf("park between the windows lasts %0.3f ns", second_start - first_end));
+    if (pre_pulses != 1 || first_windows != 1 || second_windows != 1 || strobes != 1)
+      fail($sformatf("%0d precharge, %0d first, %0d second windows and %0d strobes in one bit",
+                     pre_pulses, first_windows, second_windows, strobes));
+    pre_pulses = 0;
+    first_windows = 0;
+    second_windows = 0;
+    strobes = 0;
+  end
+
+  always @(posedge win_s or posedge win_c or posedge strobe)
+    if (pre === 1'b1)
+      fail("a window or the strobe opens during precharge");
+
+  // one search from reset release to edge 100
+  task automatic release_reset();
+    @(negedge clk);
+    #40;
+    reference_code = 6'b100000;
+    done_edge = -1;
+    pre_pulses = 0;
+    first_windows = 0;
+    second_windows = 0;
+    strobes = 0;
+    releases++;
+    rst_n = 1'b1;
+  endtask
+
+  task automatic assert_reset();
+    #17;
+    rst_n = 1'b0;
+    #1;
+    if (code !== (cal_en ? 6'b100000 : code_in) || {done, en_cal, pre, win_s, win_c, strobe, sel_pos, sel_neg} !== '0 || park !== 1'b1)
+      fail("outputs not at their reset values right after reset");
+  endtask
+
+  task automatic search(input real target_code, input bit tie, input int expected);
+    target = target_code;
+    tie_high = tie;
+    release_reset();
+    wait (edges == DONE_EDGE + 5);
+    @(negedge clk);
+    searches++;
+    if (code !== 6'(expected))
+      fail($sformatf("target %0.2f ended at code %0d, expected %0d", target_code, code, expected));
+    if (done_edge != DONE_EDGE)
+      fail($sformatf("target %0.2f raised done at edge %0d", target_code, done_edge));
+    assert_reset();
+    repeat (2) @(negedge clk);
+  endtask
+
+  initial begin
+    string log_name;
+    if (!$value$plusargs("log=%s", log_name))
+      log_name = "sar.log";
+    log_file = $fopen(log_name, "w");
+    if (log_file == 0) begin
+      $display("cannot open %s", log_name);
+      $finish;
+    end
+    $fdisplay(log_file, "search target bit trial comp kept");
+
+    // power-up with reset unknown, then asserted
+    #20 rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+
+    // pin mode
+    cal_en = 1'b0;
+    #40 rst_n = 1'b1;
+    for (int i = 0; i < 6; i++) begin
+      code_in = 6'(1 << i) ^ 6'b101010;
+      repeat (5) @(negedge clk);
+    end
+    code_in = 6'b111111;
+    repeat (30) @(negedge clk);
+    assert_reset();
+    cal_en = 1'b1;
+    @(negedge clk);
+
+    // every code
+    for (int k = 0; k < 64; k++)
+      search(k, 1'b1, k);
+
+    // exactly on a threshold, both ways of a tie
+    for (int k = 0; k < 63; k++) begin
+      search(k + 0.5, 1'b1, k);
+      search(k + 0.5, 1'b0, k + 1);
+    end
+
+    // near thresholds and past both ends
+    search(20.3, 1'b1, 20);
+    search(20.7, 1'b1, 21);
+    search(0.49, 1'b1, 0);
+    search(62.51, 1'b1, 63);
+    search(-2.0, 1'b1, 0);
+    search(66.0, 1'b1, 63);
+
+    // reset at an arbitrary point of bit 4, then a full search
+    target = 50.0;
+    release_reset();
+    wait (edges == 40);
+    assert_reset();
+    repeat (3) @(negedge clk);
+    search(13.0, 1'b1, 13);
+
+    // reset while the first window of bit 2 is open
+    target = 7.0;
+    release_reset();
+    wait (edges == WAKE + 1 + 3 * BIT_STEPS + 9);
+    #30;
+    if (win_s !== 1'b1)
+      fail("first window of bit 2 not open when reset is asserted");
+    rst_n = 1'b0;
+    #1;
+    if (win_s !== 1'b0 || park !== 1'b1)
+      fail("reset leaves the first window open");
+    repeat (3) @(negedge clk);
+    search(58.0, 1'b1, 58);
+
+    $fclose(log_file);
+    $display("searches = %0d", searches);
+    $display("logged_bits = %0d", logged_bits);
+    $display("unknown_outputs = %0d", $countones(unknown_mask));
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #50ms;
+    $display("bench timed out");
+    $fatal(1);
+  end
+
+endmodule
