@@ -35,7 +35,7 @@ def figures(work):
     route_errors = metric(route, "detailedroute__route__drc_errors")
     antenna_nets = metric(route, "detailedroute__antenna__violating__nets")
 
-    # the router writes its marker file only when violations remain
+    # the router's own list must agree with its count
     if drc.exists() and drc.read_text().strip() and route_errors == 0:
         raise FlowError(f"{drc} lists violations that the metrics do not count")
 
