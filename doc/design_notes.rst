@@ -106,8 +106,9 @@ Logic clock gating in the master
 --------------------------------
 
 The logic gates the clock into the two windows and the strobe (win_s = clk and en_s, win_c = not clk and en_c,
-strobe = clk and en_strobe), with every enable changing half a period away from the edges it gates, so both ends of
-both windows are clock edges through the same path.
+strobe = clk and en_strobe). en_s and en_strobe change on the falling edge and en_c on the rising edge, each
+while its gate's clock input holds the gate closed, so both ends of both windows are clock edges through the same
+path as long as the enable reaches the gate after the clock edge (see Logic below).
 
 Common-mode feed-forward slowed by the loads
 --------------------------------------------
@@ -327,3 +328,191 @@ ff_hot_low and 59.2 dB at ss_passive_low_hot against the plan's 60 dB, and the l
 The second calibration after done ended one code away from the first at ff_hot (35 against 36, signoff run of
 commit 27f58b7), because that corner's trial sits on a threshold between two codes. Both codes are valid
 results of the search.
+
+Logic
+-----
+
+The sequencer and SAR register (rtl/sar.sv) are checked in Icarus by a self-checking testbench (rtl/sar_tb.sv)
+and are taken through the kit's stock OpenROAD flow (ORFS) by scripts/sar_flow.py. Both run as command benches of
+signoff/achora.toml with no analog corner (sar_bench and sar_flow). rtl/sar.sv was not changed.
+
+Testbench
+~~~~~~~~~
+
+The testbench models the master and the comparator behaviourally. The trial code's Gm grows by r = 1.020 a code,
+and the master's capacitor is sized for √r times the target's Gm. The plates are precharged to -0.2 V while pre
+is high, and each window adds k·0.2 V times its measured share of the period, with the sign of the input that
+sel_pos or sel_neg selects and the second window crossed. A window that is missing, misplaced or wrongly signed
+therefore moves the decision. The comparator decides on the rising edge of the strobe and its latch output follows
+2 ns later. An exact tie is read high or low, as the case asks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Searches
+     - Expected code
+   * - every target code from 0 to 63
+     - 64
+     - the target
+   * - target exactly on the threshold between n and n + 1 (n = 0 to 62), tie read high and read low
+     - 126
+     - n and n + 1
+   * - targets 20.3, 20.7, 0.49, 62.51, -2 and 66
+     - 6
+     - 20, 21, 0, 63, 0, 63
+   * - reset at an arbitrary point of bit 4, then a search to 13
+     - 1
+     - 13
+   * - reset while the first window of bit 2 is open, then a search to 58
+     - 1
+     - 58
+
+In the middle of every half period the testbench compares pre, win_s, win_c, park, strobe, sel_pos, sel_neg,
+done, en_cal and code with the sequence counted in rising edges from reset release. Bit i (from bit 5) starts at
+edge 17 + 13·i. pre is high from the falling edge of its step 6 to that of step 8, win_s is the high phase of step
+9, park holds for one period, win_c is the low phase of step 10, the strobe is the high phase of step 11 and the
+register takes the decision at step 12. The testbench also counts one precharge, one of each window and one
+strobe in every bit, checks their order from the pulses themselves, and checks the final code and that done rises
+at edge 95. In pin mode (cal_en low) the code must follow code_in with every control idle. Every mismatch adds
+to failures.
+
+For the reset test, reset is unknown for the first 20 ns and then asserted, and comp is unknown until the first
+strobe. From the first assertion of reset on, every change of the 15 output bits is checked 10 ps later, and
+unknown_outputs counts the output bits ever seen at X or Z. Each reset also checks the reset values 1 ns after it
+is asserted (code 100000 with cal_en high, park high, every other control low).
+
+The testbench writes a SAR log with one line per decision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Contents
+   * - search
+     - count of reset releases
+   * - target
+     - target code of the behavioural master
+   * - bit
+     - bit under trial, 5 to 0
+   * - trial
+     - code during the trial
+   * - comp
+     - comparator result that the register reads
+   * - kept
+     - the bit in the logic's code after the register edge
+
+achora/sarlog.py reads the log, rejects one that is missing, garbled or out of order, and lists every decision
+whose kept value is not the inverse of its comparator result, because a high result must clear the bit.
+scripts/sar_bench.py adds those decisions to the testbench's failures. tests/test_sarlog.py reads a correct log, a
+log with the decision of bit 4 inverted (tests/cases/), and garbled and missing logs.
+
+`signoff sim signoff/achora.toml sar_bench` on commit 39f99d2 gave failures = 0 and unknown_outputs = 0 over 198
+searches and 1192 logged decisions, in 5 s.
+
+Eight single edits of rtl/sar.sv were run through the testbench on scratch copies, outside CI, before the planted
+fault was chosen. Each one failed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edit
+     - Testbench failures
+     - Log contradictions
+   * - comparator polarity inverted
+     - 28606
+     - 1192
+   * - decision of bit 2 inverted
+     - 13068
+     - 198
+   * - strobe one period early
+     - 5164
+     - 0
+   * - done one period late
+     - 990
+     - 0
+   * - pre without a reset value
+     - 6 (unknown_outputs 1)
+     - 0
+   * - park from win_s alone
+     - 1192
+     - 0
+   * - precharge of one period
+     - 2388
+     - 0
+   * - wake-up of 15 cycles
+     - 30421
+     - 0
+
+The planted fault tests/faults/comparator_polarity_inverted.patch, applied to a copy of commit 39f99d2, gave
+failures = 29798 from scripts/sar_bench.py (the first edit above plus its log contradictions).
+
+Flow
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - platform, front end
+     - sky130hd, read_slang
+   * - clock
+     - clk, 250 ns
+   * - CORNERS
+     - slow (sky130_fd_sc_hd__ss_100C_1v60), fast (sky130_fd_sc_hd__ff_n40C_1v95)
+   * - derate
+     - 0.95 early, 1.05 late
+   * - generated clocks
+     - win_s, win_c (inverted), strobe and park, each combinational from clk on its port
+   * - input delay
+     - comp 125 ns, rst_n, cal_en and code_in 50 ns, minimum 0
+   * - output delay
+     - code, done, en_cal, sel_pos, sel_neg and pre 50 ns, minimum 0, 20 fF load
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 30 %, 0.55
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+   * - repair after the tree
+     - SKIP_CTS_REPAIR_TIMING = 1, then flow/post_cts.tcl sources the SDC with propagated clocks and repairs
+   * - NUM_CORES
+     - 2
+
+The slow Liberty is at 1.60 V and 100 C and the fast one at 1.95 V and -40 C, so they enclose the specified 1.62
+to 1.98 V and 0 to 85 C. comp is read half a period after the strobe sets the comparator's latch, hence its
+larger input delay. The slacks are the worst of both corners in the flow's final report (6_report.json), and
+route_violations is the detailed router's DRC count plus the nets with antenna violations (5_2_route.json).
+
+`signoff sim signoff/achora.toml sar_flow` on commit 39f99d2 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Worst path
+   * - setup_slack_ns
+     - 70.454
+     - cal_en, 50 ns input delay, to the falling-edge register of pre (slow)
+   * - hold_slack_ns
+     - 0.103
+     - rst_n removal at the asynchronous reset of trial[4] (fast)
+   * - route_violations
+     - 0
+     - 0 DRC errors, 0 antenna nets
+
+The block holds 20 registers in 360 instances (2854 um2 of cells on a 6952 um2 die). The flow took 4.1 minutes
+of wall time and 5.3 minutes of CPU on 2 cores.
+
+Clock gates of the windows after the clock tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA infers no clock gating check on the gates of win_s, win_c and strobe, so the first flow run left them
+untimed. The clock tree builder balanced the gates' branch against the registers with four delay buffers, so on
+its final database the enables reached the gates before the clock edge that should close them, by 0.14 to 0.16 ns
+(slow) and 0.10 ns (fast) for win_s and the strobe and by 0.02 and 0.05 ns for win_c. A rising en_s could then pass a
+short pulse of win_s at the falling edge before the window, and win_s closed on its enable instead of on the
+clock edge. flow/sar.sdc now finds each gate behind its output port and puts data checks between the gate's clock
+pin and its enable: the enable must change after the closing edge (a hold check on the same edge, hence the
+multicycle of -1 on hold) and settle before the opening edge. The flow's hold repair then delays the enables, and
+the final margins are 0.23 ns (fast) and 0.91 ns (slow), inside the hold figure above.

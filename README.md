@@ -68,7 +68,11 @@ worst corner is named, with the range over the corners that the row covers.
 | CMFB phase margin, four loops on node 1 | ≥ 45 deg | 65.2 deg (ss_hot) | 65.2 to 69.1 deg | all five | gm_loops |
 | Vtune buffer phase margin | ≥ 45 deg | 76.9 deg (ff_cold) | 76.9 to 79.1 deg | all five | buffer |
 | Start-up from a supply ramp | ≤ 20 us | 4.3 us (ss_hot) | 3.4 to 4.3 us | all five | startup |
-| Logic bench, reset test, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | | sar_bench, sar_flow |
+| Logic bench and reset test (198 searches) | 0 failures, 0 unknown outputs | 0 failures, 0 unknown outputs | | once, Icarus | sar_bench |
+| Logic slack and routing, 5 % derate | no negative slack, 0 violations | setup +70.45 ns, hold +0.103 ns, 0 violations | | slow and fast Liberty | sar_flow |
+
+The two logic rows come from `signoff sim signoff/achora.toml sar_bench` and `... sar_flow` on commit 39f99d2,
+not from the run above.
 
 The project's own rows hold the design review's cases:
 
@@ -110,6 +114,8 @@ A fresh machine needs the two commands below, from the project's root.
 |---|---|
 | `make` | installs missing Python packages, builds the logic's Icarus image and the gm/ID tables, and runs the calibration at tt, printing the code and the edge |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make sar_bench` | builds and runs the logic's testbench and reset test in Icarus (build/sar_bench) |
+| `make sar_flow` | takes rtl/sar.sv through the stock OpenROAD flow for sky130hd (build/sar_flow, about 4.5 minutes) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -121,5 +127,5 @@ pending list, signoff/pending, which CI prints.
 
 signoff/gm_cell.toml (the drawn cell alone, kind analog) ends SIGNOFF PASS. signoff/achora.toml ends SIGNOFF
 OPEN: the rows that miss (the lag of a cell in place and the DC gain of node 1, both the design review's own
-rows) and the parts that are not built yet (the model, the logic's bench and flow, two planted faults, the
-datasheet and the 2 MHz range) stand in signoff/pending.
+rows) and the parts that are not built yet (the model, the planted fault that must move a figure of the
+model, the datasheet and the 2 MHz range) stand in signoff/pending.
