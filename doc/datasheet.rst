@@ -241,7 +241,7 @@ The corners of the signoff run are:
 Electrical characteristics
 --------------------------
 
-Every figure in the tables below comes from one run: `.ci/run` on a clean clone of commit 27f58b7, which ran
+Every figure in the tables below comes from one run: `.ci/run` on a clean clone of commit 9de6832, which ran
 `signoff run` on the achora and gm_cell configurations. In that run gm_cell is extracted from its drawn layout in
 all nine places (eight ladder cells and the master), and every other block is simulated from its schematic. The
 source column reads as follows:
@@ -275,140 +275,140 @@ Specification rows
      - +0.41 %
      - tt (only)
      - layout and schematic
-     - 27f58b7, pins
+     - 9de6832, pins
    * - Ripple-edge error of 1.0 MHz after calibration
      - within ±5 %
      - -1.52 %
      - -1.52 %
      - tt (+1.38 % at ss_cold)
      - layout and schematic
-     - 27f58b7, cal
+     - 9de6832, cal
    * - Calibration time, reset release to done
      - ≤ 120 cycles
      - 95 cycles
      - 95 cycles
      - every corner
      - layout and schematic
-     - 27f58b7, cal
+     - 9de6832, cal
    * - Attenuation at 3.0 MHz, calibrated code
      - ≥ 27 dB
      - 30.66 dB
      - 29.72 dB
      - ss_cold
      - layout and schematic
-     - 27f58b7, cal
+     - 9de6832, cal
    * - Passband ripple, calibrated code
      - ≤ 1.0 dB
      - 0.529 dB
      - 0.573 dB
      - ff_cold
      - layout and schematic
-     - 27f58b7, cal
+     - 9de6832, cal
    * - Differential output offset, untrimmed, \|mean\| + 3 sigma of 30 samples
      - ≤ 25 mV
      - 22.6 mV
      - 22.6 mV
      - tt (20.1 mV at ss_cold)
      - layout and schematic
-     - 27f58b7, offset
+     - 9de6832, offset
    * - THD, 0.4 Vpp differential, 200 kHz, calibrated code
      - ≤ -40 dBc
      - -70.1 dBc
      - -56.6 dBc
      - ss_hot
      - layout and schematic
-     - 27f58b7, cal
+     - 9de6832, cal
    * - THD, as above (stretch)
      - ≤ -50 dBc
      - -70.1 dBc
      - -56.6 dBc
      - ss_hot
      - layout and schematic
-     - 27f58b7, cal
-   * - Supply current, filter running, calibration idle, code 28 by pins
+     - 9de6832, cal
+   * - Supply current, filter running, calibration idle, code 30 by pins
      - ≤ 600 uA
-     - 490.4 uA
-     - 490.4 uA
+     - 502.1 uA
+     - 502.1 uA
      - tt (only)
      - layout and schematic
-     - 27f58b7, idle
-   * - Output noise, 10 kHz to 1 MHz (stretch)
+     - 9de6832, idle
+   * - **Output noise, 10 kHz to 1 MHz, .noise estimate (stretch, unmet)**
      - ≤ 150 uVrms
-     - not built yet
-     - not built yet
-     -
-     - model
-     - model
+     - 195 uVrms
+     - 242 uVrms
+     - ff_cold (154 at ss_hot)
+     - model, from cell runs on the layout and schematic
+     - 9de6832, model
    * - Model's ripple edge against the transistors' at the same code
      - within ±3 %
-     - not built yet
-     - not built yet
-     -
-     - model
-     - model
+     - -0.57 %
+     - -0.65 %
+     - ss_cold (-0.21 % at ff_hot)
+     - model against layout and schematic
+     - 9de6832, model
    * - Phase margin of the assistant-amplifier loops
      - ≥ 45 deg
      - 52.97 deg
      - 52.08 deg
      - ff_cold
      - layout
-     - 27f58b7, gm_loops
+     - 9de6832, gm_loops
    * - Phase margin of the CMFB, four loops on node 1
      - ≥ 45 deg
      - 66.80 deg
      - 65.23 deg
      - ss_hot
      - layout
-     - 27f58b7, gm_loops
+     - 9de6832, gm_loops
    * - Phase margin of the Vtune buffer with its load
      - ≥ 45 deg
      - 78.45 deg
      - 76.95 deg
      - ff_cold
      - layout and schematic
-     - 27f58b7, buffer
+     - 9de6832, buffer
    * - Start-up from a 1 us supply ramp, every node at its operating point
      - ≤ 20 us
      - 3.54 us
      - 4.30 us
      - ss_hot
      - layout and schematic
-     - 27f58b7, startup
+     - 9de6832, startup
    * - Logic's self-checking bench failures
      - 0
-     - not built yet
-     - not built yet
-     -
-     -
-     - sar_bench
+     - 0
+     - 0
+     - once, no analog corner
+     - RTL in Icarus
+     - 9de6832, sar_bench
    * - Logic outputs unknown after reset in Icarus
      - 0
-     - not built yet
-     - not built yet
-     -
-     -
-     - sar_bench
+     - 0
+     - 0
+     - once, no analog corner
+     - RTL in Icarus
+     - 9de6832, sar_bench
    * - Setup slack, slow corner, 5 % derate
      - ≥ 0 ns
-     - not built yet
-     - not built yet
-     -
-     -
-     - sar_flow
+     - +70.45 ns
+     - +70.45 ns
+     - ss_100C_1v60 Liberty
+     - routed layout of the stock flow
+     - 9de6832, sar_flow
    * - Hold slack, fast corner, 5 % derate
      - ≥ 0 ns
-     - not built yet
-     - not built yet
-     -
-     -
-     - sar_flow
+     - +0.103 ns
+     - +0.103 ns
+     - ff_n40C_1v95 Liberty
+     - routed layout of the stock flow
+     - 9de6832, sar_flow
    * - Violations after detailed routing
      - 0
-     - not built yet
-     - not built yet
-     -
-     -
-     - sar_flow
+     - 0
+     - 0
+     - final layout
+     - routed layout of the stock flow
+     - 9de6832, sar_flow
 
 Design review rows
 ~~~~~~~~~~~~~~~~~~
@@ -432,91 +432,98 @@ These rows hold the cases of the design review (Design review, all four tables).
      - 14.10 cycles
      - ss_cold, ss_hot
      - layout and schematic
-     - 27f58b7, cal
+     - 9de6832, cal
    * - Passband gain at 10 kHz, code 30 by pins
      - within ±0.2 dB
      - -0.007 dB
      - -0.007 dB
      - tt (only)
      - layout and schematic
-     - 27f58b7, pins
+     - 9de6832, pins
    * - Output common mode against vcm, code 30 by pins
      - within ±25 mV
      - -0.88 mV
      - -0.88 mV
      - tt (only)
      - layout and schematic
-     - 27f58b7, pins
+     - 9de6832, pins
    * - Assistant-loop phase margin, every one of 30 mismatch samples
      - ≥ 45 deg
      - not run at tt
      - 49.05 deg
      - ff_cold, sample 2
      - layout
-     - 27f58b7, gm_loops
+     - 9de6832, gm_loops
    * - **Lag of a cell in place on node 1, at 1 MHz (unmet)**
      - within ±0.1 deg
      - -0.084 deg
      - -0.200 deg
      - ff_cold (+0.168 deg at ss_hot, also outside)
      - layout
-     - 27f58b7, gm_loops
+     - 9de6832, gm_loops
    * - **DC gain of node 1 as built (unmet)**
      - ≥ 60 dB
      - 65.66 dB
      - 59.70 dB
      - ss_hot
      - layout
-     - 27f58b7, gm_loops
+     - 9de6832, gm_loops
    * - Triode headroom margin at the 0.9 V input trough
      - ≥ 0 mV
      - 97.4 mV
      - 44.7 mV
      - ss_hot
      - layout
-     - 27f58b7, gm_loops
+     - 9de6832, gm_loops
    * - Common-mode ringing after a 100 mV input step
      - ≤ 25 %
      - 0.31 %
      - 1.96 %
      - ff_cold
      - layout and schematic
-     - 27f58b7, startup
+     - 9de6832, startup
    * - Comparator decision with 0.35 mV, both signs
      - ≤ 125 ns, right sign
      - not run at tt
      - 1.16 ns, right sign
      - ss_cold (only)
      - schematic
-     - 27f58b7, comparator
+     - 9de6832, comparator
    * - Calibration switch on-resistance, 0.7 to 1.1 V
      - ≤ 8 kOhm
      - not run at tt
      - 6.19 kOhm
      - ss_cold (3.27 at ss_hot)
      - layout and schematic
-     - 27f58b7, switch_ron
+     - 9de6832, switch_ron
    * - Capacitor error after a 500 ns precharge
      - ≤ 0.2 mV
      - not run at tt
      - 0.0144 mV
      - ss_cold (0.0134 at ss_hot)
      - layout and schematic
-     - 27f58b7, switch_ron
+     - 9de6832, switch_ron
    * - Master trial crossing against k = 1
      - within ±0.3 %
      - +0.272 %
      - +0.272 %
      - tt (+0.181 % at ss_cold, -0.124 % at ss_hot)
      - layout and schematic
-     - 27f58b7, master_trial
+     - 9de6832, master_trial
    * - Master trial sign at codes 0 and 63
      - too low at 0, too high at 63
      - right
      - right
      - tt, ss_cold, ss_hot
      - layout and schematic
-     - 27f58b7, master_trial
+     - 9de6832, master_trial
+   * - Calibrated edge predicted by the model, no mismatch
+     - within ±3 %
+     - -0.16 %
+     - -1.22 %
+     - ff_hot (+0.72 % at ss_cold)
+     - model, from cell runs on the layout and schematic
+     - 9de6832, model
 
 The lag of a cell in place and the DC gain of node 1 are the design review's own rows, not rows of the
 specification, and the calibrated edge that they move stays within -1.52 to +1.38 % at every corner. The lag
@@ -529,7 +536,7 @@ Calibrated figures by corner
 
 The cal bench runs one transient with the logic in Icarus through d_cosim (calibration, a second reset after
 done, and a 200 kHz tone), then an AC at the code read at done, entered by pins. The figures below are the ones
-that it printed in the run of 27f58b7 (layout and schematic).
+that it printed in the run of 9de6832 (layout and schematic).
 
 .. list-table::
    :header-rows: 1
@@ -590,13 +597,13 @@ threshold between two codes. Both are valid results of the search.
    :width: 100 %
 
    Calibrated response at every corner, relative to the gain at 10 kHz, with the edge that each corner's bench
-   printed marked on the -0.5 dB line. The grey band is 1 MHz ±5 %. Cal bench, `.ci/run` of 27f58b7, layout
+   printed marked on the -0.5 dB line. The grey band is 1 MHz ±5 %. Cal bench, `.ci/run` of 9de6832, layout
    and schematic.
 
 .. figure:: datasheet_code.png
    :width: 100 %
 
-   Code at done at every corner, and after the second reset. Cal bench, `.ci/run` of 27f58b7, layout and
+   Code at done at every corner, and after the second reset. Cal bench, `.ci/run` of 9de6832, layout and
    schematic.
 
 .. figure:: datasheet_thd.png
@@ -604,7 +611,7 @@ threshold between two codes. Both are valid results of the search.
 
    Spectrum of the differential output at ss_hot, the corner of the highest THD, from a coherent FFT of the
    record from 30 to 40 us resampled at 40 MS/s. THD takes harmonics 2 to 9. Cal bench, `.ci/run` of
-   27f58b7, layout and schematic.
+   9de6832, layout and schematic.
 
 Calibration
 -----------
@@ -612,7 +619,7 @@ Calibration
 With cal_en high, the sar logic counts rising clock edges from the release of rst_n. The first 16 cycles let
 the master's bias and the preamplifier start. The search then decides code[5] down to code[0] in 13 cycles a
 bit and raises done at the 95th rising edge after release, within 95 clock periods (23.75 us at 4 MHz). The
-specification allows 120 cycles. The cal bench measured 95 cycles at every corner (27f58b7).
+specification allows 120 cycles. The cal bench measured 95 cycles at every corner (9de6832).
 
 Each bit takes the steps below, counted from its first cycle (step 0). One trial measures k = Gm·T/(2·C_m),
 and the capacitor ends at (k - 1)·0.2 V.
@@ -644,8 +651,9 @@ and the capacitor ends at (k - 1)·0.2 V.
    * - 12
      - At the rising edge the trial bit is cleared if comp is high (Gm too high).
 
-Both half-windows are opened and closed by clock edges, gated by enables that change half a period away from
-the edges they gate, so both ends of both windows pass through the same path.
+Both half-windows and the strobe are opened and closed by clock edges. en_s and en_strobe change on the falling
+edge and en_c on the rising edge, each while its gate's clock input holds the gate closed, and the flow holds
+every enable after the closing edge at its gate, so both ends of both windows pass through the same path.
 
 At done, en_cal falls, the master's bias and the preamplifier are switched off and the StrongARM is no longer
 clocked. The code holds until the next reset. During a search the filter runs at the trial code, so its
@@ -658,14 +666,72 @@ range, the search ended on codes 52 to 54 at ss_hot and 11 to 16 at ff_cold, wit
 +0.44 % and -2.06 to +1.71 % (`make mismatch_cal` on commit f0711f7, layout and schematic, in Design notes, Tuning
 range under mismatch). With eight samples these spreads are rough.
 
+The model bench predicts the code, the calibrated edge and its three-sigma spread from cell runs at each
+corner (`.ci/run` of 9de6832). Its code is the cal bench's or one above it, and the three-sigma residual of the
+calibrated edge is 1.8 to 2.5 %. The code step alone moves the nominal edge by -0.53 to +0.96 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model code
+     - Cal code
+     - Predicted edge (%)
+     - Three-sigma residual (%)
+     - Code sigma
+   * - tt
+     - 30
+     - 29
+     - -0.16
+     - 2.23
+     - 1.41
+   * - ss_cold
+     - 31
+     - 31
+     - +0.72
+     - 2.11
+     - 1.34
+   * - ss_hot
+     - 54
+     - 53
+     - +0.29
+     - 1.81
+     - 0.91
+   * - ff_cold
+     - 14
+     - 13
+     - +0.21
+     - 2.48
+     - 1.91
+   * - ff_hot
+     - 36
+     - 36
+     - -1.22
+     - 2.10
+     - 1.23
+
+Against eight fixed-seed samples of the whole calibration (`make mismatch_cal`), the model's code spread agrees
+(0.91 against 0.83 codes at ss_hot, 1.91 against 1.81 at ff_cold), while its edge spread is about a third
+lower, so the residual above is an underestimate (Design notes, Model).
+
 Noise
 -----
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the output noise of this
-clocked circuit can only be estimated. The figure will be a .noise estimate made by the model, from the cells'
-.noise densities at every corner, integrated from 10 kHz to 1 MHz against the stretch limit of 150 uVrms. The
-model and its bench are not built yet, so the noise row has no figure and the plot of the output noise density
-(datasheet_noise.png) has not been made.
+clocked circuit can only be estimated. The figure is a .noise estimate made by the model bench at every corner:
+the .noise densities of a gm_cell (extracted) are carried through the ladder's transfer impedances to the
+differential output and integrated from 10 kHz to 1 MHz. It reads 195 uVrms at tt and 154 to 242 uVrms over
+the corners, above the stretch limit of 150 uVrms, so the stretch row is unmet. The density is flat at about
+200 nV/√Hz through the passband with a flicker rise below 100 kHz. Noise on the Vtune line, from the DAC and its
+buffer, moves the cells' Gm together and adds 24 to 48 uVrms of sidebands to a 0.4 Vpp tone, which the zero-input
+figure leaves out. The bench checks that the DAC's poly resistors make their thermal noise (0.96 to 0.98 of
+4kT Re(Z)).
+
+.. figure:: datasheet_noise.png
+   :width: 100 %
+
+   Output noise density at every corner, .noise estimate of the model bench, `.ci/run` of 9de6832, gm_cell
+   extracted, the other blocks schematic. The grey band is 10 kHz to 1 MHz.
 
 Crossings and corners outside the signoff run
 ---------------------------------------------
@@ -686,7 +752,7 @@ Layout
 Only gm_cell is drawn. It is drawn by a gdstk script and is 66.8 by 124.8 um, 8335 um2 including its MIM
 capacitors, with 1181 fF of extracted wiring. It is clean in KLayout's and Magic's DRC and matches its schematic
 in netgen (38 devices and 9 ports), and the planted layout fault cascode_gate_on_ga is caught by LVS (`signoff
-run` of the gm_cell configuration in the run of 27f58b7). The other blocks are not drawn, so the area of the IP
+run` of the gm_cell configuration in the run of 9de6832). The other blocks are not drawn, so the area of the IP
 is not known yet.
 
 The triode pair and the replica share one common-centroid row with a dummy at each end (dummy, xm1a, xm1b, xm2a,
@@ -712,21 +778,16 @@ These items stand in the pending list of the project and are not met or not buil
    * - Item
      - State and best figure
    * - Lag of a cell in place
-     - Unmet at -0.200 deg (ff_cold) and +0.168 deg (ss_hot) against ±0.1 deg (27f58b7, layout), and -0.249 deg
+     - Unmet at -0.200 deg (ff_cold) and +0.168 deg (ss_hot) against ±0.1 deg (9de6832, layout), and -0.249 deg
        at the crossing ss_passive_low_cold.
    * - DC gain of node 1
-     - Unmet at 59.70 dB (ss_hot) against 60 dB (27f58b7, layout), and 57.6 dB at the crossing ff_hot_low.
-   * - Model
-     - The model's edge against the transistors, the noise estimate, the noise plot and the planted circuit
-       fault that must move a figure of the model are not built yet.
-   * - Logic bench and flow
-     - The self-checking bench, the reset test in Icarus, the OpenROAD flow with its setup slack, hold slack and
-       routing, and the planted logic fault are not built yet.
+     - Unmet at 59.70 dB (ss_hot) against 60 dB (9de6832, layout), and 57.6 dB at the crossing ff_hot_low.
+   * - Output noise (stretch)
+     - Unmet at 242 uVrms (ff_cold) and 195 uVrms at tt against 150 uVrms, .noise estimate of the model
+       (9de6832). A stretch row gates nothing.
    * - Master trial at a crossing
      - +0.321 % at ss_passive_low_cold against the design review's ±0.3 % (make crossings on f0711f7, layout and
        schematic). The calibrated edge there is -0.27 %.
-   * - This datasheet
-     - The model's and the logic's rows and the noise plot wait for those parts.
    * - 2 MHz range
      - Not built yet.
 

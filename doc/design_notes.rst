@@ -131,7 +131,8 @@ master-to-filter Gm spread from the assistant offsets. Run on the schematic befo
 gm_us 31.683 to 31.755 (sigma 0.018 uS) and assist_pm_deg 44.8 to 47.0. The gm_us figure does not bound the spread,
 because the bench calibrates Vtune on the same sample that it then measures. From the kit's sigma of the 80 um2
 assistant inputs (0.65 mV a device), a cell's Gm error is about 0.65 mV / 108 mV, 0.6 % at one sigma at ff_cold,
-which is an estimate and not a run. The model, once built, takes the offset sigma and gives the three-sigma residual.
+which is an estimate and not a run. The model bench now draws its own seeded samples and reads 0.49 % at ff_cold
+(.ci/run of 9de6832, Model below).
 
 Bench faults
 ------------
@@ -146,6 +147,11 @@ The ladder's sign was first checked with ideal stand-in cells whose controlled s
 outp instead of drawing it out. An AC analysis cannot tell the two apart, because negating every Gm leaves the
 magnitude of the response unchanged, so the stand-in check was repeated with a transient step, which settles only with the
 right sign.
+
+When the tuning range moved and the typical code by pins went from 28 to 30, the idle bench kept its code pins
+at 28, so the supply current of the signoff run of 27f58b7 (490 uA) was taken at code 28. The idle bench now
+enters code 30 like the other pin-mode benches, and reads 502 uA (.ci/run of 9de6832), because a higher code
+raises Vtune and the triode branches' current with it.
 
 Assistant margin at ff_cold
 ---------------------------

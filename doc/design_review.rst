@@ -67,8 +67,8 @@ First review
        sigma between master and filter.
      - serious
      - Assistant offset sigma within 0.5 mV at the lowest Vtune.
-     - 30 mismatch samples of gm_loops at ff_cold (make mismatch_ff_cold), fed to the model once it exists.
-       Open: the run gives gm_us sigma 0.018 uS, but the bench recalibrates Vtune on each sample, so it does not bound the spread; the estimate from the kit's sigma is 0.6 % a cell at one sigma. The model is not built.
+     - The model bench's own seeded samples of gm_cell at the calibrated Vtune, and make mismatch_cal. Partly met: the assistant offset sigma is 0.55 mV at ff_cold against the 0.5 mV aimed at, a cell's Gm sigma is 0.49 % at ff_cold and 0.22 to 0.36 % at the other corners, and the
+       model's three-sigma residual of the calibrated edge is 1.81 to 2.48 % (model, .ci/run of 9de6832). The eight mismatch_cal samples at ff_cold gave 3.84 % at three sigma (f0711f7), inside 5 %.
    * - DR9
      - A 20 us start-up row in calibration mode cannot pass, and the master and preamplifier enables are never
        shown.
@@ -220,8 +220,8 @@ below. The range was then set to 0.083 to 0.29 V (top 0.29 V) because of F2 and 
      - serious
      - None in this change. The built inputs are 80 um2, and the whole calibration is run on mismatch
        samples, which measures the random edge error itself.
-     - make mismatch_cal edge figures; the model, once built, gives the three-sigma residual. The eight samples at ff_cold gave edges of -2.06 to +1.71 % (sigma 1.28 %), at
-       ss_hot -2.01 to +0.44 % (sigma 0.85 %), extracted gm_cell. The model is not built.
+     - make mismatch_cal edge figures and the model's three-sigma residual. The eight samples at ff_cold gave edges of -2.06 to +1.71 % (sigma 1.28 %), at
+       ss_hot -2.01 to +0.44 % (sigma 0.85 %), extracted gm_cell (f0711f7). The model gives 2.48 % and 1.81 % at three sigma there (.ci/run of 9de6832), about a third below the samples.
    * - F5
      - The ff_cold sigma of 2.2 codes comes from 8 samples. Its one-sided 95 % upper bound is 3.95 old
        codes, which asks for 13.1 new codes at the bottom, more than the 11.7 that the schematic gives with a

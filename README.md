@@ -49,11 +49,12 @@ pins straight into the kit buffers, as the pin-mode multiplexer does with cal_en
 Every figure below comes from transistors, with gm_cell extracted from its drawn layout in all nine places
 (eight ladder cells and the master) and the other blocks on the schematic. Attenuation at 3 MHz, which the
 specification states on extracted cells, comes from the same runs. The figures are from `.ci/run` (`make test`)
-on a clean clone of commit 27f58b7, which ran `signoff run` on signoff/achora.toml and signoff/gm_cell.toml. The
-worst corner is named, with the range over the corners that the row covers. The model's rows come instead from
-`signoff sim signoff/achora.toml model` at each corner on commit 3d98080, with the same cells. The datasheet
+on a clean clone of commit 9de6832, which ran `signoff run` on signoff/achora.toml and signoff/gm_cell.toml. The
+worst corner is named, with the range over the corners that the row covers. The model's rows come from the model
+bench of the same run, and the logic's rows from its sar_bench and sar_flow benches. The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) adds the typical figure, the source and the run of every row, and gives
-the pins, the operating conditions, the calibration sequence and plots of the calibrated response.
+the pins, the operating conditions, the calibration sequence, the noise estimate and plots of the calibrated
+response, the codes, the THD spectrum and the output noise density.
 
 | Row | Limit | Worst figure | Range | Corners | Bench |
 |---|---|---|---|---|---|
@@ -64,7 +65,7 @@ the pins, the operating conditions, the calibration sequence and plots of the ca
 | Passband ripple | ≤ 1.0 dB | 0.57 dB (ff_cold) | 0.50 to 0.57 dB | all five | cal |
 | Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 22.6 mV (tt) | 20.1 to 22.6 mV | tt, ss_cold | offset |
 | THD, 0.4 Vpp, 200 kHz | ≤ -40 dBc (stretch -50) | -56.6 dBc (ss_hot) | -75.8 to -56.6 dBc | all five | cal |
-| Supply current, calibration idle | ≤ 600 uA | 490 uA | | tt | idle |
+| Supply current, calibration idle, code 30 | ≤ 600 uA | 502 uA | | tt | idle |
 | Output noise, 10 kHz to 1 MHz (stretch), .noise estimate | ≤ 150 uVrms | 242 uVrms (ff_cold), unmet | 154 to 242 uVrms | all five | model |
 | Model's edge against the transistors' | within ±3 % | -0.65 % (ss_cold) | -0.65 to -0.21 % | all five | model |
 | Assistant loop phase margin | ≥ 45 deg | 52.1 deg (ff_cold) | 52.1 to 54.1 deg | all five | gm_loops |
@@ -73,9 +74,6 @@ the pins, the operating conditions, the calibration sequence and plots of the ca
 | Start-up from a supply ramp | ≤ 20 us | 4.3 us (ss_hot) | 3.4 to 4.3 us | all five | startup |
 | Logic bench and reset test (198 searches) | 0 failures, 0 unknown outputs | 0 failures, 0 unknown outputs | | once, Icarus | sar_bench |
 | Logic slack and routing, 5 % derate | no negative slack, 0 violations | setup +70.45 ns, hold +0.103 ns, 0 violations | | slow and fast Liberty | sar_flow |
-
-The two logic rows come from `signoff sim signoff/achora.toml sar_bench` and `... sar_flow` on commit 39f99d2,
-not from the run above.
 
 The project's own rows hold the design review's cases:
 
@@ -132,5 +130,6 @@ pending list, signoff/pending, which CI prints.
 
 signoff/gm_cell.toml (the drawn cell alone, kind analog) ends SIGNOFF PASS. signoff/achora.toml ends SIGNOFF
 OPEN: the rows that miss (the lag of a cell in place and the DC gain of node 1, both the design review's own
-rows) and the parts that are not built yet (the datasheet's last figures and the 2 MHz range) stand in
-signoff/pending, beside the stretch row on output noise and one case of the crossings.
+rows, each after three recorded attempts) and the part that is not built yet (the 2 MHz range) stand in
+signoff/pending, beside the stretch row on output noise and one case of the crossings. Four planted faults
+(two in circuits, one in the layout and one in the logic) are each caught by their row.
