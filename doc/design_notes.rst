@@ -417,7 +417,9 @@ The crossing Vtune rose from 117.7 to 118.2 mV, so the trial loses a fixed charg
 step rather than compressing at large signal, which would have lowered the crossing with the smaller step.
 The effective capacitance read 0.5 % higher over the halved range, which is as large as the miss, so the
 decomposition is approximate. A charge lost at the window edges or by the output switches is the likely
-cause, and it has not been separated further.
+cause, and it has not been separated further. A trim of C_m cannot mend it, because k_error_pct is the ratio of
+the trial's integration to Gm T / (2 C_eff), and a larger C_m raises the Gm at the crossing and C_eff alike. The
+mend lies in the switches or the window edges of cal_switch, which were not changed.
 
 The second calibration after done ended one code away from the first at ff_hot (35 against 36, signoff run of
 commit 27f58b7), because that corner's trial sits on a threshold between two codes. Both codes are valid
