@@ -39,6 +39,13 @@ integrator, built from the same cell, integrates a reference step by exactly its
 | achora | netlist/achora.spice | the top without the logic, with the kit buffers that carry the logic's outputs |
 | sar | rtl/sar.sv | sequencer, SAR register, pin-mode multiplexer |
 
+| Model, bench or flow | File | Contents |
+|---|---|---|
+| model | achora/model.py | the ladder's transfer from each cell's two-port, the master's trial, the residuals of the calibrated edge and the output noise |
+| model bench | benches/model.py | cell, DAC, master and .noise runs at the corner, then the filter's AC at the model's code |
+| logic testbench | rtl/sar_tb.sv, scripts/sar_bench.py | self-checking bench and reset test in Icarus around a behavioural master and comparator, with the SAR log |
+| logic flow | scripts/sar_flow.py, flow/ | the stock OpenROAD flow for sky130hd at 4 MHz, slow and fast Liberty, 5 % derate |
+
 The benches are plain ngspice decks in benches/, except the cal bench, whose script (benches/cal.py) runs the
 calibration transient with the logic through d_cosim and Icarus, then an AC deck at the code read at done with the
 code entered by pins. The co-simulated logic gives no outputs at an operating point, so the AC deck drives the code
