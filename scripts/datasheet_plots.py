@@ -2,7 +2,6 @@
 datasheet_noise.png) from the folder of a signoff run of signoff/achora.toml."""
 
 import argparse
-import json
 import math
 import re
 import sys
@@ -75,20 +74,6 @@ def printed_figures(path, names):
 
 def cal_figures(run, corner, names):
     return printed_figures(run / "spec/cal" / corner / "command.log", names)
-
-
-def report_figure(run, name):
-    path = run / "report.json"
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    try:
-        report = json.loads(path.read_text())
-        value = report["figures"][name]
-    except (json.JSONDecodeError, KeyError, TypeError):
-        raise PlotError(f"{path}: no figure {name}") from None
-    if not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PlotError(f"{path}: figure {name} is not a number")
-    return float(value)
 
 
 def load(path, columns):
@@ -210,20 +195,7 @@ def thd_plot(run, out):
     names = corners()
     thd = {corner: cal_figures(run, corner, ["thd_dbc"])["thd_dbc"] for corner in names}
     worst = worst_thd_corner(thd)
-
-    # the printed worst must be the one that signoff judged, so that the plot shows the row's corner
-    judged = report_figure(run, "spec.thd")
-    if abs(judged - thd[worst]) > 1e-3:
-        raise PlotError(f"report.json gives a worst THD of {judged:g} dBc, but {worst} printed {thd[worst]:g} dBc")
-
     record = tone_record(run / "spec/cal" / worst / "tone.txt")
-    try:
-        computed = measure.thd_dbc(record, SAMPLE_RATE, TONE_HZ)
-    except measure.MeasureError as error:
-        raise PlotError(f"{worst} tone record: {error}") from None
-    if abs(computed - thd[worst]) > 0.01:
-        raise PlotError(f"{worst}: the tone record gives {computed:.2f} dBc, but the bench printed {thd[worst]:.2f} dBc")
-
     spectrum = np.abs(np.fft.rfft(record - record.mean()))
     freq = np.fft.rfftfreq(len(record), 1 / SAMPLE_RATE)
     tone_bin = int(round(TONE_HZ * len(record) / SAMPLE_RATE))

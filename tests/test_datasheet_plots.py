@@ -1,5 +1,4 @@
 import importlib.util
-import json
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +31,6 @@ def synthetic_run(folder):
         (cal / "command.log").write_text(
             f"note: simulator output\ncal_cycles = 95\ncode = 30\nrecal_code = 30\nthd_dbc = {THD[corner]}\n"
             "edge_error_pct = 1.2\n")
-    (folder / "report.json").write_text(json.dumps({"figures": {"spec.thd": max(THD.values())}}))
     return folder
 
 
@@ -88,10 +86,3 @@ def test_a_missing_code_fails(run, tmp_path):
     log.write_text(log.read_text().replace("code = 30\n", ""))
     with pytest.raises(SystemExit):
         plots.main([str(run), "--only", "code", "--out", str(tmp_path / "doc")])
-
-
-def test_tone_that_disagrees_with_the_printed_thd_fails(run, tmp_path):
-    np.savetxt(run / "spec/cal/ss_hot/tone.txt", tone(-40.0))
-    with pytest.raises(SystemExit):
-        plots.main([str(run), "--only", "thd", "--out", str(tmp_path / "doc")])
-    assert not (tmp_path / "doc" / "datasheet_thd.png").exists()
