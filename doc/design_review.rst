@@ -67,7 +67,7 @@ First review
        sigma between master and filter.
      - serious
      - Assistant offset sigma within 0.5 mV at the lowest Vtune.
-     - The model bench's own seeded samples of gm_cell at the calibrated Vtune, and make mismatch_cal. Partly met: the assistant offset sigma is 0.55 mV at ff_cold against the 0.5 mV aimed at, a cell's Gm sigma is 0.49 % at ff_cold and 0.22 to 0.36 % at the other corners, and the
+     - The model bench's own seeded samples of gm_cell at the calibrated Vtune, and make mismatch_cal. Partly met: a cell's Gm mismatch referred to Vtune is 0.55 mV at ff_cold against the 0.5 mV aimed at for the assistants alone, its Gm sigma is 0.49 % at ff_cold and 0.22 to 0.36 % at the other corners, and the
        model's three-sigma residual of the calibrated edge is 1.81 to 2.48 % (model, .ci/run of 9de6832). The eight mismatch_cal samples at ff_cold gave 3.84 % at three sigma (f0711f7), inside 5 %.
    * - DR9
      - A 20 us start-up row in calibration mode cannot pass, and the master and preamplifier enables are never
