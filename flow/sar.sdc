@@ -16,12 +16,12 @@ create_generated_clock -name park -source [get_ports clk] -combinational [get_po
 # comp comes from the comparator's latch, which is set by the strobe half a period before it is read
 set_input_delay -clock clk -max 125.0 [get_ports comp]
 set_input_delay -clock clk -min 0.0 [get_ports comp]
-set_input_delay -clock clk -max 50.0 [get_ports {rst_n cal_en code_in[*]}]
-set_input_delay -clock clk -min 0.0 [get_ports {rst_n cal_en code_in[*]}]
+set_input_delay -clock clk -max 50.0 [get_ports {rst_n cal_en code_in[*] range2}]
+set_input_delay -clock clk -min 0.0 [get_ports {rst_n cal_en code_in[*] range2}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 
 # outputs to the kit buffers of the analog blocks
-set data_outputs [get_ports {code[*] done en_cal sel_pos sel_neg pre}]
+set data_outputs [get_ports {code[*] done en_cal sel_pos sel_neg pre bank_on}]
 set_output_delay -clock clk -max 50.0 $data_outputs
 set_output_delay -clock clk -min 0.0 $data_outputs
 set_load 0.02 [all_outputs]

@@ -6,6 +6,7 @@ module sar (
   input  logic       cal_en,
   input  logic       comp,
   input  logic [5:0] code_in,
+  input  logic       range2,
   output logic [5:0] code,
   output logic       done,
   output logic       en_cal,
@@ -15,7 +16,8 @@ module sar (
   output logic       park,
   output logic       win_s,
   output logic       win_c,
-  output logic       strobe
+  output logic       strobe,
+  output logic       bank_on
 );
 
   localparam int WAKE_CYCLES = 16;
@@ -96,6 +98,16 @@ module sar (
     end
   end
 
+  // wake time in either mode, so that the banks' bottom plates leave reset at 0 V
+  logic [4:0] wake;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      wake <= '0;
+    else if (wake != 5'(WAKE_CYCLES))
+      wake <= wake + 5'd1;
+  end
+
   // outputs
   assign code    = cal_en ? trial : code_in;
   assign done    = cal_en && finished;
@@ -107,5 +119,6 @@ module sar (
   assign win_c   = !clk && en_c_q;
   assign park    = !(win_s || win_c);
   assign strobe  = clk && en_strobe_q;
+  assign bank_on = !range2 || !rst_n || wake != 5'(WAKE_CYCLES);
 
 endmodule

@@ -2,8 +2,8 @@
 
 // one input and one output vector for d_cosim
 module sar_cosim (
-  input  logic [9:0]  in,
-  output logic [14:0] out
+  input  logic [10:0] in,
+  output logic [15:0] out
 );
 
   sar core (
@@ -12,6 +12,7 @@ module sar_cosim (
     .cal_en  (in[2]),
     .comp    (in[3]),
     .code_in (in[9:4]),
+    .range2  (in[10]),
     .code    (out[5:0]),
     .done    (out[6]),
     .en_cal  (out[7]),
@@ -21,7 +22,8 @@ module sar_cosim (
     .park    (out[11]),
     .win_s   (out[12]),
     .win_c   (out[13]),
-    .strobe  (out[14])
+    .strobe  (out[14]),
+    .bank_on (out[15])
   );
 
 

@@ -15,9 +15,10 @@ module sar_tb;
   logic       cal_en = 1'b1;
   logic       comp = 1'bx;
   logic [5:0] code_in = '0;
+  logic       range2 = 1'b1;
 
   logic [5:0] code;
-  logic       done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe;
+  logic       done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe, bank_on;
 
   sar dut (.*);
 
@@ -36,11 +37,11 @@ module sar_tb;
   endtask
 
   // reset test: every output known from the first assertion of reset on
-  logic [14:0] outputs;
-  logic [14:0] unknown_mask = '0;
+  logic [15:0] outputs;
+  logic [15:0] unknown_mask = '0;
   bit          reset_seen = 0;
 
-  assign outputs = {code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe};
+  assign outputs = {bank_on, code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe};
 
   always @(negedge rst_n) reset_seen = 1;
 
@@ -49,10 +50,10 @@ module sar_tb;
       fork
         begin
           #0.01;
-          for (int i = 0; i < 15; i++)
+          for (int i = 0; i < 16; i++)
             if ($isunknown(outputs[i]) && !unknown_mask[i]) begin
               unknown_mask[i] = 1'b1;
-              fail($sformatf("output bit %0d of {code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe} is %b",
+              fail($sformatf("output bit %0d of {bank_on, code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe} is %b",
                              i, outputs[i]));
             end
         end
@@ -67,6 +68,91 @@ module sar_tb;
       edges++;
 
   always @(negedge rst_n) edges = 0;
+
+  // rising edges since reset release in either mode, for the banks' wake time
+  int  run_edges = 0;
+  real wake_end_time = -1.0;
+  int  wake_falls_expected = 0;
+  int  wake_falls = 0;
+
+  always @(posedge clk)
+    if (rst_n === 1'b1) begin
+      run_edges++;
+      if (run_edges == WAKE) begin
+        wake_end_time = $realtime;
+        if (range2 === 1'b1)
+          wake_falls_expected++;
+      end
+    end
+
+  always @(negedge rst_n) run_edges = 0;
+
+  function automatic logic bank_expected();
+    return !range2 || rst_n !== 1'b1 || run_edges < WAKE;
+  endfunction
+
+  // bank_on against its rule after every change of its inputs and every clock edge
+  always @(bank_on or range2 or rst_n or posedge clk)
+    if (reset_seen)
+      fork
+        begin
+          #0.01;
+          if (bank_on !== bank_expected())
+            fail($sformatf("bank_on is %b with range2 %b, rst_n %b, %0d rising edges after release",
+                           bank_on, range2, rst_n, run_edges));
+        end
+      join_none
+
+  // range2 may change at any time, and only bank_on may follow it
+  int  range_changes = 0;
+  real range_change_time = -1.0;
+  int  range_edges[$];
+
+  task automatic change_range();
+    logic [14:0] others;
+    others = outputs[14:0];
+    range2 = !range2;
+    range_change_time = $realtime;
+    range_changes++;
+    #0.001;
+    if (outputs[14:0] !== others)
+      fail($sformatf("range2 going %b moved another output from %b to %b", range2, others, outputs[14:0]));
+    if (bank_on !== bank_expected())
+      fail($sformatf("bank_on is %b right after range2 went %b, %0d rising edges after release",
+                     bank_on, range2, run_edges));
+  endtask
+
+  task automatic set_range(input logic value);
+    if (range2 !== value)
+      change_range();
+  endtask
+
+  // planned changes, 90 ns after the listed rising edges since release
+  always @(posedge clk) begin
+    #90;
+    if (rst_n === 1'b1 && range_edges.size() > 0 && run_edges == range_edges[0]) begin
+      void'(range_edges.pop_front());
+      change_range();
+    end
+  end
+
+  // with range2 high, bank_on falls at the rising edge that ends the wake time, and otherwise only when range2 rises
+  always @(negedge bank_on)
+    if (reset_seen && bank_on === 1'b0)
+      fork
+        begin
+          real fell;
+          bit  on_range, on_wake;
+          fell = $realtime;
+          #0.001;
+          on_range = fell == range_change_time && range2 === 1'b1 && run_edges >= WAKE;
+          on_wake = fell == wake_end_time && run_edges == WAKE && range2 === 1'b1 && clk === 1'b1;
+          if (on_wake)
+            wake_falls++;
+          else if (!on_range)
+            fail($sformatf("bank_on fell %0d rising edges after release, with range2 %b", run_edges, range2));
+        end
+      join_none
 
   // master integrator and comparator
   real target = 0.0;
@@ -177,6 +263,8 @@ module sar_tb;
       check_idle(code_in);
     else if (rst_n === 1'b1 && cal_en === 1'b1)
       check_search(high);
+    if (rst_n === 1'b0 || rst_n === 1'b1)
+      expect_bit("bank_on", bank_on, bank_expected());
   end
 
   // window order within a bit, counted from the pulses themselves
@@ -226,21 +314,27 @@ module sar_tb;
     #17;
     rst_n = 1'b0;
     #1;
-    if (code !== (cal_en ? 6'b100000 : code_in) || {done, en_cal, pre, win_s, win_c, strobe, sel_pos, sel_neg} !== '0 || park !== 1'b1)
+    if (code !== (cal_en ? 6'b100000 : code_in) || {done, en_cal, pre, win_s, win_c, strobe, sel_pos, sel_neg} !== '0 ||
+        park !== 1'b1 || bank_on !== 1'b1)
       fail("outputs not at their reset values right after reset");
   endtask
 
-  task automatic search(input real target_code, input bit tie, input int expected);
+  task automatic search(input real target_code, input bit tie, input int expected, input logic range_value);
     target = target_code;
     tie_high = tie;
+    set_range(range_value);
     release_reset();
     wait (edges == DONE_EDGE + 5);
     @(negedge clk);
     searches++;
     if (code !== 6'(expected))
-      fail($sformatf("target %0.2f ended at code %0d, expected %0d", target_code, code, expected));
+      fail($sformatf("target %0.2f in range %0d ended at code %0d, expected %0d", target_code, range2 + 1, code, expected));
     if (done_edge != DONE_EDGE)
       fail($sformatf("target %0.2f raised done at edge %0d", target_code, done_edge));
+    if (range_edges.size() != 0) begin
+      fail($sformatf("%0d planned changes of range2 not made", range_edges.size()));
+      range_edges.delete();
+    end
     assert_reset();
     repeat (2) @(negedge clk);
   endtask
@@ -260,8 +354,9 @@ module sar_tb;
     #20 rst_n = 1'b0;
     repeat (2) @(negedge clk);
 
-    // pin mode
+    // pin mode, powered up in the second range, range2 changed during and after the wake time
     cal_en = 1'b0;
+    range_edges = '{3, 7, 25, 31, 44, 50};
     #40 rst_n = 1'b1;
     for (int i = 0; i < 6; i++) begin
       code_in = 6'(1 << i) ^ 6'b101010;
@@ -269,35 +364,50 @@ module sar_tb;
     end
     code_in = 6'b111111;
     repeat (30) @(negedge clk);
+    if (range_edges.size() != 0)
+      fail($sformatf("%0d planned changes of range2 not made in pin mode", range_edges.size()));
     assert_reset();
     cal_en = 1'b1;
     @(negedge clk);
 
-    // every code
-    for (int k = 0; k < 64; k++)
-      search(k, 1'b1, k);
+    // every code in both ranges
+    for (int k = 0; k < 64; k++) begin
+      search(k, 1'b1, k, 1'b0);
+      search(k, 1'b1, k, 1'b1);
+    end
 
     // exactly on a threshold, both ways of a tie
     for (int k = 0; k < 63; k++) begin
-      search(k + 0.5, 1'b1, k);
-      search(k + 0.5, 1'b0, k + 1);
+      search(k + 0.5, 1'b1, k, 1'(k));
+      search(k + 0.5, 1'b0, k + 1, !1'(k));
     end
 
-    // near thresholds and past both ends
-    search(20.3, 1'b1, 20);
-    search(20.7, 1'b1, 21);
-    search(0.49, 1'b1, 0);
-    search(62.51, 1'b1, 63);
-    search(-2.0, 1'b1, 0);
-    search(66.0, 1'b1, 63);
+    // near thresholds and past both ends, with range2 changed during the wake time, the windows and after done
+    range_edges = '{5, 9, 26, 27, 28, 48, 61, 72, 94, 97, 99};
+    search(20.3, 1'b1, 20, 1'b0);
+    range_edges = '{3, 12, 30, 31, 50, 51, 95, 96, 98};
+    search(20.7, 1'b1, 21, 1'b1);
+    search(0.49, 1'b1, 0, 1'b0);
+    search(62.51, 1'b1, 63, 1'b1);
+    search(-2.0, 1'b1, 0, 1'b1);
+    search(66.0, 1'b1, 63, 1'b0);
 
     // reset at an arbitrary point of bit 4, then a full search
     target = 50.0;
+    set_range(1'b1);
     release_reset();
     wait (edges == 40);
     assert_reset();
     repeat (3) @(negedge clk);
-    search(13.0, 1'b1, 13);
+    search(13.0, 1'b1, 13, 1'b1);
+
+    // reset during the wake time in the second range, so the wake time starts again
+    target = 30.0;
+    release_reset();
+    wait (run_edges == WAKE / 2);
+    assert_reset();
+    repeat (3) @(negedge clk);
+    search(30.0, 1'b1, 30, 1'b1);
 
     // reset while the first window of bit 2 is open
     target = 7.0;
@@ -308,14 +418,20 @@ module sar_tb;
       fail("first window of bit 2 not open when reset is asserted");
     rst_n = 1'b0;
     #1;
-    if (win_s !== 1'b0 || park !== 1'b1)
-      fail("reset leaves the first window open");
+    if (win_s !== 1'b0 || park !== 1'b1 || bank_on !== 1'b1)
+      fail("reset leaves the first window open or the banks released");
     repeat (3) @(negedge clk);
-    search(58.0, 1'b1, 58);
+    search(58.0, 1'b1, 58, 1'b0);
+
+    // every fall of bank_on at the end of a wake time was seen
+    if (wake_falls != wake_falls_expected || wake_falls == 0)
+      fail($sformatf("bank_on fell at %0d of %0d wake ends in the second range", wake_falls, wake_falls_expected));
 
     $fclose(log_file);
     $display("searches = %0d", searches);
     $display("logged_bits = %0d", logged_bits);
+    $display("range_changes = %0d", range_changes);
+    $display("bank_wake_falls = %0d", wake_falls);
     $display("unknown_outputs = %0d", $countones(unknown_mask));
     $display("failures = %0d", failures);
     $finish;

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from achora import sarlog  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / "sar.sv", ROOT / "rtl" / "sar_tb.sv"]
-FIGURES = ("failures", "unknown_outputs", "searches", "logged_bits")
+FIGURES = ("failures", "unknown_outputs", "searches", "logged_bits", "range_changes", "bank_wake_falls")
 
 
 def run(command, **options):
@@ -71,6 +71,8 @@ def main():
               f"after comparator {decision.comp}")
 
     print(f"searches = {values['searches']}")
+    print(f"range_changes = {values['range_changes']}")
+    print(f"bank_wake_falls = {values['bank_wake_falls']}")
     print(f"log_contradictions = {len(wrong)}")
     print(f"unknown_outputs = {values['unknown_outputs']}")
     print(f"failures = {values['failures'] + len(wrong)}")
