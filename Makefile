@@ -79,7 +79,7 @@ mismatch_cal: rtl gds
 # build/crossings/*.log, and the target fails if a row is missed or a run gives no value
 CROSS := signoff sim crossings/achora.toml
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_passive_low_cold,ss_passive_low_hot,ff_passive_high_cold,ff_passive_high_hot
-CROSSING_BENCHES := cal master_trial startup gm_loops buffer comparator switch_ron
+CROSSING_BENCHES := cal master_trial startup gm_loops buffer comparator switch_ron range_unit
 
 crossings: rtl gds
 	@mkdir -p build/crossings

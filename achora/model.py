@@ -9,6 +9,7 @@ from achora import measure
 
 PROTOTYPE_G = (1.5963, 1.0967, 1.5963)
 EDGE_HZ = measure.NOMINAL_EDGE_HZ
+SECOND_EDGE_HZ = 2 * EDGE_HZ
 CODES = 64
 CODE_BITS = 6
 NOISE_BAND_HZ = (10e3, 1e6)
@@ -27,8 +28,13 @@ LADDER = (
 )
 CELL_NAMES = tuple(name for name, *_ in LADDER)
 
+MISMATCH_FIELDS = ("gm_sigma", "unit_c_sigma", "comparator_offset_sigma_v", "tune_offset_sigma_v", "trial_sigma",
+                   "forward_c_sigma_f", "forward_c_rise_sigma_f", "output_g_sigma_s")
+
 CELL_FIELDS = ("gm_s", "forward_c_f", "input_g_s", "input_c_f", "reverse_g_s", "reverse_c_f", "output_g_s",
                "output_c_f")
+BANK_FIELDS = ("on_c_f", "on_r_ohm", "off_c_f")
+HIGH_HZ = 2e6
 
 
 class ParameterError(ValueError):
@@ -40,7 +46,10 @@ class Cell:
     """Differential two-port of one gm_cell, i = (ip - in)/2 into each port and v = vp - vn.
 
     y21 = Gm/2 + jw Cf, y11 = Gi + jw Ci, y12 = Gr + jw Cr, y22 = Go + jw Co. A positive Gm draws
-    current into outp for a positive input, so the cell inverts.
+    current into outp for a positive input, so the cell inverts. The conductances are taken at 1 kHz and
+    the capacitances at 1 MHz; rise holds each term's change at 2 MHz, in the order of CELL_FIELDS. The
+    assistant's loop makes both grow with frequency, a conductance as f^2 from 1 kHz and a capacitance as
+    f^2 from 1 MHz, which fits the cell within 1 % of each term's change from 0.5 to 2 MHz.
     """
 
     gm: float
@@ -51,22 +60,35 @@ class Cell:
     reverse_c: float = 0.0
     output_g: float = 0.0
     output_c: float = 0.0
+    rise: tuple = (0.0,) * 8
 
     def admittances(self, omega):
-        y11 = self.input_g + 1j * omega * self.input_c
-        y12 = self.reverse_g + 1j * omega * self.reverse_c
-        y21 = self.gm / 2 + 1j * omega * self.forward_c
-        y22 = self.output_g + 1j * omega * self.output_c
+        frequency = np.asarray(omega) / (2 * np.pi)
+        conductance = (frequency / HIGH_HZ) ** 2
+        capacitance = (frequency**2 - (HIGH_HZ / 2) ** 2) / (HIGH_HZ**2 - (HIGH_HZ / 2) ** 2)
+        terms = (self.gm, self.forward_c, self.input_g, self.input_c, self.reverse_g, self.reverse_c,
+                 self.output_g, self.output_c)
+        gm, forward_c, input_g, input_c, reverse_g, reverse_c, output_g, output_c = (
+            value + rise * (capacitance if k % 2 else conductance)
+            for k, (value, rise) in enumerate(zip(terms, self.rise)))
+        y11 = input_g + 1j * omega * input_c
+        y12 = reverse_g + 1j * omega * reverse_c
+        y21 = gm / 2 + 1j * omega * forward_c
+        y22 = output_g + 1j * omega * output_c
         return y11, y12, y21, y22
 
 
 @dataclass(frozen=True)
 class Ladder:
-    """Leapfrog ladder: eight cells, the differential capacitance of nodes 1 to 3, and the source."""
+    """Leapfrog ladder: eight cells, the differential capacitance of nodes 1 to 3, and the source.
+
+    banks holds, for each node, the differential capacitance and series resistance of its switched units.
+    """
 
     cells: dict
     capacitance: tuple
     source_g: float = None
+    banks: tuple = ((0.0, 0.0),) * 3
 
     def node_admittance(self, freq):
         omega = 2 * np.pi * np.asarray(freq, dtype=float)
@@ -79,6 +101,9 @@ class Ladder:
             matrix[..., source, destination] += sign * y12
         for node, capacitance in enumerate(self.capacitance, 1):
             matrix[..., node, node] += 1j * omega * capacitance
+        for node, (capacitance, resistance) in enumerate(self.banks, 1):
+            if capacitance > 0:
+                matrix[..., node, node] += 1j * omega * capacitance / (1 + 1j * omega * resistance * capacitance)
         if self.source_g is not None:
             matrix[..., 0, 0] += self.source_g
         return matrix
@@ -222,14 +247,25 @@ class FilterModel:
         if np.any(np.diff(self.vtune_grid) <= 0):
             raise ParameterError("parameter vtune_v must rise")
         self.cell_table = {field: _array(cell, field, len(self.vtune_grid)) for field in CELL_FIELDS}
+        high = _section(cell, "at_2mhz")
+        self.rise_table = {field: _array(high, field, len(self.vtune_grid)) - self.cell_table[field]
+                           for field in CELL_FIELDS}
         if np.any(self.cell_table["gm_s"] <= 0) or np.any(np.diff(self.cell_table["gm_s"]) <= 0):
             raise ParameterError("parameter gm_s must be positive and rise with vtune")
         self.tune_levels = _array(table, "tune_levels_v", CODES)
 
         ladder = _section(table, "ladder")
         self.capacitance = tuple(_array(ladder, "node_c_f", 3))
-        self.ladder_units = tuple(_array(ladder, "units", 3))
+        self.floating_units = _array(ladder, "units", 3)
+        self.grounded_units = _array(ladder, "grounded_units", 3)
+        self.bank_units = _array(ladder, "bank_units", 3)
+        if np.any(self.floating_units < 0) or np.any(self.grounded_units < 0) or np.any(self.bank_units < 0):
+            raise ParameterError("a unit count is negative")
+        if np.any(self.floating_units + self.grounded_units + self.bank_units <= 0):
+            raise ParameterError("a ladder node has no capacitor units")
         self.source_g = _number(ladder, "source_g_s")
+        bank = _section(ladder, "bank")
+        self.bank = {field: _number(bank, field) for field in BANK_FIELDS}
 
         master = _section(table, "master")
         self.period = _number(master, "period_s")
@@ -239,12 +275,21 @@ class FilterModel:
         self.master_units = _number(master, "units")
         self.residue = _number(master, "residue_v", positive=False)
         self.code_ratio = _number(master, "code_ratio")
+        self.crossing_vtune = _number(master, "crossing_vtune_v")
+        if not self.vtune_grid[0] <= self.crossing_vtune <= self.vtune_grid[-1]:
+            raise ParameterError("the master's crossing lies outside the cell's table")
 
-        mismatch = _section(table, "mismatch")
+        # the mismatch section is measured only where the residuals are wanted
+        self.has_mismatch = "mismatch" in table
+        mismatch = _section(table, "mismatch") if self.has_mismatch else {key: 0.0 for key in MISMATCH_FIELDS}
         self.gm_sigma = _number(mismatch, "gm_sigma", positive=False)
         self.unit_sigma = _number(mismatch, "unit_c_sigma", positive=False)
         self.comparator_sigma = _number(mismatch, "comparator_offset_sigma_v", positive=False)
         self.tune_sigma = _number(mismatch, "tune_offset_sigma_v", positive=False)
+        self.trial_sigma = _number(mismatch, "trial_sigma", positive=False)
+        self.forward_c_sigma = _number(mismatch, "forward_c_sigma_f", positive=False)
+        self.forward_rise_sigma = _number(mismatch, "forward_c_rise_sigma_f", positive=False)
+        self.output_g_sigma = _number(mismatch, "output_g_sigma_s", positive=False)
 
         noise = _section(table, "noise")
         self.noise_freq = _array(noise, "frequency_hz")
@@ -256,23 +301,61 @@ class FilterModel:
         if not self.vtune_grid[0] <= vtune <= self.vtune_grid[-1]:
             raise ParameterError(f"vtune {vtune:g} V lies outside the cell's table")
         values = {field: float(np.interp(vtune, self.vtune_grid, column)) for field, column in self.cell_table.items()}
+        rise = {field: float(np.interp(vtune, self.vtune_grid, column)) for field, column in self.rise_table.items()}
         if not output_g:
             values["output_g_s"] = 0.0
-        return Cell(*(values[field] for field in CELL_FIELDS))
+        return Cell(*(values[field] for field in CELL_FIELDS), rise=tuple(rise[field] for field in CELL_FIELDS))
 
     def gm(self, vtune):
         return np.interp(vtune, self.vtune_grid, self.cell_table["gm_s"])
 
-    def ladder(self, vtune, gm_factors=None, capacitance_factors=(1, 1, 1), output_g=True):
+    def nominal_edge_hz(self, second_range=False):
+        return SECOND_EDGE_HZ if second_range else EDGE_HZ
+
+    def edge_error_pct(self, edge_hz, second_range=False):
+        return measure.edge_error_pct(edge_hz, self.nominal_edge_hz(second_range))
+
+    def banks(self, second_range=False):
+        """Differential capacitance and series resistance of each node's bank: N units a side in parallel
+        count N/2 for vp - vn, on to vss in the first range and as their off residual in the second."""
+        half = self.bank_units / 2
+        if second_range:
+            return tuple((float(n * self.bank["off_c_f"]), 0.0) for n in half)
+        return tuple((float(n * self.bank["on_c_f"]), float(self.bank["on_r_ohm"] / n) if n else 0.0) for n in half)
+
+    def unit_sigma_of_nodes(self, second_range=False):
+        """Relative sigma of each node's MIM: a floating unit weighs 1 and a unit to vss on either side 1/4."""
+        side = self.grounded_units + (0 if second_range else self.bank_units)
+        total = self.floating_units + side / 2
+        squares = self.floating_units + side / 8
+        return self.unit_sigma * np.sqrt(squares) / total
+
+    def ladder(self, vtune, gm_factors=None, capacitance_factors=(1, 1, 1), output_g=True, second_range=False,
+               cell_deltas=None):
+        """cell_deltas holds, for each cell, one normal draw for its lag, which moves the forward capacitance at
+        1 MHz and its rise to 2 MHz together, and one for its output conductance."""
         base = self.cell(vtune, output_g)
         factors = gm_factors if gm_factors is not None else np.ones(len(CELL_NAMES))
-        cells = {name: replace(base, gm=base.gm * factor) for name, factor in zip(CELL_NAMES, factors)}
+        deltas = cell_deltas if cell_deltas is not None else np.zeros((len(CELL_NAMES), 2))
+        cells = {}
+        for name, factor, (lag, conductance) in zip(CELL_NAMES, factors, deltas):
+            rise = list(base.rise)
+            rise[1] += lag * self.forward_rise_sigma
+            cells[name] = replace(base, gm=base.gm * factor, forward_c=base.forward_c + lag * self.forward_c_sigma,
+                                  output_g=base.output_g + (conductance * self.output_g_sigma if output_g else 0.0),
+                                  rise=tuple(rise))
         capacitance = tuple(c * f for c, f in zip(self.capacitance, capacitance_factors))
-        return Ladder(cells, capacitance, self.source_g)
+        banks = tuple((c * f, r / f) for (c, r), f in zip(self.banks(second_range), capacitance_factors))
+        return Ladder(cells, capacitance, self.source_g, banks)
+
+    def analytic_threshold(self):
+        """Threshold from C_eff and the residue, which leaves out the charge of the window and park switches."""
+        c_eff = effective_capacitance(self.plate_c, self.cell_side_c)
+        return threshold_gm(c_eff, self.period, self.step, 0.0, self.residue)
 
     def threshold(self, comparator_offset_v=0.0, capacitance_factor=1.0):
-        c_eff = effective_capacitance(self.plate_c * capacitance_factor, self.cell_side_c)
-        return threshold_gm(c_eff, self.period, self.step, comparator_offset_v, self.residue)
+        """Gm at the master trial's measured crossing, moved by the comparator's offset and C_m's mismatch."""
+        return float(self.gm(self.crossing_vtune)) * capacitance_factor * (1 + comparator_offset_v / self.step)
 
     def code(self, master_gm_factor=1.0, comparator_offset_v=0.0, capacitance_factor=1.0, tune_offset_v=0.0):
         gm_of_code = self.gm(self.tune_levels + tune_offset_v) * master_gm_factor
@@ -281,31 +364,37 @@ class FilterModel:
     def edge_hz(self, vtune, freq, **options):
         return ripple_edge_hz(freq, self.ladder(vtune, **options).response(freq))
 
-    def code_step_pct(self, code, freq):
+    def code_step_pct(self, code, freq, second_range=False):
         """Edge at the code against the edge at the centre of its step, where the rounding leaves nothing."""
         centre = self.threshold() / math.sqrt(self.code_ratio)
         vtune_centre = float(np.interp(centre, self.cell_table["gm_s"], self.vtune_grid))
-        return 100 * (self.edge_hz(self.tune_levels[code], freq) / self.edge_hz(vtune_centre, freq) - 1)
+        at_code = self.edge_hz(self.tune_levels[code], freq, second_range=second_range)
+        return 100 * (at_code / self.edge_hz(vtune_centre, freq, second_range=second_range) - 1)
 
-    def monte_carlo(self, freq, count, seed):
-        """Calibrated code and edge error over random draws of the cells, capacitors, comparator and the
-        tune dac with its buffer. The dac's offset moves the master and the filter together, so it moves the
-        code but hardly the edge."""
+    def monte_carlo(self, freq, count, seed, second_range=False):
+        """Calibrated code and edge error over random draws of the master's trial, the cells, capacitors,
+        comparator and the tune dac with its buffer. The master's draw is its whole trial (its cell, C_m, the
+        switches' charge), measured at the crossing. The dac's offset moves the master and the filter
+        together, so it moves the code but hardly the edge. Both ranges draw the same samples from the same
+        seed, as one die would."""
+        if not self.has_mismatch:
+            raise ParameterError("section mismatch is missing, so there are no draws to make")
         rng = np.random.default_rng(seed)
-        master_units = self.master_units
+        node_sigma = self.unit_sigma_of_nodes(second_range)
         codes = np.zeros(count, dtype=int)
         edges = np.zeros(count)
         for sample in range(count):
-            master_gm = 1 + self.gm_sigma * rng.standard_normal()
-            master_c = 1 + self.unit_sigma / math.sqrt(master_units) * rng.standard_normal()
+            master = 1 + self.trial_sigma * rng.standard_normal()
             offset = self.comparator_sigma * rng.standard_normal()
             tune_offset = self.tune_sigma * rng.standard_normal()
             cell_factors = 1 + self.gm_sigma * rng.standard_normal(len(CELL_NAMES))
-            node_factors = 1 + self.unit_sigma / np.sqrt(self.ladder_units) * rng.standard_normal(3)
-            code = self.code(master_gm, offset, master_c, tune_offset)
+            cell_deltas = rng.standard_normal((len(CELL_NAMES), 2))
+            node_factors = 1 + node_sigma * rng.standard_normal(3)
+            code = self.code(1.0, offset, master, tune_offset)
             codes[sample] = code
-            ladder = self.ladder(self.tune_levels[code] + tune_offset, cell_factors, node_factors)
-            edges[sample] = measure.edge_error_pct(ripple_edge_hz(freq, ladder.response(freq)))
+            ladder = self.ladder(self.tune_levels[code] + tune_offset, cell_factors, node_factors,
+                                 second_range=second_range, cell_deltas=cell_deltas)
+            edges[sample] = self.edge_error_pct(ripple_edge_hz(freq, ladder.response(freq)), second_range)
         return codes, edges
 
     def noise(self, vtune, freq):

@@ -19,17 +19,32 @@ def filter_figures(table):
     }
 
 
-def startup_figures(table, step_time=30e-6, ramp_time=0.0, tolerance=1e-3):
+def second_range_figures(table):
+    """The 2.0 MHz range: its edge, ripple, attenuation at 6.0 MHz and passband gain."""
+    freq, gain = table[:, 0], table[:, 1]
+    edge = measure.ripple_edge_hz(freq, gain)
+    return {
+        "edge_2mhz_error_pct": measure.edge_error_pct(edge, measure.SECOND_EDGE_HZ),
+        "ripple_2mhz_db": measure.ripple_db(freq, gain, edge),
+        "atten_6mhz_db": measure.attenuation_db(freq, gain, measure.SECOND_STOPBAND_HZ),
+        "gain_2mhz_db": measure.gain_at(freq, gain, measure.REFERENCE_HZ),
+    }
+
+
+def startup_figures(table, step_time=30e-6, ramp_time=0.0, tolerance=1e-3, end_time=None):
     """Settling after the supply ramp, and the common-mode step response of the node 1 pair.
 
     settle_us counts from ramp_time, the end of the supply ramp, so that a slow ramp is not charged for
-    the time that the supply itself takes.
+    the time that the supply itself takes. The step's response is read up to end_time, by default the
+    end of the record.
     """
     time = table[:, 0]
     vtune, out_p, out_n, n1_p, n1_n, n2_p, n2_n = (table[:, 2 * k + 1] for k in range(7))
     nodes = [vtune, (out_p + out_n) / 2, out_p - out_n, (n1_p + n1_n) / 2, n1_p - n1_n, (n2_p + n2_n) / 2, n2_p - n2_n]
     before = time < step_time
-    if not before.any() or time[-1] <= step_time:
+    if end_time is None:
+        end_time = time[-1]
+    if not before.any() or time[-1] <= step_time or end_time <= step_time or end_time > time[-1]:
         raise measure.MeasureError("the record does not span the common-mode step")
     if not 0.0 <= ramp_time < step_time - 0.5e-6:
         raise measure.MeasureError("the supply ramp must end before the common-mode step")
@@ -45,8 +60,8 @@ def startup_figures(table, step_time=30e-6, ramp_time=0.0, tolerance=1e-3):
     # the feed-forward cancels most of the step, so node 1 answers with a blip: its ringing is the
     # excursion past the final value after the largest one, as a share of the largest one
     common = (n1_p + n1_n) / 2
-    after = time >= step_time
-    excursion = common[after] - common[-1]
+    after = (time >= step_time) & (time <= end_time)
+    excursion = common[after] - np.interp(end_time, time, common)
     largest = int(np.argmax(np.abs(excursion)))
     if abs(excursion[largest]) < 1e-4:
         figures["cm_overshoot_pct"] = 0.0
@@ -54,6 +69,40 @@ def startup_figures(table, step_time=30e-6, ramp_time=0.0, tolerance=1e-3):
         sign = np.sign(excursion[largest])
         figures["cm_overshoot_pct"] = 100.0 * max(0.0, np.max(-sign * excursion[largest:])) / abs(excursion[largest])
     figures["cm_peak_mv"] = 1e3 * abs(excursion[largest])
+    return figures
+
+
+def range_change_mv(table, change_time, vcm=1.0, lead=0.1e-6):
+    """Largest excursion of the output common mode from vcm, from just before the change to the end."""
+    time = table[:, 0]
+    out_p, out_n = table[:, 3], table[:, 5]
+    if time[0] > change_time - lead or time[-1] <= change_time:
+        raise measure.MeasureError("the record does not span the range change")
+    window = time >= change_time - lead
+    excursion = (out_p[window] + out_n[window]) / 2 - vcm
+    largest = int(np.argmax(np.abs(excursion)))
+    return 1e3 * float(excursion[largest])
+
+
+def two_range_figures(first, second, first_step, second_step, change_time, ramp_time=0.0):
+    """Both power-ups, each with its common-mode step, and the change from the second range to the first.
+
+    The second record powers up in the second range, takes its common-mode step and then changes range,
+    so its step is read up to the change. Each shared figure is the worse of the two ranges.
+    """
+    if not second_step < change_time:
+        raise measure.MeasureError("the second range's common-mode step must come before the range change")
+    ranges = {
+        "1mhz": startup_figures(first, first_step, ramp_time),
+        "2mhz": startup_figures(second, second_step, ramp_time, end_time=change_time - 0.1e-6),
+    }
+    figures = {}
+    for name in ("settle_us", "cm_overshoot_pct", "cm_peak_mv"):
+        figures[name] = max(values[name] for values in ranges.values())
+        for edge, values in ranges.items():
+            stem, unit = name.rsplit("_", 1)
+            figures[f"{stem}_{edge}_{unit}"] = values[name]
+    figures["range_change_cm_mv"] = range_change_mv(second, change_time)
     return figures
 
 
@@ -66,16 +115,30 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m achora.post")
     parser.add_argument("kind", choices=["ac", "startup"])
     parser.add_argument("file")
+    parser.add_argument("--second", help="the second range's response (ac) or power-up record (startup)")
     parser.add_argument("--step-us", type=float, default=30.0, help="time of the common-mode step (startup)")
     parser.add_argument("--ramp-us", type=float, default=0.0, help="end of the supply ramp (startup)")
+    parser.add_argument("--second-step-us", type=float, help="time of its common-mode step (startup)")
+    parser.add_argument("--change-us", type=float, help="time of its change to the first range (startup)")
     arguments = parser.parse_args(argv)
+    second_range = (arguments.second, arguments.second_step_us, arguments.change_us)
+    if arguments.kind == "startup" and any(value is not None for value in second_range) and None in second_range:
+        parser.error("--second, --second-step-us and --change-us go together (startup)")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if arguments.kind == "ac":
             figures = filter_figures(measure.load_table(folder / arguments.file, 2))
+            if arguments.second:
+                figures |= second_range_figures(measure.load_table(folder / arguments.second, 2))
         else:
             table = measure.load_table(folder / arguments.file, 14)
-            figures = startup_figures(table, 1e-6 * arguments.step_us, 1e-6 * arguments.ramp_us)
+            if arguments.second is None:
+                figures = startup_figures(table, 1e-6 * arguments.step_us, 1e-6 * arguments.ramp_us)
+            else:
+                second = measure.load_table(folder / arguments.second, 14)
+                figures = two_range_figures(
+                    table, second, 1e-6 * arguments.step_us, 1e-6 * arguments.second_step_us,
+                    1e-6 * arguments.change_us, 1e-6 * arguments.ramp_us)
         print_figures(figures)
     except measure.MeasureError as error:
         sys.exit(f"post: {error}")

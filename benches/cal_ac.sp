@@ -16,5 +16,12 @@ wrdata bits.txt v(xtop.b5_d) v(xtop.b4_d) v(xtop.b3_d) v(xtop.b2_d) v(xtop.b1_d)
 ac dec 200 1k 10meg
 let gain = db(v(outp)-v(outn))
 wrdata ac.txt gain
+
+* second range, banks off
+alter vbank dc = 0
+op
+ac dec 200 1k 20meg
+let gain = db(v(outp)-v(outn))
+wrdata ac_2mhz.txt gain
 .endc
 .end

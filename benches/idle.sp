@@ -15,6 +15,7 @@ vcode2 code_in2_s 0 {vdd}
 vcode3 code_in3_s 0 {vdd}
 vcode4 code_in4_s 0 {vdd}
 vcode5 code_in5_s 0 0
+vrange2 range2_s 0 0
 
 * 0.4 vpp differential at 200 khz
 vinp inp_s 0 sin(1.0 0.1 200k 0)
@@ -22,8 +23,8 @@ vinn inn_s 0 sin(1.0 -0.1 200k 0)
 
 .control
 save i(vdd) v(outp) v(outn)
-tran 5n 20u
-meas tran idd_avg avg i(vdd) from=10u to=20u
+tran 5n 15u
+meas tran idd_avg avg i(vdd) from=10u to=15u
 let idd_ua = -1e6*idd_avg
 echo "idd_ua = $&idd_ua"
 .endc

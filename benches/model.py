@@ -20,6 +20,7 @@ from achora.post import print_figures  # noqa: E402
 PERIOD_S = 250e-9
 STEP_V = 0.2
 CODE_RATIO = 1.020
+MASTER_WIRING = 1.05
 SOURCE_OHM = 1e3
 OUTPUT_LOAD_F = 0.5e-12
 NOISE_LOAD_OHM = 1e3
@@ -27,6 +28,7 @@ MISMATCH_CELLS = 16
 MISMATCH_UNITS = 16
 MISMATCH_COMPARATORS = 8
 MISMATCH_TUNERS = 8
+MISMATCH_MASTERS = 8
 MONTE_CARLO_SAMPLES = 2000
 TONE_HZ = 200e3
 TONE_VPP = 0.4
@@ -82,8 +84,8 @@ def tagged(log, tag, width):
 
 
 def mim_units(path, nets):
-    """Units of cap_mim_m3_1 and plain capacitors between the given nets, from a netlist."""
-    units, plain = [], []
+    """Units of cap_mim_m3_1, plain capacitors and range_unit cells on the given nets, from a netlist."""
+    units, plain, banks = [], [], []
     for line in path.read_text().splitlines():
         fields = line.split("$")[0].split()
         if not fields:
@@ -94,36 +96,53 @@ def mim_units(path, nets):
                 raise BenchError(f"{path.name}: unit {fields[0]} is not square")
             if fields[1] in nets or fields[2] in nets:
                 units.append((fields[1], fields[2], float(size["w"])))
+        elif fields[0].lower().startswith("x") and fields[-1] == "range_unit":
+            if len(fields) != 5 or fields[2] != "bank_on" or fields[3] != "vss":
+                raise BenchError(f"{path.name}: bank unit {fields[0]} is not wired node, bank_on, vss")
+            if fields[1] in nets:
+                banks.append(fields[1])
         elif fields[0].lower().startswith("c") and len(fields) == 4:
             if fields[1] in nets or fields[2] in nets:
                 plain.append((fields[1], fields[2], spice_number(fields[3])))
-    return units, plain
+    return units, plain, banks
 
 
-def ladder_capacitance(unit_c):
-    """Differential capacitance of nodes 1 to 3: a floating C counts whole and a C to vss a quarter, because
+def ladder_capacitance(unit_c, path=None):
+    """Differential capacitance of nodes 1 to 3 without their banks, and each node's floating units,
+    units to vss a side and bank units a side. A floating C counts whole and a C to vss a quarter, because
     both sides carry one and (ip - in)/2 sees half of each side's C for vp - vn."""
-    units, plain = mim_units(ROOT / "netlist/filter.spice", LADDER_NETS)
+    path = path or ROOT / "netlist/filter.spice"
+    units, plain, banks = mim_units(path, LADDER_NETS)
     sizes = {size for *_, size in units}
     if len(sizes) != 1:
         raise BenchError(f"the ladder has unit sizes {sorted(sizes)}, expected one")
     capacitance = [0.0, 0.0, 0.0]
     floating = [0, 0, 0]
+    grounded = {net: 0 for net in LADDER_NETS}
     elements = [(a, b, unit_c, 1) for a, b, _ in units] + [(a, b, value, 0) for a, b, value in plain]
     for a, b, value, unit in elements:
         if a in LADDER_NETS and b in LADDER_NETS and LADDER_NETS[a][0] == LADDER_NETS[b][0] and a != b:
             capacitance[LADDER_NETS[a][0] - 1] += value
             floating[LADDER_NETS[a][0] - 1] += unit
         elif (a in LADDER_NETS) != (b in LADDER_NETS) and "vss" in (a, b):
-            capacitance[LADDER_NETS[a if a in LADDER_NETS else b][0] - 1] += value / 4
+            net = a if a in LADDER_NETS else b
+            capacitance[LADDER_NETS[net][0] - 1] += value / 4
+            grounded[net] += unit
         else:
-            raise BenchError(f"netlist/filter.spice: a capacitor from {a} to {b} fits no ladder node")
+            raise BenchError(f"{path.name}: a capacitor from {a} to {b} fits no ladder node")
     capacitance[2] += OUTPUT_LOAD_F / 2
-    return capacitance, floating, sizes.pop()
+    bank = {net: banks.count(net) for net in LADDER_NETS}
+    side_grounded, side_bank = [0, 0, 0], [0, 0, 0]
+    for net, (node, side) in LADDER_NETS.items():
+        partner = next(other for other, (n, s) in LADDER_NETS.items() if n == node and s != side)
+        if grounded[net] != grounded[partner] or bank[net] != bank[partner]:
+            raise BenchError(f"{path.name}: node {node} has unequal sides")
+        side_grounded[node - 1], side_bank[node - 1] = grounded[net], bank[net]
+    return capacitance, floating, side_grounded, side_bank, sizes.pop()
 
 
 def master_units():
-    units, _ = mim_units(ROOT / "netlist/master.spice", {"capp", "capn"})
+    units, _, _ = mim_units(ROOT / "netlist/master.spice", {"capp", "capn"})
     sizes = {size for *_, size in units}
     if len(sizes) != 1 or not all({a, b} == {"capp", "capn"} for a, b, _ in units):
         raise BenchError("netlist/master.spice: C_m is not one size of unit between capp and capn")
@@ -156,6 +175,24 @@ def tuning_deck(vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def bank_deck():
+    """One range_unit on and one off, each node held at the common mode through an ammeter."""
+    lines = ["model: range_unit on and off, seen from its node", "", "vdd vdd 0 {vdd}",
+             "von on_s 0 {vdd}", "ron on_s on 50", "voff off_s 0 0", "roff off_s off 50",
+             "vnode_on node_on 0 dc 1.0 ac 1", "vnode_off node_off 0 dc 1.0 ac 1",
+             "xon node_on on 0 range_unit", "xoff node_off off 0 range_unit",
+             "", ".control", "save i(vnode_on) i(vnode_off)",
+             "ac lin 1 1meg 1meg",
+             "let z_on = -1/i(vnode_on)",
+             "let on_r = real(z_on)",
+             "let on_c = -1/(2*pi*1e6*imag(z_on))",
+             'echo "bank_on $&on_c $&on_r"',
+             "ac lin 1 2meg 2meg",
+             "let off_c = imag(-i(vnode_off))/(2*pi*2e6)",
+             'echo "bank_off $&off_c"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 def mismatch_deck(vtune, master_unit, code, vdd):
     lines = ["model: mismatch of gm_cell, capacitor units, the comparator's preamplifier and the tune dac", "",
              "vdd vdd 0 {vdd}", f"vtune vtune 0 {vtune:.6g}", "vvcm vcm 0 1.0",
@@ -164,7 +201,7 @@ def mismatch_deck(vtune, master_unit, code, vdd):
     saves = []
     for k in range(MISMATCH_CELLS):
         lines += [f"xcell{k} vdd 0 inp inn op{k} on{k} vtune vcm ib{k} gm_cell", f"ib{k} ib{k} 0 2.5u",
-                  f"vop{k} op{k} 0 dc 1.0", f"von{k} on{k} 0 dc 1.0"]
+                  f"vop{k} op{k} 0 dc 1.0 ac 0", f"von{k} on{k} 0 dc 1.0 ac 0 180"]
         saves += [f"i(vop{k})", f"i(von{k})"]
     for k in range(MISMATCH_UNITS):
         lines += [f"xunit{k} unit{k} 0 sky130_fd_pr__cap_mim_m3_1 w={master_unit:g} l={master_unit:g}",
@@ -188,11 +225,54 @@ def mismatch_deck(vtune, master_unit, code, vdd):
         lines += [f"let level = v(line{k})", f'echo "tune_level {k} $&level"']
     lines.append("ac dec 1 1k 1meg")
     for k in range(MISMATCH_CELLS):
-        lines += [f"let gm = real(i(von{k})[0] - i(vop{k})[0])", f'echo "gm {k} $&gm"']
+        lines += [f"let gm = real(i(von{k})[0] - i(vop{k})[0])",
+                  f"let forward_c = imag(i(von{k})[3] - i(vop{k})[3])/(4*pi*1e6)",
+                  f'echo "gm {k} $&gm"', f'echo "forward_c {k} $&forward_c"']
     for k in range(MISMATCH_UNITS):
         lines += [f"let unit = imag(-i(vunit{k})[3])/(2*pi*1e6)", f'echo "unit {k} $&unit"']
     for k in range(MISMATCH_COMPARATORS):
         lines += [f"let gain = real(v(xcomp{k}.pre_p)[0] - v(xcomp{k}.pre_n)[0])", f'echo "preamp_gain {k} $&gain"']
+    lines.append("ac lin 1 2meg 2meg")
+    for k in range(MISMATCH_CELLS):
+        lines += [f"let forward_c = imag(i(von{k}) - i(vop{k}))/(8*pi*1e6)", f'echo "forward_c_2mhz {k} $&forward_c"']
+    lines += ["alter vinp acmag = 0", "alter vinn acmag = 0"]
+    for k in range(MISMATCH_CELLS):
+        lines += [f"alter vop{k} acmag = 0.5", f"alter von{k} acmag = 0.5"]
+    lines.append("ac dec 1 1k 1meg")
+    for k in range(MISMATCH_CELLS):
+        lines += [f"let output_g = real(i(von{k})[0] - i(vop{k})[0])/2", f'echo "output_g {k} $&output_g"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def master_mismatch_deck(vtune):
+    """Eight masters, each with its own references and comparator, run one trial at the crossing."""
+    lines = ["model: mismatch of the master's trial at its crossing", expand(ROOT / "netlist/master.spice"),
+             "vdd vdd 0 {vdd}",
+             f"vtune_src tune_src 0 {vtune:.6g}", "rtune tune_src vtune 1k", "ctune vtune 0 1p",
+             "vpre pre_src 0 pwl(0 {vdd} 520n {vdd} 521n 0)", "rpre pre_src pre 50",
+             "vpos pos_src 0 pwl(0 0 520n 0 521n {vdd} 1020n {vdd} 1021n 0)", "rpos pos_src sel_pos 50",
+             "vneg neg_src 0 pwl(0 0 1020n 0 1021n {vdd} 1520n {vdd} 1521n 0)", "rneg neg_src sel_neg 50",
+             "vwin_s wins_src 0 pwl(0 0 770n 0 771n {vdd} 895n {vdd} 896n 0)", "rwin_s wins_src win_s 50",
+             "vwin_c winc_src 0 pwl(0 0 1145n 0 1146n {vdd} 1270n {vdd} 1271n 0)", "rwin_c winc_src win_c 50",
+             "vpark park_src 0 pwl(0 {vdd} 770n {vdd} 771n 0 895n 0 896n {vdd} 1145n {vdd} 1146n 0 1270n 0 "
+             "1271n {vdd})",
+             "rpark park_src park 50", "rstrobe strobe 0 50"]
+    saves = []
+    for k in range(MISMATCH_MASTERS):
+        lines += [f"vcm{k} cm{k}_s 0 1.0", f"rcm{k} cm{k}_s cm{k} 1k", f"ccm{k} cm{k} 0 1p",
+                  f"vstepp{k} stepp{k}_s 0 1.1", f"rstepp{k} stepp{k}_s stepp{k} 1k", f"cstepp{k} stepp{k} 0 1p",
+                  f"vstepn{k} stepn{k}_s 0 0.9", f"rstepn{k} stepn{k}_s stepn{k} 1k", f"cstepn{k} stepn{k} 0 1p",
+                  f"ibias{k} ibias{k} 0 2.5u", f"ipreamp{k} preamp{k} 0 2.5u",
+                  f"xmaster{k} vdd 0 vtune cm{k} stepp{k} stepn{k} ibias{k} sel_pos sel_neg pre park win_s win_c "
+                  f"capp{k} capn{k} master",
+                  f"xcomp{k} vdd 0 capp{k} capn{k} strobe preamp{k} decision{k} comparator"]
+        saves += [f"v(capp{k})", f"v(capn{k})"]
+    # a 1 ns step moves every master's end voltage alike, by about 50 uV at tt, and leaves their spread,
+    # which is all the model takes, within 1 % of a 0.2 ns step at a third of the time
+    lines += ["", ".control", "save " + " ".join(saves), "tran 1n 1520n"]
+    for k in range(MISMATCH_MASTERS):
+        lines += [f"let difference = v(capp{k}) - v(capn{k})", f"meas tran end{k} find difference at=1500n",
+                  f'echo "trial_end {k} $&end{k}"']
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -217,6 +297,11 @@ def characterise(folder, vdd):
     rows = np.column_stack([forward, reverse[:, 1:]])
     cell = {"vtune_v": rows[:, 0].tolist()}
     cell |= {field: rows[:, k + 1].tolist() for k, field in enumerate(model.CELL_FIELDS)}
+    forward, reverse = tagged(log, "forward_2mhz", 5), tagged(log, "reverse_2mhz", 5)
+    if not (np.array_equal(forward[:, 0], rows[:, 0]) and np.array_equal(reverse[:, 0], rows[:, 0])):
+        raise BenchError("the cell's 2 MHz runs do not share its vtune levels")
+    high = np.column_stack([forward[:, 1:], reverse[:, 1:]])
+    cell["at_2mhz"] = {field: high[:, k].tolist() for k, field in enumerate(model.CELL_FIELDS)}
     if np.any(rows[:, 1] <= 0):
         raise BenchError("the cell's Gm is not positive, so the ladder's wiring would not hold")
 
@@ -224,52 +309,82 @@ def characterise(folder, vdd):
     if levels.shape[0] != model.CODES or not np.array_equal(levels[:, 0], np.arange(model.CODES)):
         raise BenchError("the tune dac run did not give one level a code")
 
-    log = simulate("model_master", expand(ROOT / "benches/model_master.sp"), folder)
+    # the trial runs either side of the vtune at which Gm T/2 meets C_m with its wiring, about 5 % over
+    # its units, and the crossing is interpolated between them
+    units, _ = master_units()
+    estimate = float(np.interp(2 * MASTER_WIRING * units * master_unit / PERIOD_S, rows[:, 1], rows[:, 0]))
+    log = simulate("model_master", expand(ROOT / "benches/model_master.sp"), folder, f".param vt={estimate:.6g}\n")
     plate_c = tagged(log, "plate", 1)[0, 0]
     side_c = tagged(log, "cell_side", 1)[0, 0]
     residue = tagged(log, "residue", 1)[0, 0]
+    trials = tagged(log, "trial", 2)
+    if trials.shape[0] != 2 or trials[0, 1] == trials[1, 1]:
+        raise BenchError("the master's two trials did not run")
+    crossing = trials[0, 0] - trials[0, 1] * (trials[1, 0] - trials[0, 0]) / (trials[1, 1] - trials[0, 1])
+    trial_gm = np.interp(trials[:, 0], rows[:, 0], rows[:, 1])
+    slope = (trials[1, 1] - trials[0, 1]) / math.log(trial_gm[1] / trial_gm[0])
+    if not 0.97 * estimate < crossing < 1.03 * estimate:
+        raise BenchError(f"the trial crosses at {crossing:.4g} V, too far from the estimate {estimate:.4g} V")
 
-    node_c, floating, _ = ladder_capacitance(ladder_unit)
-    units, _ = master_units()
+    log = simulate("model_bank", bank_deck(), folder)
+    on_c, on_r = tagged(log, "bank_on", 2)[0]
+    off_c = tagged(log, "bank_off", 1)[0, 0]
+    if not (0 < off_c < 0.2 * on_c and on_r > 0):
+        raise BenchError(f"range_unit gives {on_c:.4g} F on and {off_c:.4g} F off, not a switched unit")
+
+    node_c, floating, grounded, bank, _ = ladder_capacitance(ladder_unit)
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "cell": cell,
         "tune_levels_v": levels[:, 1].tolist(),
-        "ladder": {"node_c_f": node_c, "units": floating, "source_g_s": 1 / (2 * SOURCE_OHM),
-                   "unit_c_f": ladder_unit},
+        "ladder": {"node_c_f": node_c, "units": floating, "grounded_units": grounded, "bank_units": bank,
+                   "source_g_s": 1 / (2 * SOURCE_OHM), "unit_c_f": ladder_unit,
+                   "bank": {"on_c_f": on_c, "on_r_ohm": on_r, "off_c_f": off_c}},
         "master": {"period_s": PERIOD_S, "step_v": STEP_V, "plate_c_f": plate_c, "cell_side_c_f": side_c,
-                   "units": units, "unit_c_f": master_unit, "residue_v": residue, "code_ratio": CODE_RATIO},
+                   "units": units, "unit_c_f": master_unit, "residue_v": residue, "code_ratio": CODE_RATIO,
+                   "crossing_vtune_v": crossing, "trial_slope_v": slope},
     }
 
 
 def ladder_unit_size():
-    return ladder_capacitance(1.0)[2]
+    return ladder_capacitance(1.0)[-1]
 
 
 def model_code(table):
     gm = np.interp(table["tune_levels_v"], table["cell"]["vtune_v"], table["cell"]["gm_s"])
-    master = table["master"]
-    c_eff = model.effective_capacitance(master["plate_c_f"], master["cell_side_c_f"])
-    threshold = model.threshold_gm(c_eff, master["period_s"], master["step_v"], 0.0, master["residue_v"])
+    threshold = np.interp(table["master"]["crossing_vtune_v"], table["cell"]["vtune_v"], table["cell"]["gm_s"])
     return model.sar_code(gm, threshold)
 
 
-def mismatch(folder, vtune, code, vdd):
+def mismatch(folder, vtune, code, vdd, table):
     header = mismatch_header(folder)
     log = simulate("model_mismatch", mismatch_deck(vtune, master_units()[1], code, vdd), folder, header=header)
+    master = table["master"]
+    ends = tagged(simulate("model_master_mismatch", master_mismatch_deck(master["crossing_vtune_v"]), folder,
+                           header=header), "trial_end", 2)[:, 1]
+    if len(ends) != MISMATCH_MASTERS:
+        raise BenchError("the master mismatch run lost a sample")
     gm = tagged(log, "gm", 2)[:, 1]
     units = tagged(log, "unit", 2)[:, 1]
     offset = tagged(log, "preamp_offset", 2)[:, 1] / tagged(log, "preamp_gain", 2)[:, 1]
     levels = tagged(log, "tune_level", 2)[:, 1]
-    if (len(gm), len(units), len(offset), len(levels)) != (MISMATCH_CELLS, MISMATCH_UNITS, MISMATCH_COMPARATORS,
-                                                           MISMATCH_TUNERS):
+    forward_c = tagged(log, "forward_c", 2)[:, 1]
+    forward_c_2mhz = tagged(log, "forward_c_2mhz", 2)[:, 1]
+    output_g = tagged(log, "output_g", 2)[:, 1]
+    if (len(gm), len(units), len(offset), len(levels), len(forward_c), len(output_g), len(forward_c_2mhz)) != (
+            MISMATCH_CELLS, MISMATCH_UNITS, MISMATCH_COMPARATORS, MISMATCH_TUNERS, MISMATCH_CELLS, MISMATCH_CELLS,
+            MISMATCH_CELLS):
         raise BenchError("the mismatch run lost a sample")
     return {"gm_sigma": float(np.std(gm, ddof=1) / np.mean(gm)),
             "unit_c_sigma": float(np.std(units, ddof=1) / np.mean(units)),
             "comparator_offset_sigma_v": float(np.std(offset, ddof=1)),
             "tune_offset_sigma_v": float(np.std(levels, ddof=1)),
+            "trial_sigma": float(np.std(ends, ddof=1) / master["trial_slope_v"]),
+            "forward_c_sigma_f": float(np.std(forward_c, ddof=1)),
+            "forward_c_rise_sigma_f": float(np.std(forward_c_2mhz - forward_c, ddof=1)),
+            "output_g_sigma_s": float(np.std(output_g, ddof=1)),
             "samples": {"cells": MISMATCH_CELLS, "units": MISMATCH_UNITS, "comparators": MISMATCH_COMPARATORS,
-                        "tuners": MISMATCH_TUNERS}}
+                        "tuners": MISMATCH_TUNERS, "masters": MISMATCH_MASTERS}}
 
 
 def noise(folder, table, code, temp_c):
@@ -298,7 +413,82 @@ def noise(folder, table, code, temp_c):
             "tune_line_v": line_noise[:, 1].tolist()}, ratio
 
 
-def main():
+def envelope(edges):
+    """Mean plus or minus three sigma of the calibrated edges, the end further from zero, with its sign."""
+    mean, spread = float(np.mean(edges)), 3 * float(np.std(edges))
+    return max(mean + spread, mean - spread, key=abs)
+
+
+def edge_figures(folder, filter_model, code, vtune):
+    """The model's edge in both ranges against the transistors' at the model's code, and its output noise."""
+    log = simulate("model_ac", expand(ROOT / "benches/model_ac.sp"), folder, f".param code={code}\n")
+    transistor_vtune = tagged(log, "vtune", 1)[0, 0]
+    figures = {"model_code": code, "model_vtune_mv": 1e3 * vtune, "vtune_match_mv": 1e3 * (vtune - transistor_vtune)}
+    for second_range, suffix, name in ((False, "", "ac.txt"), (True, "_2mhz", "ac_2mhz.txt")):
+        table = measure.load_table(folder / name, 2)
+        freq, transistor_db = table[:, 0], table[:, 1]
+        model_db = 20 * np.log10(np.abs(filter_model.ladder(vtune, second_range=second_range).response(freq)))
+        np.savetxt(folder / f"model_response{suffix}.txt", np.column_stack([freq, model_db, transistor_db]),
+                   header="frequency_hz model_db transistor_db")
+        band = freq[(freq >= 5e3) & (freq <= 3 * filter_model.nominal_edge_hz(second_range))]
+        model_edge = measure.ripple_edge_hz(freq, model_db)
+        transistor_edge = measure.ripple_edge_hz(freq, transistor_db)
+        figures |= {
+            f"edge_match{suffix}_pct": 100 * (model_edge / transistor_edge - 1),
+            f"predicted_edge{suffix}_pct": filter_model.edge_error_pct(model_edge, second_range),
+            f"transistor_edge{suffix}_pct": filter_model.edge_error_pct(transistor_edge, second_range),
+            f"residual_code_step{suffix}_pct": filter_model.code_step_pct(code, band, second_range),
+        }
+        if not second_range:
+            conductance_free = filter_model.edge_hz(vtune, band, output_g=False)
+            figures["residual_output_conductance_pct"] = 100 * (filter_model.edge_hz(vtune, band) / conductance_free - 1)
+
+    density = filter_model.noise(vtune, filter_model.noise_freq)
+    np.savetxt(folder / "noise_density.txt", np.column_stack([filter_model.noise_freq, density]),
+               header="frequency_hz noise_v_per_rthz (.noise estimate, differential output)")
+    figures["noise_uvrms"] = 1e6 * model.integrated_rms(filter_model.noise_freq, density)
+    figures["tune_line_noise_uvrms"] = filter_model.tune_line_noise_uvrms(vtune, TONE_HZ, TONE_VPP)
+    figures["bank_off_ff"] = 1e15 * filter_model.bank["off_c_f"]
+    figures["bank_on_ohm"] = filter_model.bank["on_r_ohm"]
+    figures["ceff_pf"] = 1e12 * model.effective_capacitance(filter_model.plate_c, filter_model.cell_side_c)
+    figures["crossing_vtune_mv"] = 1e3 * filter_model.crossing_vtune
+    figures["threshold_analytic_pct"] = 100 * (filter_model.analytic_threshold() / filter_model.threshold() - 1)
+    figures["analytic_code"] = model.sar_code(filter_model.gm(filter_model.tune_levels), filter_model.analytic_threshold())
+    return figures
+
+
+def residual_figures(filter_model, code, vtune, seed):
+    """The calibrated edge over mismatch draws in both ranges, each draw rounding to its own code."""
+    figures = {}
+    for second_range, suffix in ((False, ""), (True, "_2mhz")):
+        freq = np.logspace(math.log10(5e3), math.log10(3 * filter_model.nominal_edge_hz(second_range)), 600)
+        codes, edges = filter_model.monte_carlo(freq, MONTE_CARLO_SAMPLES, seed, second_range=second_range)
+        figures |= {
+            f"predicted_3sigma{suffix}_pct": envelope(edges),
+            f"residual_3sigma{suffix}_pct": 3 * float(np.std(edges)),
+            f"residual_mean{suffix}_pct": float(np.mean(edges)),
+        }
+        if not second_range:
+            figures["code_sigma"] = float(np.std(codes))
+    slope = np.gradient(filter_model.cell_table["gm_s"], filter_model.vtune_grid)
+    gm = float(filter_model.gm(vtune))
+    figures |= {
+        "model_code": code,
+        "gm_sigma_pct": 100 * filter_model.gm_sigma,
+        "offset_sigma_mv": 1e3 * filter_model.gm_sigma * gm / float(np.interp(vtune, filter_model.vtune_grid, slope)),
+        "unit_sigma_pct": 100 * filter_model.unit_sigma,
+        "comparator_sigma_mv": 1e3 * filter_model.comparator_sigma,
+        "tune_sigma_mv": 1e3 * filter_model.tune_sigma,
+        "trial_sigma_pct": 100 * filter_model.trial_sigma,
+        "forward_c_sigma_ff": 1e15 * filter_model.forward_c_sigma,
+    }
+    return figures
+
+
+def main(argv=None):
+    # the edge and noise run alone, and the mismatch residuals apart, so that a fault aimed at the model's
+    # edge reruns only the short part
+    residuals = "--residuals" in (sys.argv[1:] if argv is None else argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -307,61 +497,24 @@ def main():
         table = characterise(folder, vdd)
         code = model_code(table)
         vtune = table["tune_levels_v"][code]
-        table["mismatch"] = mismatch(folder, vtune, code, vdd)
+        if residuals:
+            table["mismatch"] = mismatch(folder, vtune, code, vdd, table)
         table["noise"], dac_noise_ratio = noise(folder, table, code, temp_c)
         (folder / "model_parameters.json").write_text(json.dumps(table, indent=1) + "\n")
-
-        log = simulate("model_ac", expand(ROOT / "benches/model_ac.sp"), folder, f".param code={code}\n")
-        transistor_vtune = tagged(log, "vtune", 1)[0, 0]
-        transistors = measure.load_table(folder / "ac.txt", 2)
 
         filter_model = model.load_parameters(folder / "model_parameters.json")
         if filter_model.code() != code:
             raise BenchError("the parameter file gives another code than the bench found")
-        freq, transistor_db = transistors[:, 0], transistors[:, 1]
-        model_db = 20 * np.log10(np.abs(filter_model.ladder(vtune).response(freq)))
-        np.savetxt(folder / "model_response.txt", np.column_stack([freq, model_db, transistor_db]),
-                   header="frequency_hz model_db transistor_db")
-        model_edge = measure.ripple_edge_hz(freq, model_db)
-        transistor_edge = measure.ripple_edge_hz(freq, transistor_db)
-
-        band = freq[(freq >= 5e3) & (freq <= 3e6)]
-        codes, edges = filter_model.monte_carlo(band, MONTE_CARLO_SAMPLES, seed)
-        conductance_free = filter_model.edge_hz(vtune, band, output_g=False)
-
-        density = filter_model.noise(vtune, filter_model.noise_freq)
-        np.savetxt(folder / "noise_density.txt", np.column_stack([filter_model.noise_freq, density]),
-                   header="frequency_hz noise_v_per_rthz (.noise estimate, differential output)")
-        slope = np.gradient(filter_model.cell_table["gm_s"], filter_model.vtune_grid)
-        gm = float(filter_model.gm(vtune))
-
-        figures = {
-            "edge_match_pct": 100 * (model_edge / transistor_edge - 1),
-            "model_code": code,
-            "model_vtune_mv": 1e3 * vtune,
-            "vtune_match_mv": 1e3 * (vtune - transistor_vtune),
-            "predicted_edge_pct": measure.edge_error_pct(model_edge),
-            "transistor_edge_pct": measure.edge_error_pct(transistor_edge),
-            "residual_code_step_pct": filter_model.code_step_pct(code, band),
-            "residual_output_conductance_pct": 100 * (filter_model.edge_hz(vtune, band) / conductance_free - 1),
-            "residual_3sigma_pct": 3 * float(np.std(edges)),
-            "residual_mean_pct": float(np.mean(edges)),
-            "code_sigma": float(np.std(codes)),
-            "gm_sigma_pct": 100 * filter_model.gm_sigma,
-            "offset_sigma_mv": 1e3 * filter_model.gm_sigma * gm / float(np.interp(vtune, filter_model.vtune_grid, slope)),
-            "unit_sigma_pct": 100 * filter_model.unit_sigma,
-            "comparator_sigma_mv": 1e3 * filter_model.comparator_sigma,
-            "tune_sigma_mv": 1e3 * filter_model.tune_sigma,
-            "ceff_pf": 1e12 * model.effective_capacitance(filter_model.plate_c, filter_model.cell_side_c),
-            "noise_uvrms": 1e6 * model.integrated_rms(filter_model.noise_freq, density),
-            "tune_line_noise_uvrms": filter_model.tune_line_noise_uvrms(vtune, TONE_HZ, TONE_VPP),
-            "dac_noise_ratio": dac_noise_ratio,
-        }
+        if residuals:
+            figures = residual_figures(filter_model, code, vtune, seed)
+        else:
+            figures = edge_figures(folder, filter_model, code, vtune) | {"dac_noise_ratio": dac_noise_ratio}
     except (BenchError, measure.MeasureError, model.ParameterError) as error:
         sys.exit(f"model: {error}")
     if not all(math.isfinite(value) for value in figures.values()):
         sys.exit("model: a figure is not finite")
-    print("# noise_uvrms and tune_line_noise_uvrms are .noise estimates: ngspice has no periodic noise analysis")
+    if not residuals:
+        print("# noise_uvrms and tune_line_noise_uvrms are .noise estimates: ngspice has no periodic noise analysis")
     print_figures(figures)
 
 

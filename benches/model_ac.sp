@@ -1,4 +1,4 @@
-model: the filter on transistors at the model's code, entered by pins
+model: the filter on transistors at the model's code in both ranges, entered by pins
 .include netlist/achora.spice
 .include netlist/filter.spice
 .include netlist/master.spice
@@ -17,5 +17,14 @@ echo "vtune $&vtune_v"
 ac dec 200 1k 10meg
 let gain = db(v(outp)-v(outn))
 wrdata ac.txt gain
+
+* second range: the banks switched out
+alter vbank dc = 0
+op
+let vtune_v = v(xtop.vtune)
+echo "vtune_2mhz $&vtune_v"
+ac dec 200 1k 20meg
+let gain = db(v(outp)-v(outn))
+wrdata ac_2mhz.txt gain
 .endc
 .end

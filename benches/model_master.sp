@@ -1,5 +1,6 @@
-model: master plate and cell-side capacitance, precharge residue
+model: master plate and cell-side capacitance, precharge residue and the trial's crossing
 .include netlist/master.spice
+.options reltol=1e-5
 
 vdd vdd 0 {vdd}
 
@@ -13,22 +14,33 @@ cstepp vstepp 0 1p
 vstepn_src stepn_src 0 0.9
 rstepn stepn_src vstepn 1k
 cstepn vstepn 0 1p
-vtune_src tune_src 0 0.15
+vtune_src tune_src 0 {vt}
 rtune tune_src vtune 1k
 ctune vtune 0 1p
 ibias ibias 0 2.5u
 ipreamp preamp 0 2.5u
 
-* precharge and park asserted, released at 200 ns for the residue
-vpre pre_src 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+* the analytic threshold's vtune, read back in the control section through a node
+vestimate estimate 0 {vt}
+restimate estimate 0 1k
+
+* one trial on a 4 MHz clock: precharge for two cycles, +0.2 V while parked, straight window in the
+* clk-high half at 770 ns, a parked cycle with the inputs at -0.2 V, crossed window in the clk-low half at
+* 1145 ns, then hold and strobe. The operating point at t = 0 has precharge and park on and both windows off.
+vpre pre_src 0 pwl(0 {vdd} 520n {vdd} 521n 0)
 rpre pre_src pre 50
-vpark park_src 0 {vdd}
+vpos pos_src 0 pwl(0 0 520n 0 521n {vdd} 1020n {vdd} 1021n 0)
+rpos pos_src sel_pos 50
+vneg neg_src 0 pwl(0 0 1020n 0 1021n {vdd} 1520n {vdd} 1521n 0)
+rneg neg_src sel_neg 50
+vwin_s wins_src 0 pwl(0 0 770n 0 771n {vdd} 895n {vdd} 896n 0)
+rwin_s wins_src win_s 50
+vwin_c winc_src 0 pwl(0 0 1145n 0 1146n {vdd} 1270n {vdd} 1271n 0)
+rwin_c winc_src win_c 50
+vpark park_src 0 pwl(0 {vdd} 770n {vdd} 771n 0 895n 0 896n {vdd} 1145n {vdd} 1146n 0 1270n 0 1271n {vdd})
 rpark park_src park 50
-rpos sel_pos 0 50
-rneg sel_neg 0 50
-rwin_s win_s 0 50
-rwin_c win_c 0 50
-rstrobe strobe 0 50
+vstrobe strobe_src 0 pwl(0 0 1520n 0 1521n {vdd} 1645n {vdd} 1646n 0)
+rstrobe strobe_src strobe 50
 
 xmaster vdd 0 vtune vcm vstepp vstepn ibias sel_pos sel_neg pre park win_s win_c capp capn master
 xcomp vdd 0 capp capn strobe preamp decision comparator
@@ -41,7 +53,7 @@ iside_p 0 xmaster.moutp dc 0 ac 0
 iside_n 0 xmaster.moutn dc 0 ac 0 180
 
 .control
-save v(capp) v(capn) v(xmaster.moutp) v(xmaster.moutn)
+save v(capp) v(capn) v(xmaster.moutp) v(xmaster.moutn) v(estimate)
 
 * the comparator's input capacitance moves with its input, so both are taken at the middle of the
 * trial's range (-0.1 V). The references' 1 pF would appear through the switches as capacitance, so
@@ -69,11 +81,36 @@ alter vstepp_src dc = 1.1
 alter vstepn_src dc = 0.9
 alter rstepp = 1k
 alter rstepn = 1k
-tran 0.1n 400n
-let difference = v(capp) - v(capn)
-meas tran before find difference at=195n
-meas tran after find difference at=395n
-let residue = after - before
-echo "residue $&residue"
+
+* precharge residue, then the trial's end voltage 1 % either side of the estimate
+setplot const
+let estimate = 0
+let tuning = vector(2)
+let vcap = vector(2)
+op
+let const.estimate = v(estimate)
+setplot const
+let tuning[0] = 0.99*estimate
+let tuning[1] = 1.01*estimate
+let run = 0
+while const.run < 2
+  let index = const.run
+  let value = const.tuning[index]
+  alter vtune_src dc = $&value
+  tran 0.2n 1520n
+  let difference = v(capp) - v(capn)
+  meas tran vcap_end find difference at=1500n
+  let const.vcap[index] = vcap_end
+  if const.run eq 0
+    meas tran before find difference at=515n
+    meas tran after find difference at=765n
+    let residue = after - before
+    echo "residue $&residue"
+  end
+  setplot const
+  let ending = vcap[index]
+  echo "trial $&value $&ending"
+  let run = run + 1
+end
 .endc
 .end

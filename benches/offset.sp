@@ -12,10 +12,11 @@ vinn inn_s 0 1.0
 
 .control
 save v(outp) v(outn)
-tran 10n 10u
-let out_diff = v(outp)-v(outn)
-meas tran out_avg avg out_diff from=8u to=10u
-let offset_mv = 1000*out_avg
+
+* Pin mode holds no latch that the filter's output depends on, so the operating point is used. It gave
+* the same offsets to five digits as the mean of a 10 us transient (tt and ss_cold, 3 samples each).
+op
+let offset_mv = 1000*(v(outp)-v(outn))
 echo "offset_mv = $&offset_mv"
 .endc
 .end

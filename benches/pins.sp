@@ -22,5 +22,12 @@ echo "vtune_v = $&vtune_v"
 ac dec 200 1k 10meg
 let gain = db(v(outp)-v(outn))
 wrdata ac.txt gain
+
+* second range, banks off
+alter vbank dc = 0
+op
+ac dec 200 1k 20meg
+let gain = db(v(outp)-v(outn))
+wrdata ac_2mhz.txt gain
 .endc
 .end

@@ -1,19 +1,32 @@
-achora start-up from a supply ramp in pin mode, then an input common-mode step
+achora start-up from a supply ramp in pin mode in each range, an input common-mode step, and a change of range
 .include netlist/achora.spice
 .include netlist/filter.spice
 .include netlist/master.spice
 .param code=30
 .include benches/pin_mode.spice
 .include benches/references.spice
+.csparam vddc={vdd}
 
-* supply from zero in 1 us, input common mode up 100 mv at 30 us
+* supply from zero in 1 us, input common mode up 100 mv at 20 us
 vdd vdd 0 pwl(0 0 1u {vdd})
-vinp inp_s 0 pwl(0 1.0 30u 1.0 30.01u 1.1)
-vinn inn_s 0 pwl(0 1.0 30u 1.0 30.01u 1.1)
+vinp inp_s 0 pwl(0 1.0 20u 1.0 20.01u 1.1)
+vinn inn_s 0 pwl(0 1.0 20u 1.0 20.01u 1.1)
 
 .control
 save v(outp) v(outn) v(xtop.vtune) v(xtop.xfilter.n1p) v(xtop.xfilter.n1n) v(xtop.xfilter.n2p) v(xtop.xfilter.n2n)
-tran 5n 45u uic
+
+* first range
+tran 5n 30u uic
 wrdata startup.txt v(xtop.vtune) v(outp) v(outn) v(xtop.xfilter.n1p) v(xtop.xfilter.n1n) v(xtop.xfilter.n2p) v(xtop.xfilter.n2n)
+
+* second range: bank_on as the logic drives it, high with the supply and through the 48 cycles of
+* bank hold after a reset released at the end of the ramp, so that the bottom plates start from the
+* settled nodes, then low. The common-mode step comes at 22 us, which still shows a settling time up
+* to 20 us, and range2 falls at 26 us.
+alter @vbank[pwl] = [ 0 0 1u $&vddc 13u $&vddc 13.01u 0 26u 0 26.01u $&vddc ]
+alter @vinp[pwl] = [ 0 1.0 22u 1.0 22.01u 1.1 ]
+alter @vinn[pwl] = [ 0 1.0 22u 1.0 22.01u 1.1 ]
+tran 5n 30u uic
+wrdata startup_2mhz.txt v(xtop.vtune) v(outp) v(outn) v(xtop.xfilter.n1p) v(xtop.xfilter.n1n) v(xtop.xfilter.n2p) v(xtop.xfilter.n2n)
 .endc
 .end

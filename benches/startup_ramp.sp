@@ -18,7 +18,7 @@ vdd vdd 0 pwl(0 0 100u {vdd})
 vinp inp_s 0 pwl(0 1.0 130u 1.0 130.01u 1.1)
 vinn inn_s 0 pwl(0 1.0 130u 1.0 130.01u 1.1)
 
-* code and park pins tied to the supply, so they rise with it, 50 ohm
+* code, park and bank pins tied to the supply, so they rise with it, 50 ohm; the banks are on, the first range
 eb0 b0_s 0 vdd 0 {bit0}
 eb1 b1_s 0 vdd 0 {bit1}
 eb2 b2_s 0 vdd 0 {bit2}
@@ -33,6 +33,8 @@ rb4 b4_s b4 50
 rb5 b5_s b5 50
 epark park_s 0 vdd 0 1
 rpark park_s park 50
+ebank bank_s 0 vdd 0 1
+rbank bank_s bank_on 50
 
 * calibration controls idle
 rlow_en en_cal 0 50

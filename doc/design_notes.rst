@@ -639,12 +639,65 @@ The first Monte Carlo drew only the cells, capacitors and comparator, and gave a
 against 1.81 for the samples. Eight tune DACs with buffers in the mismatch run showed 4.0 mV of Vtune sigma,
 about two codes at ff_cold, and the model now draws it.
 
+Both ranges and the two gaps of the first model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model solves both ranges from one parameter file. Each node's bank is a unit to vss through its switch's
+on-resistance in the first range and the measured off residual in the second. The bench measures one
+range_unit on and off at its corner in a deck of its own, and the cell at 2 MHz as well as 1 MHz (Cells
+characterised at one frequency, under Second range). The calibrated code is the same in both ranges, and the
+Monte Carlo uses the same draws in both. The bench runs a second AC on transistors with the banks off and
+prints edge_match_2mhz_pct, predicted_edge_2mhz_pct, residual_3sigma_2mhz_pct and, for each range, the predicted
+edge with its three-sigma residual (predicted_3sigma_pct, predicted_3sigma_2mhz_pct), the one of edge plus and
+minus three sigma that lies further from zero.
+
+The first model's code was one above the cal bench's at tt, ss_hot and ff_cold. Its threshold came from C_eff
+and the precharge residue, which sat +0.77 % above the trial's own crossing at ss_hot and -0.27 to +0.30 %
+from it elsewhere. The model now takes the threshold from two master trial transients of its own (the old
+figure is still printed), and its codes match the cal bench's at ss_cold, ss_hot and ff_hot. They stay one
+above at tt (30 against 29) and ff_cold (14 against 13). The model's tt crossing agrees with master_trial's
+k_error of +0.27 %, and vtune_match_mv is 0 at every corner, so the cal bench would need an effective
+threshold 0.49 % (tt) and 0.18 % (ff_cold) below a trial driven by piecewise-linear sources. The cause lies in
+the cal transient (the windows driven through the logic and the kit buffers, or Vtune settling from the
+buffer) and was not separated. The next run would print the cal transient's window widths and Vtune during a
+trial.
+
+The first model's edge spread under mismatch was about a third below the mismatch_cal samples. It left out
+three sources, which it now draws:
+
+* the master's own trial: eight masters running one trial each show a trial sigma about 1.45 times the
+  cell's Gm sigma (0.54 against 0.36 % at tt, 0.73 against 0.49 % at ff_cold), which takes in the switches'
+  charge, C_m and the cell side;
+* each cell's lag, 2.0 to 3.9 fF sigma of forward capacitance at 1 MHz, the largest added source in the second
+  range;
+* each cell's output conductance.
+
+The first range's three sigma is now 2.07 % at ss_hot and 3.05 % at ff_cold against 2.55 and 3.84 % for the
+8 samples of make mismatch_cal (the first model gave 1.81 and 2.48 %). Both now lie inside the 95 % interval of
+an 8-sample sigma.
+
+The design review's two mends for the second range's spread were solved in the model with the chosen counts
+(model bench at the five corners, extracted gm_cell). C_m carrying 14 % of cell-like capacitance narrows the
+second range's spread without rounding only from 4.44 to 4.14 points (first range 2.43 to 2.46) and leaves
+every rounded edge where it was, because the cells' capacitance (198 to 233 fF over the corners) partly
+follows the MIM's (180 to 234 fF). It was not built. Holding the cell's lag at its tt value at every corner
+gives 3.88 points in the second range (2.30 with both mends), and is the only one that makes room for 5 %
+with three sigma. The cell's forward capacitance at 1 MHz is -4.32 fF at tt, -2.54 at ss_cold, +9.56 at
+ss_hot, -8.63 at ff_cold and -2.87 at ff_hot, so the fixed 147 fF cross capacitors over-cancel by about
+14 fF at ss_hot and cancel 4 fF too little at ff_cold. A cancelling element must track the triode pair's
+gate-drain capacitance by that much. It was not built (Lag and DC gain of a cell in place).
+
 Logic
 -----
 
 The sequencer and SAR register (rtl/sar.sv) are checked in Icarus by a self-checking testbench (rtl/sar_tb.sv)
 and are taken through the kit's stock OpenROAD flow (ORFS) by scripts/sar_flow.py. Both run as command benches of
-signoff/achora.toml with no analog corner (sar_bench and sar_flow). rtl/sar.sv was not changed.
+signoff/achora.toml with no analog corner (sar_bench and sar_flow).
+
+For the second range the logic gained the range2 input and the bank_on output. bank_on is high while range2 is
+low, while rst_n is low, and through a bank hold of 48 rising clock edges after release in either mode, counted
+by a 6-bit counter of its own, and otherwise follows range2 combinationally. With range2 high it falls one
+clock-to-output delay after the 48th rising edge. The bench found no fault in it.
 
 Testbench
 ~~~~~~~~~
@@ -677,6 +730,15 @@ therefore moves the decision. The comparator decides on the rising edge of the s
    * - reset while the first window of bit 2 is open, then a search to 58
      - 1
      - 58
+   * - every target code again with range2 high, the threshold cases alternating the ranges
+     - 64
+     - the target
+   * - reset during the bank hold with range2 high, then a search to 30
+     - 1
+     - 30
+   * - pin mode, powered up in the second range, range2 changed during and after the bank hold
+     - 0
+     - code_in
 
 In the middle of every half period the testbench compares pre, win_s, win_c, park, strobe, sel_pos, sel_neg,
 done, en_cal and code with the sequence counted in rising edges from reset release. Bit i (from bit 5) starts at
@@ -687,10 +749,17 @@ strobe in every bit, checks their order from the pulses themselves, and checks t
 at edge 95. In pin mode (cal_en low) the code must follow code_in with every control idle. Every mismatch adds
 to failures.
 
+bank_on is compared with !range2 || !rst_n || (edges since release < 48) 10 ps after every change of
+bank_on, range2 or rst_n, after every rising clock edge and in the middle of every half period. Every fall of
+bank_on must come at the 48th rising edge after release with range2 high, or as range2 rises after the hold,
+and the count of hold-end falls must equal the hold ends that had range2 high. range2 is changed during reset,
+during the hold, in the windows and strobe of bit 5 and of later bits, after done and in pin mode, and 1 ps
+after each change bank_on must follow the rule while the other 15 outputs stay where they were.
+
 For the reset test, reset is unknown for the first 20 ns and then asserted, and comp is unknown until the first
-strobe. From the first assertion of reset on, every change of the 15 output bits is checked 10 ps later, and
+strobe. From the first assertion of reset on, every change of the 16 output bits is checked 10 ps later, and
 unknown_outputs counts the output bits ever seen at X or Z. Each reset also checks the reset values 1 ns after it
-is asserted (code 100000 with cal_en high, park high, every other control low).
+is asserted (code 100000 with cal_en high, park and bank_on high, every other control low).
 
 The testbench writes a SAR log with one line per decision:
 
@@ -757,6 +826,41 @@ fault was chosen. Each one failed:
 The planted fault tests/faults/comparator_polarity_inverted.patch, applied to a copy of commit 39f99d2, gave
 failures = 29798 from scripts/sar_bench.py (the first edit above plus its log contradictions).
 
+With the bank logic, `signoff sim signoff/achora.toml sar_bench` gave failures = 0 and unknown_outputs = 0 over
+263 searches, 225 changes of range2 and 134 hold-end falls of bank_on (working tree before the commit that
+adds the bank hold of 48 cycles; the CI run in the README repeats it). Ten edits of the bank logic were run
+through the testbench on scratch copies, outside CI, while the hold was still the 16 wake cycles. Each one
+failed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edit
+     - Testbench failures
+   * - hold counter stops one edge early
+     - 33961
+   * - bank_on falls one edge early
+     - 676
+   * - bank_on falls one edge late
+     - 33961
+   * - bank_on without the hold term
+     - 6627
+   * - hold counter wraps
+     - 33424
+   * - hold counts only with cal_en high
+     - 103
+   * - range2 inverted
+     - 67490
+   * - hold counter without reset
+     - 40459 (unknown_outputs 1)
+   * - range2 registered
+     - 70
+   * - comparator, windows or pin-mode code depending on range2
+     - 8778, 472, 38
+
+The !rst_n term of bank_on repeats the counter's asynchronous reset and only saves the reset-to-output delay,
+which the zero-delay testbench cannot see.
+
 Flow
 ~~~~
 
@@ -776,9 +880,9 @@ Flow
    * - generated clocks
      - win_s, win_c (inverted), strobe and park, each combinational from clk on its port
    * - input delay
-     - comp 125 ns, rst_n, cal_en and code_in 50 ns, minimum 0
+     - comp 125 ns, rst_n, cal_en, code_in and range2 50 ns, minimum 0
    * - output delay
-     - code, done, en_cal, sel_pos, sel_neg and pre 50 ns, minimum 0, 20 fF load
+     - code, done, en_cal, sel_pos, sel_neg, pre and bank_on 50 ns, minimum 0, 20 fF load
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 30 %, 0.55
    * - HOLD_SLACK_MARGIN
@@ -826,3 +930,92 @@ clock edge. flow/sar.sdc now finds each gate behind its output port and puts dat
 pin and its enable: the enable must change after the closing edge (a hold check on the same edge, hence the
 multicycle of -1 on hold) and settle before the opening edge. The flow's hold repair then delays the enables, and
 the final margins are 0.23 ns (fast) and 0.91 ns (slow), inside the hold figure above.
+
+Second range
+------------
+
+The second range halves each ladder node's differential capacitance on the same cells, the same Vtune and the
+same master. Each node is F floating units, G units a side to vss and a bank of N range_unit cells a side,
+every unit 9.97 um. A range_unit is one MIM unit from the node to a bottom plate that a 2/0.15 nfet_01v8 ties
+to vss while bank_on is high (the first range). In the second range the plate floats and the unit leaves only
+its plate's and the switch junction's capacitance in series, 4.5 to 5.1 fF (range_unit bench at the five
+corners, schematic, with a 3 fF wire estimate on the plate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - F
+     - G a side
+     - N a side
+     - First range, units
+     - Second range, units
+   * - 1
+     - 5
+     - 5
+     - 26
+     - 20.5
+     - 7.5
+   * - 2
+     - 3
+     - 6
+     - 15
+     - 13.5
+     - 6.0
+   * - 3
+     - 5
+     - 6
+     - 21
+     - 18.5
+     - 8.0
+
+The first range keeps the node capacitance of the first cut. The second range's F + G/2 moves in half-unit
+steps, about 5 % of a node, and the counts were chosen in the model over 50 combinations so that the second
+range's calibrated edge is centred on its own spread over the five corners. With the first counts (6, 5, 24;
+3, 5, 16; 4, 6, 23) the model put the second range at +1.4 to +6.2 %, because the cells' own ports and the
+off residuals are a larger share of a node than estimated.
+
+Units of 9.97 um
+~~~~~~~~~~~~~~~~
+
+The model's second range with the chosen counts and 9.95 um units reached +5.17 % at ss_cold and -4.58 % at
+ss_hot as the mean of its mismatch draws plus or minus three sigma, each draw rounding to its own code
+(model bench of the signoff run at 23:54 on the working tree, extracted gm_cell; the bench first added three
+sigma to the nominal code's edge, which read +4.93 and -4.88 %). Every ladder unit, the range_unit's
+included, is now 9.97 um, which moves both ranges about 0.3 % down and centres that envelope between the two
+slow corners: +4.92 % at ss_cold (model_residual bench at ss_cold, 9.97 um). The counts' half-unit steps are
+too coarse for this, and the calibrated edges without mismatch stay within 3 % (cal at ss_hot with 9.97 um:
+-1.68 % in the first range and -2.76 % in the second).
+
+Cells characterised at one frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the cell's y-parameters taken at 1 MHz only, the model's edge in the second range was 3.5 % below the
+transistors' at tt (first range -0.57 %). The assistant loop makes the cell's lag grow faster than frequency
+(-2.8, -4.3, -6.8 and -10.4 fF of forward capacitance at 0.5, 1, 1.5 and 2 MHz at tt), and the real part of
+y21 rises 1.2 % by 2 MHz. The model bench now measures every term at 2 MHz as well, and the model lets
+conductances follow f^2 from 1 kHz and capacitances f^2 from 1 MHz, which fits each term's change within 1 %.
+The edge match is within ±0.72 % in both ranges.
+
+Bank hold after reset
+~~~~~~~~~~~~~~~~~~~~~
+
+bank_on was first held high through the 16 wake cycles after reset release, so that the floating plates leave
+reset at 0 V. With reset released at the end of a 1 us supply ramp, the ladder's common mode is still settling
+then (output common mode 0.79 V at ss_hot and 0.97 V at tt, 4 us after the ramp). The floating plates follow
+the nodes up, and the change to the first range grounds them again. The output common mode fell by 127 mV at
+ss_cold and by 106 mV at ss_hot against the ±50 mV of range_change (startup bench, extracted gm_cell). The
+first range's power-up settles within 1 mV 6 to 8 us after the ramp at the slow corners. The logic now holds
+bank_on for 48 cycles (12 us) after release with a counter of its own, so calibration still starts after 16
+cycles. A deck with only the release moved to 32 cycles gave -11.3 mV at ss_cold and -1.5 mV at ss_hot, 64
+cycles gave -11.3 mV at ss_cold and 48 cycles -1.5 mV at ss_hot (startup, extracted gm_cell). The release
+itself kicks the nodes by the switches' charge, so the second range's start-up settles about 1.4 us after the
+hold ends (13.4 us after the ramp at ss_hot, against 20 us).
+
+bank_on's kit buffer
+~~~~~~~~~~~~~~~~~~~~
+
+bank_on first reached the gates through a sky130_fd_sc_hd__buf_4. signoff supplies to a command bench only the
+kit cells that the listed cells' schematics use, so the cal bench stopped with an unknown subcircuit. The
+gates are static and take about 0.6 pF with their wiring, which a buf_2 drives in a few nanoseconds, so the
+top now uses buf_2 like the other logic outputs.

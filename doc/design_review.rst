@@ -230,3 +230,124 @@ below. The range was then set to 0.083 to 0.29 V (top 0.29 V) because of F2 and 
      - Top lowered to 0.29 V, which moves every code up by 1.7 codes (ff_cold about 13.5 on the schematic).
      - make mismatch_cal at ff_cold. Met on 8 samples: nominal code 13 against 8.4 codes from the sample sigma and 12.8 from its
        95 % upper bound.
+
+Review of the second range
+--------------------------
+
+The second range (range_unit banks switched out by bank_on, on the same cells and calibration) was reviewed by
+a reviewer with no part in it, given only the specification and the changed plan, who worked cases by hand and
+with an ideal ladder in numpy. Each case was checked against the landed model before the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R3.1
+     - Every corner-dependent error that the master cannot see doubles in the second range (the cells' own
+       capacitance, 12 % of a node in the first range and 24 % in the second, and the cell's lag in degrees).
+       The landed model without rounding spread 2.7 points in the first range and 4.1 in the second.
+     - serious
+     - Each range centred on its own spread by the unit counts. Both planned mends were solved in the model:
+       C_m carrying 14 % of cell-like capacitance narrows the second range only from 4.44 to 4.14 points and
+       was not built; a lag that tracks the corners gives 3.88 points and was not built (it needs a change of
+       gm_cell, see Lag and DC gain of a cell in place in the design notes).
+     - cal edge_2mhz_error_pct and edge_centred_2mhz at every corner, the model's predicted_3sigma_2mhz_pct.
+       {R31STATE}
+   * - R3.2
+     - A power-up in the second range leaves the banks' plates floating near the nodes' 1 V, and a later change
+       to the first range grounds them and pulls the common mode down about 0.65 V.
+     - serious
+     - bank_on high while rst_n is low and through a hold after release, in either range. The hold was first
+       the 16 wake cycles, which released the plates while the ladder's common mode was still settling after a
+       1 us ramp and gave -127 mV at ss_cold. It is now 48 cycles (Bank hold after reset, design notes).
+     - startup range_change_cm_mv at every corner; sar_bench checks bank_on in every case. {R32STATE}
+   * - R3.3
+     - The bank switch sized at ss_cold is 1.49 times weaker at ss_hot, 1.33 mrad against 0.9 mrad.
+     - minor
+     - Sized at ss_hot, 1.62 V: 2/0.15 um, 574 Ohm there.
+     - range_unit ron_mrad at every corner (row range_unit_phase). {R33STATE}
+
+Review of the built second range
+--------------------------------
+
+The built second range (unit counts, 9.955 um units, the bank hold of 48 cycles, the mends not built and the cal
+bench's timeline) was reviewed by a reviewer with no part in it, given only the specification and the changed
+plan, with small numeric models and no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R4.1
+     - The plan added the nominal code's rounded edge to a three-sigma residual, but each mismatch draw rounds
+       to its own code. With each draw's rounding, the second range at ss_cold reaches about +5.3 %, and the
+       budget table, corrected with the model's residuals and without the unbuilt mend, sums to about 6.5 %.
+     - serious
+     - The model bench's predicted_3sigma_pct and predicted_3sigma_2mhz_pct are now the draws' own mean plus or
+       minus three sigma, the end further from zero. The units were centred on that envelope
+       ({UNITNOTE}). The lag mend that would give margin needs a change of gm_cell and was not built.
+     - model_edge_3sigma_2mhz at every corner. {R41STATE}
+   * - R4.2
+     - A floating bottom plate is held only by the switch's subthreshold channel and junction, which rectify
+       the signal, so under a tone the plate charges up (about +55 to +62 mV for 0.4 Vpp). A change to the first
+       range then grounds it and dips the common mode by about 0.7 to 0.8 times that, near the triode rule's
+       margin at ss_hot. The startup bench, with no tone, cannot see it.
+     - serious
+     - A slow rising edge of bank_on, so that the plates discharge over many common-mode loop time constants.
+       Not built. One unit off under 0.1 V a side at 400 kHz charged its plate to +11.8, +32.4 and +40.5 mV
+       after 0.1, 0.5 and 2 ms at ff_hot, +2.1, +8.3 and +20.6 mV at ss_hot and -0.1 to -2.6 mV at ff_cold
+       (one range_unit, schematic, a bench outside the signoff run); the whole filter with 13 us of tone
+       before the change at ss_hot dipped 0.3 mV, because the plates had not charged yet.
+     - open, listed in signoff/pending (range_change_under_signal)
+   * - R4.3
+     - The 400 kHz tone started at 55 us, before the second calibration's done at 59.6 us, and the second reset
+       fell at the end of the first THD record.
+     - minor
+     - The second reset is at 35.5 us and the 400 kHz tone starts at 61 us, after done; THD is read from 65 to
+       70 us.
+     - cal thd_2mhz_dbc at every corner. {R43STATE}
+   * - R4.4
+     - An AC after the transient takes a fresh operating point, where the logic's bank hold has not run out, so
+       bank_on from the logic would be high and the second range's AC would measure the first range.
+     - minor
+     - None needed: the AC decks run in pin mode, where a bench source drives bank_on through the same kit
+       buffer (benches/pin_mode.spice), and the cal bench checks from the transient that the banks were off at
+       the second done.
+     - cal and pins edge_2mhz_error_pct. Met in the same runs as R3.1.
+   * - R4.5
+     - The plan named no figures of the second range, and the first range's names would judge it against
+       1.0 MHz and 3 MHz.
+     - minor
+     - Figures of their own: edge_2mhz_error_pct against 2.0 MHz, ripple_2mhz_db, atten_6mhz_db and
+       thd_2mhz_dbc at 400 kHz, with the specification's second-range rows.
+     - cal and pins at every corner.
+   * - R4.6
+     - The hold counts from rst_n's release, so a reset released before the supply ramp ends can release the
+       plates before the ladder settles, and the port table still said 16 cycles.
+     - minor
+     - The datasheet asks for rst_n low through the supply ramp and states the hold of 48 cycles. A slow edge
+       (R4.2) would remove the dependence and was not built.
+     - startup with reset released at the end of a 1 us ramp. Datasheet, calibration sequence.
+   * - R4.7
+     - The off unit's plate leaks to vss, which adds a real part to the unit's off admittance, and the model
+       counts the off unit as a capacitance only.
+     - minor
+     - The range_unit bench prints off_g_ns beside off_c_ff. The transistor AC decks include the switch's
+       off conductance at its operating point, so the calibrated rows hold it; the model leaves it out.
+     - range_unit off_g_ns at every corner, model_edge_2mhz. {R47STATE}
+
+Checked and found sound by the reviewer: the capacitance arithmetic and the four-to-one cost of capacitance
+to vss; the unequal C1 and C3 of the second range, which leave the ripple at 0.50 dB in an ideal ladder; the
+switch's phase, noise and static current; the common-mode kick per volt on the plates; the hold and the logic's
+sequences; calibration's independence of range2; the cal bench's timeline apart from R4.3; the 9.955 um step;
+the first range's rows, which the change does not move.

@@ -1,5 +1,5 @@
 .subckt achora vdd vss inp inn outp outn vcm vrefh vstepp vstepn iref
-+ b0 b1 b2 b3 b4 b5 en_cal sel_pos sel_neg pre park win_s win_c strobe comp
++ b0 b1 b2 b3 b4 b5 en_cal sel_pos sel_neg pre park win_s win_c strobe bank_on comp
 
 * logic drivers
 xdrv_b0 b0 vss vss vdd vdd b0_d sky130_fd_sc_hd__buf_2
@@ -17,17 +17,23 @@ xdrv_ws win_s vss vss vdd vdd win_s_d sky130_fd_sc_hd__buf_2
 xdrv_wc win_c vss vss vdd vdd win_c_d sky130_fd_sc_hd__buf_2
 xdrv_st strobe vss vss vdd vdd strobe_d sky130_fd_sc_hd__buf_2
 
+* bank switch gates, 126 of 2/0.15 and their wiring, about 0.6 pF; static, so a few ns of edge is fine
+xdrv_bank bank_on vss vss vdd vdd bank_on_d sky130_fd_sc_hd__buf_2
+
 * bias and tuning
 xbias vdd vss iref en_cal_d ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib_master ib_buffer ib_preamp bias
 xdac vdd vss vrefh b0_d b1_d b2_d b3_d b4_d b5_d vdac tune_dac
 xbuffer vdd vss vdac vtune ib_buffer dac_buffer
 
 * signal path
-xfilter vdd vss inp inn outp outn vtune vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 filter
+xfilter vdd vss inp inn outp outn vtune vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 bank_on_d filter
 
 * calibration
 xmaster vdd vss vtune vcm vstepp vstepn ib_master sel_pos_d sel_neg_d pre_d park_d win_s_d win_c_d capp capn master
 xcomp vdd vss capp capn strobe_d ib_preamp comp comparator
+
+* bank_on line along the six banks
+cw_bank bank_on_d vss 0.2p
 
 * vtune line from the buffer to nine cells
 cw_vtune vtune vss 0.3p

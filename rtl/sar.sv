@@ -98,14 +98,17 @@ module sar (
     end
   end
 
-  // wake time in either mode, so that the banks' bottom plates leave reset at 0 V
-  logic [4:0] wake;
+  // Bank hold in either mode: the banks stay grounded for 48 cycles after release, 1.5 times the ladder's
+  // slowest common-mode settling after power-up, so that their floating plates start from the settled nodes.
+  localparam int BANK_HOLD_CYCLES = 48;
+
+  logic [5:0] hold;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      wake <= '0;
-    else if (wake != 5'(WAKE_CYCLES))
-      wake <= wake + 5'd1;
+      hold <= '0;
+    else if (hold != 6'(BANK_HOLD_CYCLES))
+      hold <= hold + 6'd1;
   end
 
   // outputs
@@ -119,6 +122,6 @@ module sar (
   assign win_c   = !clk && en_c_q;
   assign park    = !(win_s || win_c);
   assign strobe  = clk && en_strobe_q;
-  assign bank_on = !range2 || !rst_n || wake != 5'(WAKE_CYCLES);
+  assign bank_on = !range2 || !rst_n || hold != 6'(BANK_HOLD_CYCLES);
 
 endmodule

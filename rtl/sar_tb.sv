@@ -8,6 +8,7 @@ module sar_tb;
   localparam real LATCH_NS  = 2.0;
   localparam int  DONE_EDGE = 95;
   localparam int  WAKE      = 16;
+  localparam int  BANK_HOLD = 48;
   localparam int  BIT_STEPS = 13;
 
   logic       clk = 1'b0;
@@ -69,26 +70,26 @@ module sar_tb;
 
   always @(negedge rst_n) edges = 0;
 
-  // rising edges since reset release in either mode, for the banks' wake time
+  // rising edges since reset release in either mode, for the banks' hold time
   int  run_edges = 0;
-  real wake_end_time = -1.0;
-  int  wake_falls_expected = 0;
-  int  wake_falls = 0;
+  real hold_end_time = -1.0;
+  int  hold_falls_expected = 0;
+  int  hold_falls = 0;
 
   always @(posedge clk)
     if (rst_n === 1'b1) begin
       run_edges++;
-      if (run_edges == WAKE) begin
-        wake_end_time = $realtime;
+      if (run_edges == BANK_HOLD) begin
+        hold_end_time = $realtime;
         if (range2 === 1'b1)
-          wake_falls_expected++;
+          hold_falls_expected++;
       end
     end
 
   always @(negedge rst_n) run_edges = 0;
 
   function automatic logic bank_expected();
-    return !range2 || rst_n !== 1'b1 || run_edges < WAKE;
+    return !range2 || rst_n !== 1'b1 || run_edges < BANK_HOLD;
   endfunction
 
   // bank_on against its rule after every change of its inputs and every clock edge
@@ -136,19 +137,19 @@ module sar_tb;
     end
   end
 
-  // with range2 high, bank_on falls at the rising edge that ends the wake time, and otherwise only when range2 rises
+  // with range2 high, bank_on falls at the rising edge that ends the hold time, and otherwise only when range2 rises
   always @(negedge bank_on)
     if (reset_seen && bank_on === 1'b0)
       fork
         begin
           real fell;
-          bit  on_range, on_wake;
+          bit  on_range, on_hold;
           fell = $realtime;
           #0.001;
-          on_range = fell == range_change_time && range2 === 1'b1 && run_edges >= WAKE;
-          on_wake = fell == wake_end_time && run_edges == WAKE && range2 === 1'b1 && clk === 1'b1;
-          if (on_wake)
-            wake_falls++;
+          on_range = fell == range_change_time && range2 === 1'b1 && run_edges >= BANK_HOLD;
+          on_hold = fell == hold_end_time && run_edges == BANK_HOLD && range2 === 1'b1 && clk === 1'b1;
+          if (on_hold)
+            hold_falls++;
           else if (!on_range)
             fail($sformatf("bank_on fell %0d rising edges after release, with range2 %b", run_edges, range2));
         end
@@ -354,16 +355,16 @@ module sar_tb;
     #20 rst_n = 1'b0;
     repeat (2) @(negedge clk);
 
-    // pin mode, powered up in the second range, range2 changed during and after the wake time
+    // pin mode, powered up in the second range, range2 changed during and after the hold time
     cal_en = 1'b0;
-    range_edges = '{3, 7, 25, 31, 44, 50};
+    range_edges = '{3, 7, 25, 31, 44, 50, 66, 70};
     #40 rst_n = 1'b1;
     for (int i = 0; i < 6; i++) begin
       code_in = 6'(1 << i) ^ 6'b101010;
       repeat (5) @(negedge clk);
     end
     code_in = 6'b111111;
-    repeat (30) @(negedge clk);
+    repeat (45) @(negedge clk);
     if (range_edges.size() != 0)
       fail($sformatf("%0d planned changes of range2 not made in pin mode", range_edges.size()));
     assert_reset();
@@ -382,7 +383,7 @@ module sar_tb;
       search(k + 0.5, 1'b0, k + 1, !1'(k));
     end
 
-    // near thresholds and past both ends, with range2 changed during the wake time, the windows and after done
+    // near thresholds and past both ends, with range2 changed during the hold time, the windows and after done
     range_edges = '{5, 9, 26, 27, 28, 48, 61, 72, 94, 97, 99};
     search(20.3, 1'b1, 20, 1'b0);
     range_edges = '{3, 12, 30, 31, 50, 51, 95, 96, 98};
@@ -401,10 +402,10 @@ module sar_tb;
     repeat (3) @(negedge clk);
     search(13.0, 1'b1, 13, 1'b1);
 
-    // reset during the wake time in the second range, so the wake time starts again
+    // reset during the hold time in the second range, so the hold time starts again
     target = 30.0;
     release_reset();
-    wait (run_edges == WAKE / 2);
+    wait (run_edges == BANK_HOLD / 2);
     assert_reset();
     repeat (3) @(negedge clk);
     search(30.0, 1'b1, 30, 1'b1);
@@ -423,15 +424,15 @@ module sar_tb;
     repeat (3) @(negedge clk);
     search(58.0, 1'b1, 58, 1'b0);
 
-    // every fall of bank_on at the end of a wake time was seen
-    if (wake_falls != wake_falls_expected || wake_falls == 0)
-      fail($sformatf("bank_on fell at %0d of %0d wake ends in the second range", wake_falls, wake_falls_expected));
+    // every fall of bank_on at the end of a hold time was seen
+    if (hold_falls != hold_falls_expected || hold_falls == 0)
+      fail($sformatf("bank_on fell at %0d of %0d hold ends in the second range", hold_falls, hold_falls_expected));
 
     $fclose(log_file);
     $display("searches = %0d", searches);
     $display("logged_bits = %0d", logged_bits);
     $display("range_changes = %0d", range_changes);
-    $display("bank_wake_falls = %0d", wake_falls);
+    $display("bank_hold_falls = %0d", hold_falls);
     $display("unknown_outputs = %0d", $countones(unknown_mask));
     $display("failures = %0d", failures);
     $finish;

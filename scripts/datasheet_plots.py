@@ -1,5 +1,5 @@
-"""Generates the datasheet's plots in doc/ (datasheet_response.png, datasheet_code.png, datasheet_thd.png and
-datasheet_noise.png) from the folder of a signoff run of signoff/achora.toml."""
+"""Generates the datasheet's plots in doc/ (datasheet_response.png, datasheet_response_2mhz.png, datasheet_code.png,
+datasheet_thd.png and datasheet_noise.png) from the folder of a signoff run of signoff/achora.toml."""
 
 import argparse
 import math
@@ -20,10 +20,10 @@ sys.path.insert(0, str(ROOT))
 from achora import measure  # noqa: E402
 
 LIMITS = ROOT / "signoff/achora.limits.toml"
-PLOTS = ("response", "code", "thd", "noise")
+PLOTS = ("response", "response_2mhz", "code", "thd", "noise")
 
 TONE_HZ = 200e3
-TONE_RECORD = (30e-6, 40e-6)
+TONE_RECORD = (30e-6, 35e-6)
 SAMPLE_RATE = 40e6
 NOISE_BAND = (10e3, 1e6)
 EDGE_TOLERANCE = 0.05
@@ -95,20 +95,40 @@ def save(figure, path):
     plt.close(figure)
 
 
-def response_plot(run, out):
+# each range: its AC file, its code and edge figures, nominal edge and stopband, and its plot's frequency span
+RANGES = {
+    "first": ("ac.txt", "code", "edge_error_pct", measure.NOMINAL_EDGE_HZ, measure.STOPBAND_HZ, 1e7,
+              "datasheet_response.png"),
+    "second": ("ac_2mhz.txt", "recal_code", "edge_2mhz_error_pct", measure.SECOND_EDGE_HZ,
+               measure.SECOND_STOPBAND_HZ, 2e7, "datasheet_response_2mhz.png"),
+}
+
+
+def range_response(run, corner, second):
+    """The calibrated response of one range; the cal bench runs the second range's AC in its own folder when
+    the second calibration ends at another code."""
+    folder = run / "spec/cal" / corner
+    if second and (folder / "second_range").is_dir():
+        folder = folder / "second_range"
+    return folder / RANGES["second" if second else "first"][0]
+
+
+def response_plot(run, out, second=False):
+    _, code_name, edge_name, nominal, stopband, top, file_name = RANGES["second" if second else "first"]
     curves = {}
     for corner in corners():
-        table = load(run / "spec/cal" / corner / "ac.txt", 2)
+        path = range_response(run, corner, second)
+        table = load(path, 2)
         try:
             relative = measure.relative_gain(table[:, 0], table[:, 1])
         except measure.MeasureError as error:
-            raise PlotError(f"{run / 'spec/cal' / corner / 'ac.txt'}: {error}") from None
-        figures = cal_figures(run, corner, ["code", "edge_error_pct"])
-        edge_hz = measure.NOMINAL_EDGE_HZ * (1 + figures["edge_error_pct"] / 100)
-        curves[corner] = (table[:, 0], relative, edge_hz, int(figures["code"]), figures["edge_error_pct"])
+            raise PlotError(f"{path}: {error}") from None
+        figures = cal_figures(run, corner, [code_name, edge_name])
+        edge_hz = nominal * (1 + figures[edge_name] / 100)
+        curves[corner] = (table[:, 0], relative, edge_hz, int(figures[code_name]), figures[edge_name])
 
     figure, (whole, passband) = new_figure(6.4, rows=2)
-    low, high = (1 - EDGE_TOLERANCE) * measure.NOMINAL_EDGE_HZ, (1 + EDGE_TOLERANCE) * measure.NOMINAL_EDGE_HZ
+    low, high = (1 - EDGE_TOLERANCE) * nominal, (1 + EDGE_TOLERANCE) * nominal
     for axes in (whole, passband):
         axes.axvspan(low, high, color="#bbbbbb", alpha=0.4, lw=0)
         axes.axhline(measure.RIPPLE_LEVEL_DB, color="#777777", lw=0.8, ls="--")
@@ -122,22 +142,26 @@ def response_plot(run, out):
         passband.plot(freq, relative, color=colour(corner), lw=1.0)
         passband.plot([edge_hz], [measure.RIPPLE_LEVEL_DB], "o", color=colour(corner), ms=4)
 
-    whole.plot([measure.STOPBAND_HZ], [-ATTENUATION_LIMIT_DB], "v", color="#777777", ms=6)
-    whole.annotate(f"-{ATTENUATION_LIMIT_DB:g} dB at 3 MHz", (measure.STOPBAND_HZ, -ATTENUATION_LIMIT_DB),
+    whole.plot([stopband], [-ATTENUATION_LIMIT_DB], "v", color="#777777", ms=6)
+    whole.annotate(f"-{ATTENUATION_LIMIT_DB:g} dB at {stopband / 1e6:g} MHz", (stopband, -ATTENUATION_LIMIT_DB),
                    xytext=(6, 4), textcoords="offset points", fontsize=7, color="#555555")
-    whole.set_xlim(measure.REFERENCE_HZ, 1e7)
+    whole.set_xlim(measure.REFERENCE_HZ, top)
     whole.set_ylim(-60, 5)
     whole.legend(fontsize=7, loc="lower left")
-    whole.set_title("Calibrated response at every corner", fontsize=10)
+    whole.set_title(f"Calibrated response at every corner, {nominal / 1e6:.1f} MHz range", fontsize=10)
 
-    passband.set_xlim(1e5, 1.3e6)
+    passband.set_xlim(0.1 * nominal, 1.3 * nominal)
     passband.set_ylim(-1.5, 0.5)
     passband.set_xlabel("frequency (Hz)")
-    passband.annotate("1 MHz ±5 %", (low, 0.3), xytext=(2, 0), textcoords="offset points", fontsize=7,
-                      color="#555555")
-    passband.annotate("-0.5 dB", (1.05e5, measure.RIPPLE_LEVEL_DB), xytext=(0, 3), textcoords="offset points",
+    passband.annotate(f"{nominal / 1e6:g} MHz ±5 %", (low, 0.3), xytext=(2, 0), textcoords="offset points",
                       fontsize=7, color="#555555")
-    save(figure, out / "datasheet_response.png")
+    passband.annotate("-0.5 dB", (0.105 * nominal, measure.RIPPLE_LEVEL_DB), xytext=(0, 3),
+                      textcoords="offset points", fontsize=7, color="#555555")
+    save(figure, out / file_name)
+
+
+def second_response_plot(run, out):
+    response_plot(run, out, second=True)
 
 
 def code_plot(run, out):
@@ -150,8 +174,8 @@ def code_plot(run, out):
 
     figure, axes = new_figure(3.2)
     places = np.arange(len(names))
-    for offset, key, label, alpha in ((-0.18, "code", "first calibration", 0.9),
-                                      (0.18, "recal_code", "after the second reset", 0.45)):
+    for offset, key, label, alpha in ((-0.18, "code", "first calibration, 1.0 MHz range", 0.9),
+                                      (0.18, "recal_code", "after the second reset, 2.0 MHz range", 0.45)):
         codes = [int(values[key]) for values in figures]
         axes.bar(places + offset, codes, width=0.34, color=[colour(corner) for corner in names], alpha=alpha,
                  edgecolor="black", lw=0.4, label=label)
@@ -252,7 +276,8 @@ def noise_plot(run, out):
     save(figure, out / "datasheet_noise.png")
 
 
-MAKERS = {"response": response_plot, "code": code_plot, "thd": thd_plot, "noise": noise_plot}
+MAKERS = {"response": response_plot, "response_2mhz": second_response_plot, "code": code_plot, "thd": thd_plot,
+          "noise": noise_plot}
 
 
 def main(argv=None):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from achora import sarlog  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / "sar.sv", ROOT / "rtl" / "sar_tb.sv"]
-FIGURES = ("failures", "unknown_outputs", "searches", "logged_bits", "range_changes", "bank_wake_falls")
+FIGURES = ("failures", "unknown_outputs", "searches", "logged_bits", "range_changes", "bank_hold_falls")
 
 
 def run(command, **options):
@@ -72,7 +72,7 @@ def main():
 
     print(f"searches = {values['searches']}")
     print(f"range_changes = {values['range_changes']}")
-    print(f"bank_wake_falls = {values['bank_wake_falls']}")
+    print(f"bank_hold_falls = {values['bank_hold_falls']}")
     print(f"log_contradictions = {len(wrong)}")
     print(f"unknown_outputs = {values['unknown_outputs']}")
     print(f"failures = {values['failures'] + len(wrong)}")

@@ -22,26 +22,33 @@ def write_pairs(path, time, columns):
     np.savetxt(path, table)
 
 
-def synthetic_run(folder, codes=(41, 41), cycles=(95, 95), enable_time=2e-6, parked=(1.1, 0.9)):
-    time = np.arange(0, 67e-6, 2e-9)
+def synthetic_run(folder, codes=(41, 41), cycles=(95, 95), enable_time=2e-6, parked=(1.1, 0.9), banks=(True, False),
+                  second_harmonic=0.004):
+    time = np.arange(0, 70.001e-6, 2e-9)
     clock = VDD * ((time - 125e-9) % 250e-9 < 125e-9) * (time > 125e-9)
-    releases = (1e-6, 42e-6)
-    reset = VDD * (((time > releases[0]) & (time < 41e-6)) | (time > releases[1]))
+    releases = (1e-6, 36.5e-6)
+    reset = VDD * (((time > releases[0]) & (time < 35.5e-6)) | (time > releases[1]))
     done = np.zeros_like(time)
+    bank_on = np.full_like(time, VDD)
     bits = [np.zeros_like(time) for _ in range(6)]
-    for release, count, code, end in zip(releases, cycles, codes, (41e-6, 67e-6)):
+    for release, count, code, end, bank in zip(releases, cycles, codes, (35.5e-6, 70e-6), banks):
         first_edge = 125e-9 + 250e-9 * math.ceil((release - 125e-9) / 250e-9)
         finish = first_edge + 250e-9 * (count - 1) + 1e-9
         done[(time > finish) & (time < end)] = VDD
+        bank_on[(time > release + 12e-6) & (time < end)] = VDD if bank else 0.0
         for k in range(6):
             bits[k][(time > release) & (time < end)] = VDD * ((code >> (5 - k)) & 1)
-    write_pairs(folder / "logic.txt", time, [clock, reset, done, *bits])
+    write_pairs(folder / "logic.txt", time, [clock, reset, done, *bits, bank_on])
 
     settling = np.exp(-np.maximum(time - 1e-6, 0) / (enable_time / 5))
     write_pairs(folder / "enable.txt", time, [parked[0] + 0.05 * settling, parked[1] + 0.05 * settling,
                                                1.2 - 0.5 * settling, 0.8 - 0.3 * settling])
 
-    tone = 0.2 * np.sin(2 * np.pi * 200e3 * (time - 25e-6)) + 0.002 * np.sin(2 * np.pi * 600e3 * (time - 25e-6))
+    first = (time > 25e-6) & (time < 35e-6)
+    second = time > 61e-6
+    tone = first * (0.2 * np.sin(2 * np.pi * 200e3 * (time - 25e-6)) + 0.002 * np.sin(2 * np.pi * 600e3 * (time - 25e-6)))
+    tone += second * (0.2 * np.sin(2 * np.pi * 400e3 * (time - 61e-6))
+                      + second_harmonic * np.sin(2 * np.pi * 800e3 * (time - 61e-6)))
     write_pairs(folder / "tone.txt", time, [1.0 + tone / 2, 1.0 - tone / 2])
 
 
@@ -52,6 +59,7 @@ def test_calibration_figures_of_a_known_run(tmp_path):
     assert figures["code"] == 41
     assert figures["recal_code"] == 41
     assert figures["thd_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["thd_2mhz_dbc"] == pytest.approx(-34.0, abs=0.05)
     assert 4 < figures["enable_cycles"] < 16
 
 
@@ -66,6 +74,18 @@ def test_codes_of_both_calibrations_are_read(tmp_path):
     synthetic_run(tmp_path, codes=(12, 50))
     figures = cal_bench.calibration(tmp_path, VDD)
     assert (figures["code"], figures["recal_code"]) == (12, 50)
+
+
+def test_second_tone_is_read_at_400_khz(tmp_path):
+    synthetic_run(tmp_path, second_harmonic=0.0004)
+    assert cal_bench.calibration(tmp_path, VDD)["thd_2mhz_dbc"] == pytest.approx(-54.0, abs=0.05)
+
+
+@pytest.mark.parametrize("banks", [(True, True), (False, False), (False, True)])
+def test_banks_in_the_wrong_state_at_done_fail(tmp_path, banks):
+    synthetic_run(tmp_path, banks=banks)
+    with pytest.raises(MeasureError, match="banks"):
+        cal_bench.calibration(tmp_path, VDD)
 
 
 def test_missing_waveform_fails(tmp_path):

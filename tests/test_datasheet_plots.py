@@ -27,10 +27,11 @@ def synthetic_run(folder):
         cal = folder / "spec/cal" / corner
         cal.mkdir(parents=True)
         np.savetxt(cal / "ac.txt", np.column_stack([freq, gain]))
+        np.savetxt(cal / "ac_2mhz.txt", np.column_stack([2 * freq, gain]))
         np.savetxt(cal / "tone.txt", tone(THD[corner]))
         (cal / "command.log").write_text(
             f"note: simulator output\ncal_cycles = 95\ncode = 30\nrecal_code = 30\nthd_dbc = {THD[corner]}\n"
-            "edge_error_pct = 1.2\n")
+            "edge_error_pct = 1.2\nedge_2mhz_error_pct = 1.2\n")
     return folder
 
 
@@ -40,8 +41,8 @@ def run(tmp_path):
 
 
 def test_every_plot_but_noise_is_written(run, tmp_path):
-    plots.main([str(run), "--only", "response", "code", "thd", "--out", str(tmp_path / "doc")])
-    for name in ("response", "code", "thd"):
+    plots.main([str(run), "--only", "response", "response_2mhz", "code", "thd", "--out", str(tmp_path / "doc")])
+    for name in ("response", "response_2mhz", "code", "thd"):
         assert (tmp_path / "doc" / f"datasheet_{name}.png").stat().st_size > 5000
 
 
@@ -86,3 +87,11 @@ def test_a_missing_code_fails(run, tmp_path):
     log.write_text(log.read_text().replace("code = 30\n", ""))
     with pytest.raises(SystemExit):
         plots.main([str(run), "--only", "code", "--out", str(tmp_path / "doc")])
+
+
+def test_second_range_reads_its_own_folder_when_the_codes_differ(run, tmp_path):
+    second = run / "spec/cal/ff_hot/second_range"
+    second.mkdir()
+    (second / "ac_2mhz.txt").write_text("garbled\n")
+    with pytest.raises(SystemExit, match="response_2mhz"):
+        plots.main([str(run), "--only", "response_2mhz", "--out", str(tmp_path / "doc")])

@@ -1,5 +1,7 @@
+import importlib.util
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +9,11 @@ from scipy import signal
 
 from achora import measure, model
 from achora.model import ParameterError
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
 
 GM = 36e-6
 FREQ = np.logspace(3, math.log10(3e6), 601)
@@ -22,19 +29,25 @@ def parameters(gm_per_volt=240e-6, levels=None):
     levels = 0.29 * 1.02 ** (np.arange(64) - 63) if levels is None else levels
     noise_freq = np.logspace(3, 7, 41)
     zeros = [0.0] * len(vtune)
-    return {
+    table = {
         "cell": {"vtune_v": vtune.tolist(), "gm_s": (gm_per_volt * vtune).tolist(), "forward_c_f": zeros,
                  "input_g_s": zeros, "input_c_f": zeros, "reverse_g_s": zeros, "reverse_c_f": zeros,
                  "output_g_s": zeros, "output_c_f": zeros},
         "tune_levels_v": list(levels),
-        "ladder": {"node_c_f": list(model.prototype_capacitance(GM)), "units": [18, 11, 16], "source_g_s": 1e3},
+        "ladder": {"node_c_f": list(model.prototype_capacitance(GM)), "units": [18, 11, 16],
+                   "grounded_units": [0, 0, 0], "bank_units": [0, 0, 0], "source_g_s": 1e3,
+                   "bank": {"on_c_f": 0.2e-12, "on_r_ohm": 500.0, "off_c_f": 3e-15}},
         "master": {"period_s": 250e-9, "step_v": 0.2, "plate_c_f": math.sqrt(1.02) * GM * 250e-9 / 2, "cell_side_c_f": 1e-18,
-                   "units": 21, "residue_v": 0.0, "code_ratio": 1.02},
+                   "units": 21, "residue_v": 0.0, "code_ratio": 1.02,
+                   "crossing_vtune_v": math.sqrt(1.02) * GM / gm_per_volt},
         "mismatch": {"gm_sigma": 0.004, "unit_c_sigma": 0.0005, "comparator_offset_sigma_v": 0.4e-3,
-                     "tune_offset_sigma_v": 1e-3},
+                     "tune_offset_sigma_v": 1e-3, "trial_sigma": 0.004, "forward_c_sigma_f": 0.0, "forward_c_rise_sigma_f": 0.0,
+                     "output_g_sigma_s": 0.0},
         "noise": {"vtune_v": 0.15, "frequency_hz": noise_freq.tolist(), "cell_current_a": [1e-12] * 41,
                   "tune_line_v": [1e-7] * 41},
     }
+    table["cell"]["at_2mhz"] = {field: list(table["cell"][field]) for field in model.CELL_FIELDS}
+    return table
 
 
 def test_ideal_ladder_is_the_chebyshev_prototype():
@@ -85,8 +98,13 @@ def test_calibration_rounds_to_the_nearest_code(tmp_path):
 def test_fewer_master_units_lower_the_code():
     table = parameters()
     nominal = model.FilterModel(table).code()
-    table["master"]["plate_c_f"] *= 20 / 21
+    table["master"]["crossing_vtune_v"] *= 20 / 21
     assert model.FilterModel(table).code() in (nominal - 3, nominal - 2)
+
+
+def test_analytic_threshold_meets_the_crossing():
+    filter_model = model.FilterModel(parameters())
+    assert filter_model.analytic_threshold() == pytest.approx(filter_model.threshold(), rel=1e-3)
 
 
 def test_noise_scales_with_the_cells_current():
@@ -144,3 +162,143 @@ def test_good_parameter_file_loads(tmp_path):
     filter_model = model.load_parameters(path)
     assert measure.edge_error_pct(filter_model.edge_hz(filter_model.tune_levels[filter_model.code()], EDGE_FREQ)) \
         == pytest.approx(0, abs=1.2)
+
+
+def second_range_table(bank_on_c=0.2e-12, bank_off_c=1e-21):
+    """A ladder whose banks hold half of each node in the first range, with ideal cells."""
+    table = parameters()
+    unit = 0.2e-12
+    half = [c / 2 for c in model.prototype_capacitance(GM)]
+    table["ladder"]["node_c_f"] = half
+    table["ladder"]["bank_units"] = [2 * c / unit for c in half]
+    table["ladder"]["bank"] = {"on_c_f": bank_on_c, "on_r_ohm": 1e-3, "off_c_f": bank_off_c}
+    return table
+
+
+def test_banks_switched_out_double_the_edge():
+    filter_model = model.FilterModel(second_range_table())
+    vtune = filter_model.tune_levels[filter_model.code()]
+    first = filter_model.edge_hz(vtune, EDGE_FREQ)
+    second = filter_model.edge_hz(vtune, EDGE_FREQ, second_range=True)
+    assert second / first == pytest.approx(2.0, rel=2e-3)
+    assert filter_model.edge_error_pct(second, second_range=True) == pytest.approx(
+        filter_model.edge_error_pct(first), abs=0.3)
+
+
+def test_off_residual_lowers_the_second_edge():
+    table = second_range_table(bank_off_c=0.02e-12)
+    filter_model = model.FilterModel(table)
+    vtune = filter_model.tune_levels[filter_model.code()]
+    first = filter_model.edge_hz(vtune, EDGE_FREQ)
+    second = filter_model.edge_hz(vtune, EDGE_FREQ, second_range=True)
+    # the off units keep a tenth of their capacitance, 10 % more on every node
+    assert second / first == pytest.approx(2.0 / 1.1, rel=5e-3)
+
+
+def test_bank_branch_is_a_series_rc():
+    ladder = model.Ladder({name: model.Cell(GM) for name in model.CELL_NAMES}, (0.0, 0.0, 0.0),
+                          banks=((1e-12, 1e3),) * 3)
+    omega = 2 * np.pi * 1e6
+    expected = 1j * omega * 1e-12 / (1 + 1j * omega * 1e3 * 1e-12)
+    matrix = ladder.node_admittance(1e6)
+    plain = model.Ladder(ladder.cells, (0.0, 0.0, 0.0)).node_admittance(1e6)
+    assert matrix[1, 1] - plain[1, 1] == pytest.approx(expected)
+
+
+def test_cell_terms_rise_with_frequency():
+    cell = model.Cell(GM, forward_c=-4e-15, output_g=2e-9, rise=(0.02 * GM, -6e-15, 0, 0, 0, 0, -4e-8, 0))
+    _, _, y21_1, y22_1 = cell.admittances(2 * np.pi * 1e6)
+    _, _, y21_2, y22_2 = cell.admittances(2 * np.pi * 2e6)
+    assert y21_1.imag / (2 * np.pi * 1e6) == pytest.approx(-4e-15)
+    assert y21_2.imag / (2 * np.pi * 2e6) == pytest.approx(-10e-15)
+    assert 2 * y21_2.real == pytest.approx(1.02 * GM)
+    assert 2 * y21_1.real == pytest.approx(1.005 * GM)
+    assert y22_2.real == pytest.approx(2e-9 - 4e-8)
+
+
+@pytest.mark.parametrize("damage", ["no_bank", "negative", "no_rise", "crossing"])
+def test_damaged_range_parameters_fail(damage):
+    table = parameters()
+    if damage == "no_bank":
+        del table["ladder"]["bank"]
+    elif damage == "negative":
+        table["ladder"]["bank_units"] = [24, -1, 23]
+    elif damage == "no_rise":
+        del table["cell"]["at_2mhz"]
+    else:
+        table["master"]["crossing_vtune_v"] = 0.9
+    with pytest.raises(ParameterError):
+        model.FilterModel(table)
+
+
+LADDER_NETLIST = """.subckt filter vdd vss n1p n1n n2p n2n outp outn bank_on
+xc1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc1_2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xcg1p_1 n1p vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xcg1n_1 n1n vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xb1p_1 n1p bank_on vss range_unit
+xb1p_2 n1p bank_on vss range_unit
+xb1n_1 n1n bank_on vss range_unit
+xb1n_2 n1n bank_on vss range_unit
+xc2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xb2p_1 n2p bank_on vss range_unit
+xb2n_1 n2n bank_on vss range_unit
+xc3_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+cw_n1p n1p vss 20f
+.ends
+"""
+
+
+def test_ladder_reader_counts_bank_units(tmp_path):
+    path = tmp_path / "filter.spice"
+    path.write_text(LADDER_NETLIST)
+    capacitance, floating, grounded, banks, size = model_bench.ladder_capacitance(0.2e-12, path)
+    assert (floating, grounded, banks, size) == ([2, 1, 1], [1, 0, 0], [2, 1, 0], 9.95)
+    # two floating units, one a side to vss and 20 fF on one side
+    assert capacitance[0] == pytest.approx(0.4e-12 + 0.1e-12 + 5e-15)
+
+
+@pytest.mark.parametrize("line", ["xb1p_3 n1p vdd vss range_unit", "xb1p_3 n1p bank_on range_unit",
+                                  "xb1p_3 n1p bank_on vss vdd range_unit"])
+def test_ladder_reader_refuses_a_miswired_bank_unit(tmp_path, line):
+    path = tmp_path / "filter.spice"
+    path.write_text(LADDER_NETLIST.replace(".ends", line + "\n.ends"))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.ladder_capacitance(0.2e-12, path)
+
+
+def test_ladder_reader_refuses_unequal_sides(tmp_path):
+    path = tmp_path / "filter.spice"
+    path.write_text(LADDER_NETLIST.replace("xb2n_1 n2n bank_on vss range_unit\n", ""))
+    with pytest.raises(model_bench.BenchError, match="unequal sides"):
+        model_bench.ladder_capacitance(0.2e-12, path)
+
+
+def test_master_trial_sigma_spreads_the_code():
+    table = parameters()
+    table["mismatch"] |= {"trial_sigma": 0.0, "comparator_offset_sigma_v": 0.0, "tune_offset_sigma_v": 0.0}
+    steady, _ = model.FilterModel(table).monte_carlo(FREQ, 40, seed=5)
+    table["mismatch"]["trial_sigma"] = 0.02
+    spread, _ = model.FilterModel(table).monte_carlo(FREQ, 40, seed=5)
+    # a 2 % sigma of the master's threshold is one code of 2 %
+    assert np.std(steady) == 0 and 0.5 < np.std(spread) < 2
+
+
+def test_envelope_takes_the_end_further_from_zero_with_its_sign():
+    edges = np.array([1.0, 3.0] * 50)
+    assert model_bench.envelope(edges) == pytest.approx(2.0 + 3.0)
+    assert model_bench.envelope(-edges) == pytest.approx(-5.0)
+
+
+def test_envelope_is_about_the_draws_own_mean():
+    edges = np.array([-4.0, -2.0] * 50)
+    assert model_bench.envelope(edges) == pytest.approx(-3.0 - 3.0)
+
+
+def test_a_model_without_mismatch_solves_the_edge_but_draws_nothing():
+    table = parameters()
+    del table["mismatch"]
+    filter_model = model.FilterModel(table)
+    assert filter_model.code() == model.FilterModel(parameters()).code()
+    with pytest.raises(ParameterError, match="mismatch"):
+        filter_model.monte_carlo(FREQ, 10, 1)

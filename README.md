@@ -2,13 +2,17 @@
 
 Achora is a self-calibrating third-order Chebyshev Gm-C low-pass filter for the transmit baseband of a
 wearable radio, on SKY130. It sits between the I or Q DAC and the upconverter. Its ripple edge (0.5 dB) is
-1.0 MHz, set at power-up to within 5 % at any corner, from a 1.62 to 1.98 V supply over 0 to 85 C.
+1.0 MHz, set at power-up to within 5 % at any corner, from a 1.62 to 1.98 V supply over 0 to 85 C. A second
+range (pin range2) doubles the edge to 2.0 MHz on the same cells and the same calibration.
 
 The transconductor is a pseudo-differential triode cell: an nfet_01v8 pair in triode whose drains are held at
 Vtune by cascodes driven from two assistant amplifiers, so that Gm = K·Vtune. A half-size replica pair feeds the
 input common mode forward into the loads, and each cell has its own CMFB. Eight cells and cap_mim_m3_1
 capacitors make a leapfrog ladder. At power-up a successive-approximation search sets Vtune so that a master
 integrator, built from the same cell, integrates a reference step by exactly its own size in one clock period.
+The second range switches part of each ladder node's capacitance out: a bank of range_unit cells on each side of
+each node (one MIM unit to vss through a bottom-plate switch) is grounded by bank_on in the first range and left
+floating in the second. Calibration sets Gm/C_m and does not involve the ladder, so the code serves both ranges.
 
 ```
                  vtune (one line to all nine cells)
@@ -19,9 +23,11 @@ integrator, built from the same cell, integrates a reference step by exactly its
    |                     +--------v--------+      +--------v--------+
   sar (logic) <- comparator <- master       |      |     filter      |
    |   clk, rst_n,       |   gm_cell,       |      | 8 x gm_cell,    |
-   |   cal_en, code_in   |   cal_switch, Cm |      | C1, C2, C3      |
-   |                     +-----------------+      +-----------------+
-   +-> sel, pre, park, windows, strobe               inp,inn -> outp,outn
+   |   cal_en, code_in   |   cal_switch, Cm |      | C1, C2, C3,     |
+   |   range2            +-----------------+      | range_unit banks|
+   |                                              +--------^--------+
+   +-> sel, pre, park, windows, strobe                     |  inp,inn -> outp,outn
+   +-> bank_on ---------------------------------------------+
 ```
 
 ## Blocks
@@ -33,16 +39,17 @@ integrator, built from the same cell, integrates a reference step by exactly its
 | dac_buffer | cells/dac_buffer.spice | two-stage Miller amplifier in unity gain, drives Vtune |
 | comparator | cells/comparator.spice | NMOS preamplifier, StrongARM latch, SR latch |
 | cal_switch | cells/cal_switch.spice | master's input selector, output chopper, precharge and park switches |
+| range_unit | cells/range_unit.spice | one 9.97 um cap_mim_m3_1 unit from a ladder node to a bottom plate that a 2/0.15 nfet_01v8 grounds |
 | bias | cells/bias.spice | mirrors of the 10 uA reference, with enables for the master and the preamplifier |
-| filter | netlist/filter.spice | eight gm_cell instances and the ladder capacitors |
+| filter | netlist/filter.spice | eight gm_cell instances, the ladder capacitors and 124 range_unit cells in six banks |
 | master | netlist/master.spice | one gm_cell, cal_switch and the integrating capacitor |
 | achora | netlist/achora.spice | the top without the logic, with the kit buffers that carry the logic's outputs |
-| sar | rtl/sar.sv | sequencer, SAR register, pin-mode multiplexer |
+| sar | rtl/sar.sv | sequencer, SAR register, pin-mode multiplexer, bank_on with its bank hold |
 
 | Model, bench or flow | File | Contents |
 |---|---|---|
 | model | achora/model.py | the ladder's transfer from each cell's two-port, the master's trial, the residuals of the calibrated edge and the output noise |
-| model bench | benches/model.py | cell, DAC, master and .noise runs at the corner, then the filter's AC at the model's code |
+| model bench | benches/model.py | cell, DAC, master, range_unit and .noise runs at the corner, then the filter's AC in both ranges at the model's code; with --residuals (bench model_residual), the mismatch runs and the Monte Carlo of both ranges |
 | logic testbench | rtl/sar_tb.sv, scripts/sar_bench.py | self-checking bench and reset test in Icarus around a behavioural master and comparator, with the SAR log |
 | logic flow | scripts/sar_flow.py, flow/ | the stock OpenROAD flow for sky130hd at 4 MHz, slow and fast Liberty, 5 % derate |
 
