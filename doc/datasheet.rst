@@ -3,7 +3,8 @@ Achora datasheet
 
 Achora is a self-calibrating third-order Chebyshev Gm-C low-pass filter on SKY130 for the transmit baseband of
 a wearable radio, placed between the I or Q DAC and the upconverter. Its 0.5 dB ripple edge is 1.0 MHz, set at
-power-up to within 5 % at every corner of a 1.62 to 1.98 V supply over 0 to 85 C.
+power-up to within 5 % at every corner of a 1.62 to 1.98 V supply over 0 to 85 C. A second range, selected by
+the range2 pin, moves the edge to 2.0 MHz on the same cells and with the same calibration.
 
 The filter is a doubly terminated ladder in leapfrog form, built from eight identical transconductors (gm_cell)
 and cap_mim_m3_1 capacitors. Each gm_cell is a pseudo-differential nfet_01v8 pair in triode whose drains are
@@ -16,6 +17,12 @@ two-stage Miller buffer (dac_buffer) drive the Vtune line of all nine cells. A m
 ninth gm_cell, integrates a reference step for one clock period, and a StrongARM comparator with a preamplifier
 reads the result. The search ends on the code at which the master integrates the step by its own size, and the
 filter inherits Gm/C from the master through the shared Vtune line and matched capacitors.
+
+The second range halves each ladder node's differential capacitance. Every node carries a bank of range_unit
+cells on each side, each one MIM unit from the node to a bottom plate that a switch ties to vss. The logic's
+bank_on output closes the switches in the first range and opens them in the second, where the plates float.
+Calibration sets Gm/C of the master and does not involve the ladder, so one code serves both ranges, and
+range2 may change while the filter runs.
 
 Block diagram
 -------------
@@ -30,9 +37,11 @@ Block diagram
       |                     +--------v--------+      +--------v--------+
      sar (logic) <- comparator <- master       |      |     filter      |
       |   clk, rst_n,       |   gm_cell,       |      | 8 x gm_cell,    |
-      |   cal_en, code_in   |   cal_switch, Cm |      | C1, C2, C3      |
-      |                     +-----------------+      +-----------------+
-      +-> sel, pre, park, windows, strobe               inp,inn -> outp,outn
+      |   cal_en, code_in,  |   cal_switch, Cm |      | C1, C2, C3,     |
+      |   range2            +-----------------+      | range_unit banks|
+      |                                              +--------^--------+
+      +-> sel, pre, park, windows, strobe                     |  inp,inn -> outp,outn
+      +-> bank_on ---------------------------------------------+
 
 .. list-table::
    :header-rows: 1
@@ -43,10 +52,13 @@ Block diagram
    * - gm_cell
      - triode pair, two assistant amplifiers, lvt cascodes, cascoded PMOS loads, half-size replica (CMFF), CMFB
    * - filter
-     - eight gm_cell instances, the floating ladder capacitors and five cap_mim_m3_1 units a side to vss on
-       every node
+     - eight gm_cell instances, the floating ladder capacitors, the units to vss on every node and 124
+       range_unit cells in six banks, every unit a 9.97 um cap_mim_m3_1
+   * - range_unit
+     - one 9.97 um cap_mim_m3_1 unit from a ladder node to a bottom plate that a 2/0.15 um nfet_01v8 ties to
+       vss while bank_on is high
    * - master
-     - one gm_cell, the calibration switches (cal_switch) and the integrating capacitor of 21 units
+     - one gm_cell, the calibration switches (cal_switch) and the integrating capacitor of 21 units of 10 um
    * - tune_dac
      - 6-bit res_high_po string graded by 2.0 % a code, from 0.083 V (code 0) to 0.29 V (code 63)
    * - dac_buffer
@@ -56,7 +68,45 @@ Block diagram
    * - bias
      - mirrors of the 10 uA reference, with enables for the master and the preamplifier
    * - sar
-     - sequencer, SAR register and pin-mode multiplexer (SystemVerilog)
+     - sequencer, SAR register, pin-mode multiplexer and bank_on with its bank hold (SystemVerilog)
+
+Each ladder node is built from F floating units between its two sides, G units from each side to vss and a
+bank of N range_unit cells on each side. The capacitance of a node is given below in units of differential
+capacitance. In the second range each open range_unit leaves only its plate's and its switch junction's
+capacitance in series, 4.6 to 5.1 fF (range_unit bench at the five corners, schematic, working tree run),
+which adds to the figures in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - F
+     - G a side
+     - N a side
+     - First range (units)
+     - Second range (units)
+   * - 1
+     - 5
+     - 5
+     - 26
+     - 20.5
+     - 7.5
+   * - 2
+     - 3
+     - 6
+     - 15
+     - 13.5
+     - 6.0
+   * - 3
+     - 5
+     - 6
+     - 21
+     - 18.5
+     - 8.0
+
+The banks hold 124 units, about 25 pF of MIM. Each switch has an on-resistance of 297 to 574 Ohm, so w R_on C
+of its unit at 1 MHz is 0.33 to 0.84 mrad against 0.9 mrad (same run). The runs are named under Electrical
+characteristics. The switches are static, so the banks draw no supply current.
 
 Pins
 ----
@@ -109,7 +159,8 @@ The pins of the IP are listed below. Logic levels are CMOS at vdd.
      - 4 MHz, 45 to 55 % duty
    * - rst_n
      - input
-     - reset, active low, calibration starts at its release
+     - reset, active low, calibration and the bank hold start at its release; must be held low through the
+       supply ramp
      - CMOS
    * - cal_en
      - input
@@ -118,6 +169,11 @@ The pins of the IP are listed below. Logic levels are CMOS at vdd.
    * - code_in[5:0]
      - input
      - tune code in pin mode
+     - CMOS
+   * - range2
+     - input
+     - range select, low for the 1.0 MHz edge and high for the 2.0 MHz edge; static in use, may change at any
+       time, and calibration does not depend on it
      - CMOS
    * - code[5:0]
      - output
@@ -160,6 +216,10 @@ decision reaches the logic through its SR latch.
    * - strobe
      - sar
      - clocks the StrongARM
+   * - bank_on
+     - sar
+     - gates of the 124 bank switches (about 0.6 pF with their wiring), high to ground the banks (first range);
+       see Bank hold and range changes
    * - comp
      - comparator
      - high when the master's Gm is too high for the trial code
@@ -198,6 +258,13 @@ Operating conditions
    * - Logic inputs
      - CMOS at vdd
      - 50 Ohm, 1 ns edges
+   * - Reset at power-up
+     - rst_n low until the supply ramp has ended
+     - released at the end of a 1 us ramp (startup bench)
+
+rst_n must be held low through the supply ramp. The bank hold counts from its release, so a release before
+the ramp ends can open the banks while the ladder's common mode is still settling, and a later change to the
+first range then moves the common mode (Design review, Review of the built second range, R4.6).
 
 The clock has been simulated at 50 % duty only. The two half-windows of a trial are a high phase and the next
 low phase, which add to one clock period at any duty, but the 45 % and 55 % ends have not been run.
@@ -241,19 +308,45 @@ The corners of the signoff run are:
 Electrical characteristics
 --------------------------
 
-Every figure in the tables below comes from one run: `.ci/run` on a clean clone of commit 9de6832, which ran
-`signoff run` on the achora and gm_cell configurations. In that run gm_cell is extracted from its drawn layout in
-all nine places (eight ladder cells and the master), and every other block is simulated from its schematic. The
-source column reads as follows:
+The figures below come from three runs, each named in the last column of its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - What it ran
+   * - 62b88b7
+     - `.ci/run` on a clean clone of commit 62b88b7, the built design with both ranges. The Python tests passed
+       and the gm_cell configuration ended SIGNOFF PASS. The achora configuration stopped with SIGNOFF ERROR
+       before its first bench, because its output folder was not empty when it started, so none of its rows
+       has a figure from this run. The gm_cell configuration runs the same gm_loops deck, which builds node 1
+       of the ladder in both ranges with the extracted gm_cell, so its figures are given for the rows of that
+       bench. Its 30 mismatch samples run in the achora configuration only.
+   * - 9de6832
+     - `.ci/run` on a clean clone of commit 9de6832, which ran `signoff run` on the achora and gm_cell
+       configurations. It measured the filter before the range_unit banks were added, with 9.95 um ladder units
+       and the logic without bank_on, so its figures are those of the first range of an earlier ladder. They
+       have not been repeated on the built design.
+   * - working tree
+     - `signoff run` of the achora configuration on the working tree before commit 62b88b7, with the banks,
+       the bank hold and 9.955 um ladder units. Only the second range's start-up, range change and range_unit
+       figures are taken from it, in the text.
+
+Every figure is from transistors unless its source says model. In the achora configuration gm_cell is extracted
+from its drawn layout in all nine places (eight ladder cells and the master), and every other block is simulated
+from its schematic. The source column reads as follows:
 
 * *layout and schematic*: transistors, gm_cell extracted in every place where the bench uses it, the other
   blocks on the schematic. The signoff table labels these rows "met on the schematic", because every block
   other than gm_cell is simulated from its netlist.
-* *layout*: transistors, the extracted gm_cell alone (node 1 of the ladder as built, with its capacitors).
+* *layout*: transistors, node 1 of the ladder with the extracted gm_cell and its capacitors (in 62b88b7 also
+  its range_unit banks, on the schematic).
 * *schematic*: transistors, schematic only.
 * *model*: the Python model of the filter's errors and noise.
 
-Typical is the figure at tt. Worst is the figure nearest its limit over the corners that the row covers.
+Typical is the figure at tt. Worst is the figure nearest its limit over the corners that the row covers. A row
+marked not run has no figure from a signoff run of the built design or of 9de6832.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -346,20 +439,55 @@ Specification rows
      - ss_cold (-0.21 % at ff_hot)
      - model against layout and schematic
      - 9de6832, model
-   * - Phase margin of the assistant-amplifier loops
+   * - Ripple-edge error of 2.0 MHz in the second range, code 30 by pins
+     - within ±5 %
+     - not run
+     - not run
+     - tt (only)
+     - layout and schematic
+     - not run, pins
+   * - Ripple-edge error of 2.0 MHz in the second range after calibration
+     - within ±5 %
+     - not run
+     - not run
+     - every corner
+     - layout and schematic
+     - not run, cal
+   * - Attenuation at 6.0 MHz in the second range, calibrated code
+     - ≥ 27 dB
+     - not run
+     - not run
+     - every corner
+     - layout and schematic
+     - not run, cal
+   * - Passband ripple in the second range, calibrated code
+     - ≤ 1.0 dB
+     - not run
+     - not run
+     - every corner
+     - layout and schematic
+     - not run, cal
+   * - THD, 0.4 Vpp differential, 400 kHz, second range, calibrated code
+     - ≤ -40 dBc
+     - not run
+     - not run
+     - every corner
+     - layout and schematic
+     - not run, cal
+   * - Phase margin of the assistant-amplifier loops, worse of the two ranges
      - ≥ 45 deg
-     - 52.97 deg
-     - 52.08 deg
-     - ff_cold
+     - 53.81 deg
+     - 52.75 deg
+     - ss_cold (second range)
      - layout
-     - 9de6832, gm_loops
-   * - Phase margin of the CMFB, four loops on node 1
+     - 62b88b7, gm_loops
+   * - Phase margin of the CMFB on node 1, worse of the two ranges
      - ≥ 45 deg
-     - 66.80 deg
-     - 65.23 deg
-     - ss_hot
+     - 72.80 deg
+     - 72.11 deg
+     - ff_hot (second range)
      - layout
-     - 9de6832, gm_loops
+     - 62b88b7, gm_loops
    * - Phase margin of the Vtune buffer with its load
      - ≥ 45 deg
      - 78.45 deg
@@ -371,7 +499,7 @@ Specification rows
      - ≤ 20 us
      - 3.54 us
      - 4.30 us
-     - ss_hot
+     - ss_hot (first range only)
      - layout and schematic
      - 9de6832, startup
    * - Logic's self-checking bench failures
@@ -410,10 +538,17 @@ Specification rows
      - routed layout of the stock flow
      - 9de6832, sar_flow
 
+In 62b88b7 the first range alone gives assistant-loop margins of 54.34 to 57.49 deg and CMFB margins of 81.06
+to 83.04 deg, so the second range sets both rows. The logic rows of 9de6832 come from the logic before range2,
+bank_on and the bank hold were added. The start-up row of 9de6832 covers the first range only. In the working
+tree run the startup bench, which now powers up in each range, gave 13.1 to 13.5 us, set by the second range
+(see Bank hold and range changes).
+
 Design review rows
 ~~~~~~~~~~~~~~~~~~
 
-These rows hold the cases of the design review (Design review, all four tables). Two of them are unmet.
+These rows are the project's own and hold the cases of the design review (Design review, every table). Two of
+them are unmet.
 
 .. list-table::
    :header-rows: 1
@@ -454,34 +589,56 @@ These rows hold the cases of the design review (Design review, all four tables).
      - ff_cold, sample 2
      - layout
      - 9de6832, gm_loops
-   * - **Lag of a cell in place on node 1, at 1 MHz (unmet)**
+   * - **Lag of a cell in place on node 1, at 1 MHz in the first range and 2 MHz in the second (unmet)**
      - within ±0.1 deg
-     - -0.084 deg
-     - -0.200 deg
-     - ff_cold (+0.168 deg at ss_hot, also outside)
+     - -0.404 deg
+     - -0.595 deg
+     - ff_cold, second range (outside at every corner)
      - layout
-     - 9de6832, gm_loops
+     - 62b88b7, gm_loops
    * - **DC gain of node 1 as built (unmet)**
      - ≥ 60 dB
      - 65.66 dB
      - 59.70 dB
      - ss_hot
      - layout
-     - 9de6832, gm_loops
+     - 62b88b7, gm_loops
    * - Triode headroom margin at the 0.9 V input trough
      - ≥ 0 mV
      - 97.4 mV
      - 44.7 mV
      - ss_hot
      - layout
-     - 9de6832, gm_loops
+     - 62b88b7, gm_loops
    * - Common-mode ringing after a 100 mV input step
      - ≤ 25 %
      - 0.31 %
      - 1.96 %
-     - ff_cold
+     - ff_cold (first range only)
      - layout and schematic
      - 9de6832, startup
+   * - Output common mode through a change from the second range to the first, after a power-up in the
+       second range
+     - within ±50 mV
+     - not run
+     - not run
+     - every corner
+     - layout and schematic
+     - not run, startup
+   * - w R_on C of one range_unit at 1 MHz
+     - ≤ 0.9 mrad
+     - not run
+     - not run
+     - every corner
+     - schematic
+     - not run, range_unit
+   * - Capacitance of one open range_unit
+     - ≤ 6 fF
+     - not run
+     - not run
+     - every corner
+     - schematic
+     - not run, range_unit
    * - Comparator decision with 0.35 mV, both signs
      - ≤ 125 ns, right sign
      - not run at tt
@@ -517,6 +674,20 @@ These rows hold the cases of the design review (Design review, all four tables).
      - tt, ss_cold, ss_hot
      - layout and schematic
      - 9de6832, master_trial
+   * - Calibrated edge of the first range without mismatch
+     - within ±3 %
+     - -1.52 %
+     - -1.52 %
+     - tt (+1.38 % at ss_cold)
+     - layout and schematic
+     - 9de6832, cal
+   * - Calibrated edge of the second range without mismatch
+     - within ±3 %
+     - not run
+     - not run
+     - every corner
+     - layout and schematic
+     - not run, cal
    * - Calibrated edge predicted by the model, no mismatch
      - within ±3 %
      - -0.16 %
@@ -524,19 +695,76 @@ These rows hold the cases of the design review (Design review, all four tables).
      - ff_hot (+0.72 % at ss_cold)
      - model, from cell runs on the layout and schematic
      - 9de6832, model
+   * - Calibrated edge of the second range predicted by the model, no mismatch
+     - within ±3 %
+     - not run
+     - not run
+     - every corner
+     - model, from cell runs on the layout and schematic
+     - not run, model
+   * - Model's ripple edge against the transistors' in the second range, at the model's code
+     - within ±3 %
+     - not run
+     - not run
+     - every corner
+     - model against layout and schematic
+     - not run, model
+   * - Calibrated edge predicted by the model, mean of 2000 mismatch draws ± three sigma, each draw rounding to
+       its own code
+     - within ±5 %
+     - not run
+     - not run
+     - every corner
+     - model, from cell runs on the layout and schematic
+     - not run, model_residual
+   * - As above, second range
+     - within ±5 %
+     - not run
+     - not run
+     - every corner
+     - model, from cell runs on the layout and schematic
+     - not run, model_residual
 
 The lag of a cell in place and the DC gain of node 1 are the design review's own rows, not rows of the
-specification, and the calibrated edge that they move stays within -1.52 to +1.38 % at every corner. The lag
-follows the triode pair's gate-drain capacitance, which moves with Vtune while the cancelling capacitor is fixed.
-Wider loads, which would add DC gain, slowed the common-mode feed-forward until the ladder's common mode
-oscillated (Design notes, Common-mode feed-forward slowed by the loads). Both rows stay open.
+specification. The lag follows the triode pair's gate-drain capacitance, which moves with Vtune while the
+cancelling capacitor is fixed. In the first range (1 MHz) it reads -0.200 deg at ff_cold and +0.168 deg at
+ss_hot, and -0.084 to -0.014 deg at the other corners. In the second range (2 MHz) it reads -0.595 deg at
+ff_cold and is outside the limit at every corner but ss_hot (+0.068 deg) (62b88b7, gm_loops, layout). Wider
+loads, which would add DC gain, slowed the common-mode feed-forward until the ladder's common mode oscillated
+(Design notes, Common-mode feed-forward slowed by the loads). Both rows stay open. The first range's calibrated
+edge, which they move, stayed within -1.52 to +1.38 % at every corner in 9de6832. The rows of the calibrated
+edge without mismatch ask for ±3 % in each range, so that mismatch has the rest of 5 %.
 
 Calibrated figures by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cal bench runs one transient with the logic in Icarus through d_cosim (calibration, a second reset after
-done, and a 200 kHz tone), then an AC at the code read at done, entered by pins. The figures below are the ones
-that it printed in the run of 9de6832 (layout and schematic).
+The cal bench runs one transient with the logic in Icarus through d_cosim, then AC decks at the calibrated
+codes entered by pins. Its timeline for both ranges is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Time
+     - Event
+   * - 1 us
+     - rst_n is released with range2 low, and the first calibration runs in the first range.
+   * - 25 to 35 us
+     - 0.4 Vpp differential tone at 200 kHz, THD read from 30 to 35 us.
+   * - 35.5 us
+     - rst_n is pulsed low for 1 us and range2 rises, so the second calibration runs with the banks open after
+       the bank hold.
+   * - from 61 us
+     - 0.4 Vpp differential tone at 400 kHz, after the second done, THD read from 65 to 70 us.
+   * - after the transient
+     - AC of the first range at the code of the first done, and of the second range at the code of the second
+       done, each entered by pins with bank_on set by a bench source through the same kit buffer.
+
+The bench also checks from the transient that the banks are closed at the first done and open at the second.
+
+The figures below are the ones that the cal bench printed in 9de6832 (layout and schematic). That bench ran the
+first range only, with the tone at 200 kHz from 25 us, THD read from 30 to 40 us and the second reset at 41 us.
+The second range has no figures by corner from a signoff run yet.
 
 .. list-table::
    :header-rows: 1
@@ -590,7 +818,7 @@ that it printed in the run of 9de6832 (layout and schematic).
      - -75.8
      - 9.78
 
-At ff_hot the second calibration ends one code below the first, because that corner's trial sits on the
+At ff_hot the second calibration ended one code below the first, because that corner's trial sits on the
 threshold between two codes. Both are valid results of the search.
 
 .. figure:: datasheet_response.png
@@ -598,13 +826,13 @@ threshold between two codes. Both are valid results of the search.
 
    Calibrated response at every corner, relative to the gain at 10 kHz, with the edge that each corner's bench
    printed marked on the -0.5 dB line. The grey band is 1 MHz ±5 %. Cal bench, `.ci/run` of 9de6832, layout
-   and schematic.
+   and schematic, first range before the banks were added.
 
 .. figure:: datasheet_code.png
    :width: 100 %
 
-   Code at done at every corner, and after the second reset. Cal bench, `.ci/run` of 9de6832, layout and
-   schematic.
+   Code at done at every corner, and after the second reset, both in the first range. Cal bench, `.ci/run` of
+   9de6832, layout and schematic.
 
 .. figure:: datasheet_thd.png
    :width: 100 %
@@ -613,13 +841,17 @@ threshold between two codes. Both are valid results of the search.
    record from 30 to 40 us resampled at 40 MS/s. THD takes harmonics 2 to 9. Cal bench, `.ci/run` of
    9de6832, layout and schematic.
 
+The plot of the second range's calibrated response (datasheet_response_2mhz.png) is written from a signoff run
+whose cal bench covers both ranges, and no such run has finished yet.
+
 Calibration
 -----------
 
 With cal_en high, the sar logic counts rising clock edges from the release of rst_n. The first 16 cycles let
 the master's bias and the preamplifier start. The search then decides code[5] down to code[0] in 13 cycles a
 bit and raises done at the 95th rising edge after release, within 95 clock periods (23.75 us at 4 MHz). The
-specification allows 120 cycles. The cal bench measured 95 cycles at every corner (9de6832).
+specification allows 120 cycles. The cal bench measured 95 cycles at every corner (9de6832). The sequence does
+not depend on range2, so the code serves either range.
 
 Each bit takes the steps below, counted from its first cycle (step 0). One trial measures k = Gm·T/(2·C_m),
 and the capacitor ends at (k - 1)·0.2 V.
@@ -660,15 +892,71 @@ clocked. The code holds until the next reset. During a search the filter runs at
 response is not valid until done is high, and a new reset restarts the search from code 32. With cal_en low,
 code follows code_in, done stays low and the calibration blocks stay off.
 
-The tune DAC spans 0.083 V at code 0 to 0.29 V at code 63, at 2.0 % a code. The calibrated codes of the run
+Bank hold and range changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bank_on closes the bank switches in the first range. It is also held high while rst_n is low and through a bank
+hold of 48 rising clock edges after the release of rst_n (12 us at 4 MHz), in either range and in either mode.
+The hold has a 6-bit counter of its own, so calibration still starts after the 16 wake cycles. The banks' plates
+are therefore released at 0 V once the ladder's common mode has settled after the supply ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Condition
+     - bank_on
+     - Range in effect
+   * - rst_n low
+     - high
+     - first
+   * - fewer than 48 rising clk edges since the release of rst_n
+     - high
+     - first
+   * - after the hold, range2 low
+     - high
+     - first
+   * - after the hold, range2 high
+     - low
+     - second
+
+With range2 high, bank_on falls one clock-to-output delay after the 48th rising edge. Outside reset and the
+hold it follows range2 combinationally, so a change of range2 takes effect through the logic and the kit
+buffer alone.
+
+After a power-up in the second range, with rst_n released at the end of a 1 us ramp and bank_on falling 12 us
+later, every node settles within 1 mV of its operating point 13.1 to 13.5 us after the start of the ramp, that
+is 0.1 to 0.5 us after the banks open (startup bench at the five corners, layout and schematic, working tree
+run). The release kicks the nodes by the switches' own charge. In that bench bank_on is driven by a source
+that follows the logic's timing.
+
+A change of range moves only the switches' charge when the plates were released at a settled level. Through a
+change from the second range to the first, after a power-up in the second range, the output common mode stayed
+within -11.3 mV (ss_cold) to +20.9 mV (ff_hot) of vcm against ±50 mV (startup bench, layout and schematic,
+working tree run). The filter need not be recalibrated after a change of range.
+
+A change to the first range after long use in the second can move the common mode further, which is a known
+limitation and is open. Under a signal an open unit's floating plate rectifies through its switch's channel
+and junction and charges up over milliseconds, to about +55 mV under a 0.4 Vpp tone at the hot corners. One
+range_unit, open under 0.1 V a side at 400 kHz, charged its plate to +40.5 mV after 2 ms at ff_hot and +20.6 mV
+at ss_hot (schematic, a bench outside the signoff run). A change to the first range then grounds the plates
+and dips the common mode by about 0.7 to 0.8 times their voltage (Design review, Review of the built second
+range, R4.2). The startup bench applies no tone before the change and cannot show it. The planned mend, a slow
+rising edge of bank_on, is not built.
+
+Tuning range and model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The tune DAC spans 0.083 V at code 0 to 0.29 V at code 63, at 2.0 % a code. The calibrated codes of 9de6832
 (13 to 53) leave 13 codes below and 10 codes above. With 8 fixed-seed mismatch samples at each end of the
 range, the search ended on codes 52 to 54 at ss_hot and 11 to 16 at ff_cold, with calibrated edges of -2.01 to
-+0.44 % and -2.06 to +1.71 % (`make mismatch_cal` on commit f0711f7, layout and schematic, in Design notes, Tuning
-range under mismatch). With eight samples these spreads are rough.
++0.44 % and -2.06 to +1.71 % (`make mismatch_cal` on commit f0711f7, layout and schematic, in Design notes,
+Tuning range under mismatch). With eight samples these spreads are rough.
 
 The model bench predicts the code, the calibrated edge and its three-sigma spread from cell runs at each
-corner (`.ci/run` of 9de6832). Its code is the cal bench's or one above it, and the three-sigma residual of the
-calibrated edge is 1.8 to 2.5 %. The code step alone moves the nominal edge by -0.53 to +0.96 %.
+corner. The table below is from 9de6832, where the model covered the first range only. Its code was the cal
+bench's or one above it, and the three-sigma residual of the calibrated edge was 1.8 to 2.5 %. The code step
+alone moves the nominal edge by -0.53 to +0.96 %.
 
 .. list-table::
    :header-rows: 1
@@ -710,9 +998,12 @@ calibrated edge is 1.8 to 2.5 %. The code step alone moves the nominal edge by -
      - 2.10
      - 1.23
 
-Against eight fixed-seed samples of the whole calibration (`make mismatch_cal`), the model's code spread agrees
+Against eight fixed-seed samples of the whole calibration (`make mismatch_cal`), that model's code spread agrees
 (0.91 against 0.83 codes at ss_hot, 1.91 against 1.81 at ff_cold), while its edge spread is about a third
-lower, so the residual above is an underestimate (Design notes, Model).
+lower, so the residual above is an underestimate. The model now solves both ranges, takes its threshold from
+master trials of its own and draws three further sources of mismatch, and its rows judge the mean of the draws
+plus or minus three sigma, each draw rounding to its own code (Design notes, Both ranges and the two gaps of the
+first model). Those rows have not run in a signoff run of the built design.
 
 Noise
 -----
@@ -720,31 +1011,35 @@ Noise
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the output noise of this
 clocked circuit can only be estimated. The figure is a .noise estimate made by the model bench at every corner:
 the .noise densities of a gm_cell (extracted) are carried through the ladder's transfer impedances to the
-differential output and integrated from 10 kHz to 1 MHz. It reads 195 uVrms at tt and 154 to 242 uVrms over
-the corners, above the stretch limit of 150 uVrms, so the stretch row is unmet. The density is flat at about
-200 nV/√Hz through the passband with a flicker rise below 100 kHz. Noise on the Vtune line, from the DAC and its
-buffer, moves the cells' Gm together and adds 24 to 48 uVrms of sidebands to a 0.4 Vpp tone, which the zero-input
-figure leaves out. The bench checks that the DAC's poly resistors make their thermal noise (0.96 to 0.98 of
-4kT Re(Z)).
+differential output and integrated from 10 kHz to 1 MHz. In 9de6832 it read 195 uVrms at tt and 154 to 242
+uVrms over the corners, above the stretch limit of 150 uVrms, so the stretch row is unmet. The density is flat
+at about 200 nV/√Hz through the passband with a flicker rise below 100 kHz. Noise on the Vtune line, from the
+DAC and its buffer, moves the cells' Gm together and adds 24 to 48 uVrms of sidebands to a 0.4 Vpp tone, which
+the zero-input figure leaves out. The bench checks that the DAC's poly resistors make their thermal noise (0.96
+to 0.98 of 4kT Re(Z)). The ladder of 9de6832 had no banks.
 
 .. figure:: datasheet_noise.png
    :width: 100 %
 
    Output noise density at every corner, .noise estimate of the model bench, `.ci/run` of 9de6832, gm_cell
-   extracted, the other blocks schematic. The grey band is 10 kHz to 1 MHz.
+   extracted, the other blocks schematic, first range before the banks were added. The grey band is 10 kHz to
+   1 MHz.
 
 Crossings and corners outside the signoff run
 ---------------------------------------------
 
 `make crossings` runs each block's shortest bench, outside CI, at slow and cold, at fast and hot with 1.62 V,
 and with the passives against the transistors (Design notes, Crossings, run on commit f0711f7, layout and
-schematic). Every row of the specification that those benches measure holds there (offset and idle current were
-not run). The calibrated edge stays within -2.30 % (ff_hot_low) and +1.38 % (ss_cold). The two unmet design
-review rows miss further there: the DC gain of node 1 is 57.6 dB at ff_hot_low and the lag of a cell reaches
--0.249 deg at ss_passive_low_cold. With a 100 us supply ramp and the code pins following the supply, every node
-reaches its operating point before the ramp ends, at tt and at every crossing. The master trial's crossing
-against k = 1 reads +0.02 to +0.20 % at five crossings and +0.32 % at ss_passive_low_cold, 0.02 % outside the
-design review's 0.3 %.
+schematic). That run predates the second range. Every row of the specification that those benches measure
+holds there (offset and idle current were not run). The calibrated edge stays within -2.30 % (ff_hot_low) and
++1.38 % (ss_cold). The two unmet design review rows miss further there: the DC gain of node 1 is 57.6 dB at
+ff_hot_low and the lag of a cell reaches -0.249 deg at ss_passive_low_cold. With a 100 us supply ramp and the
+code pins following the supply, every node reaches its operating point before the ramp ends, at tt and at every
+crossing. The master trial's crossing against k = 1 reads +0.02 to +0.20 % at five crossings and +0.32 % at
+ss_passive_low_cold, 0.02 % outside the design review's 0.3 %.
+
+The second range has not run at the crossings. Its cal, startup and gm_loops benches were not repeated there
+after the banks were added, and only the range_unit bench has run at the six crossings.
 
 Layout
 ------
@@ -752,8 +1047,11 @@ Layout
 Only gm_cell is drawn. It is drawn by a gdstk script and is 66.8 by 124.8 um, 8335 um2 including its MIM
 capacitors, with 1181 fF of extracted wiring. It is clean in KLayout's and Magic's DRC and matches its schematic
 in netgen (38 devices and 9 ports), and the planted layout fault cascode_gate_on_ga is caught by LVS (`signoff
-run` of the gm_cell configuration in the run of 9de6832). The other blocks are not drawn, so the area of the IP
-is not known yet.
+run` of the gm_cell configuration in 62b88b7, SIGNOFF PASS). The other blocks are not drawn, so the area of the
+IP is not known yet.
+
+The banks are not drawn either. Their 124 units of 9.97 um, with the spacing between plates, are estimated at
+about 0.016 mm2. This is an estimate, not a drawn figure.
 
 The triode pair and the replica share one common-centroid row with a dummy at each end (dummy, xm1a, xm1b, xm2a,
 xm2b, xm1b, xm1a, dummy), with a diffusion break between the held drains xa and xb. Each assistant's input pair
@@ -769,7 +1067,8 @@ b sides see the same wiring.
 Open items
 ----------
 
-These items stand in the pending list of the project and are not met or not built yet.
+The items below are not met, not run or not built yet. All but the first stand in the pending list of the
+project.
 
 .. list-table::
    :header-rows: 1
@@ -777,19 +1076,33 @@ These items stand in the pending list of the project and are not met or not buil
 
    * - Item
      - State and best figure
+   * - Signoff of the built design
+     - The achora configuration has no signoff run of commit 62b88b7 (SIGNOFF ERROR before its first bench,
+       see Electrical characteristics). The rows of the second range and the rows added with it have no
+       figure, and the first range's rows carry the figures of 9de6832, before the banks were added.
    * - Lag of a cell in place
-     - Unmet at -0.200 deg (ff_cold) and +0.168 deg (ss_hot) against ±0.1 deg (9de6832, layout), and -0.249 deg
-       at the crossing ss_passive_low_cold.
+     - Unmet at -0.595 deg (ff_cold, second range, 2 MHz), and at -0.200 deg (ff_cold) and +0.168 deg (ss_hot)
+       in the first range, against ±0.1 deg (62b88b7, gm_loops, layout), and -0.249 deg at the crossing
+       ss_passive_low_cold (first range).
    * - DC gain of node 1
-     - Unmet at 59.70 dB (ss_hot) against 60 dB (9de6832, layout), and 57.6 dB at the crossing ff_hot_low.
+     - Unmet at 59.70 dB (ss_hot) against 60 dB (62b88b7, gm_loops, layout), and 57.6 dB at the crossing
+       ff_hot_low.
+   * - Range change under a signal
+     - Open. After long use in the second range, a change to the first dips the common mode by the charge that
+       the open plates have rectified (see Bank hold and range changes). The slow rising edge of bank_on that
+       would mend it is not built.
+   * - Model's code
+     - Open. The model's code is one above the cal bench's at tt (30 against 29) and ff_cold (14 against 13),
+       and the cause, which lies in the cal transient, was not separated (Design notes, Both ranges and the two
+       gaps of the first model).
    * - Output noise (stretch)
      - Unmet at 242 uVrms (ff_cold) and 195 uVrms at tt against 150 uVrms, .noise estimate of the model
        (9de6832). A stretch row gates nothing.
    * - Master trial at a crossing
      - +0.321 % at ss_passive_low_cold against the design review's ±0.3 % (make crossings on f0711f7, layout and
        schematic). The calibrated edge there is -0.27 %.
-   * - 2 MHz range
-     - Not built yet.
+   * - Second range at the crossings
+     - Not run (see Crossings and corners outside the signoff run).
 
 The plots of this datasheet, except the layout, are written by scripts/datasheet_plots.py (`make datasheet`)
 from a signoff run folder, build/signoff/achora unless DATASHEET_RUN names another. The committed plots come

@@ -938,7 +938,7 @@ The second range halves each ladder node's differential capacitance on the same 
 same master. Each node is F floating units, G units a side to vss and a bank of N range_unit cells a side,
 every unit 9.97 um. A range_unit is one MIM unit from the node to a bottom plate that a 2/0.15 nfet_01v8 ties
 to vss while bank_on is high (the first range). In the second range the plate floats and the unit leaves only
-its plate's and the switch junction's capacitance in series, 4.5 to 5.1 fF (range_unit bench at the five
+its plate's and the switch junction's capacitance in series, 4.6 to 5.1 fF (range_unit bench at the five
 corners, schematic, with a 3 fF wire estimate on the plate).
 
 .. list-table::
@@ -978,7 +978,7 @@ off residuals are a larger share of a node than estimated.
 Units of 9.97 um
 ~~~~~~~~~~~~~~~~
 
-The model's second range with the chosen counts and 9.95 um units reached +5.17 % at ss_cold and -4.58 % at
+The model's second range with the chosen counts and 9.955 um units reached +5.17 % at ss_cold and -4.58 % at
 ss_hot as the mean of its mismatch draws plus or minus three sigma, each draw rounding to its own code
 (model bench of the signoff run at 23:54 on the working tree, extracted gm_cell; the bench first added three
 sigma to the nominal code's edge, which read +4.93 and -4.88 %). Every ladder unit, the range_unit's
@@ -1009,8 +1009,8 @@ first range's power-up settles within 1 mV 6 to 8 us after the ramp at the slow 
 bank_on for 48 cycles (12 us) after release with a counter of its own, so calibration still starts after 16
 cycles. A deck with only the release moved to 32 cycles gave -11.3 mV at ss_cold and -1.5 mV at ss_hot, 64
 cycles gave -11.3 mV at ss_cold and 48 cycles -1.5 mV at ss_hot (startup, extracted gm_cell). The release
-itself kicks the nodes by the switches' charge, so the second range's start-up settles about 1.4 us after the
-hold ends (13.4 us after the ramp at ss_hot, against 20 us).
+itself kicks the nodes by the switches' charge, so the second range's start-up settles within 1 mV about
+0.4 us after the hold ends (13.4 us from the start of the ramp at ss_hot, against 20 us).
 
 bank_on's kit buffer
 ~~~~~~~~~~~~~~~~~~~~

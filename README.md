@@ -144,6 +144,7 @@ pending list, signoff/pending, which CI prints.
 
 signoff/gm_cell.toml (the drawn cell alone, kind analog) ends SIGNOFF PASS. signoff/achora.toml ends SIGNOFF
 OPEN: the rows that miss (the lag of a cell in place and the DC gain of node 1, both the design review's own
-rows, each after three recorded attempts) and the part that is not built yet (the 2 MHz range) stand in
-signoff/pending, beside the stretch row on output noise and one case of the crossings. Four planted faults
-(two in circuits, one in the layout and one in the logic) are each caught by their row.
+rows, each after three recorded attempts) stand in signoff/pending, beside the stretch row on output noise, two
+design faults not mended yet (a range change after long use in the second range, and the model's code at two
+corners) and two cases of the crossings. Five planted faults (three in circuits, one in the layout and one in
+the logic) are each caught by their row.
