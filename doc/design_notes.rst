@@ -975,6 +975,16 @@ range's calibrated edge is centred on its own spread over the five corners. With
 3, 5, 16; 4, 6, 23) the model put the second range at +1.4 to +6.2 %, because the cells' own ports and the
 off residuals are a larger share of a node than estimated.
 
+Results
+~~~~~~~
+
+With the banks as built, the calibrated edge of the second range is -1.79 % (tt), +1.71 % (ss_cold), -2.76 %
+(ss_hot), -2.51 % (ff_cold) and -2.60 % (ff_hot), and the first range's is -1.95 % (tt) to +0.89 % (ss_cold), at
+the same codes in both calibrations (.ci/run of 5b71e79, extracted gm_cell, other blocks on the schematic).
+The second range keeps 29.7 dB or more at 6 MHz and 0.72 dB or less of ripple, and its THD at 400 kHz is
+-51.6 dBc at ss_hot. The model's mean of 2000 draws plus or minus three sigma reaches -3.69 % (ff_hot) in the first
+range and +4.92 % (ss_cold) and -4.80 % (ss_hot) in the second (model_residual, same run).
+
 Units of 9.97 um
 ~~~~~~~~~~~~~~~~
 
@@ -1019,3 +1029,28 @@ bank_on first reached the gates through a sky130_fd_sc_hd__buf_4. signoff suppli
 kit cells that the listed cells' schematics use, so the cal bench stopped with an unknown subcircuit. The
 gates are static and take about 0.6 pF with their wiring, which a buf_2 drives in a few nanoseconds, so the
 top now uses buf_2 like the other logic outputs.
+
+CI time
+~~~~~~~
+
+The second range added a second AC to the cal, pins and model benches, a second power-up to startup, a second
+pass to gm_loops and the range_unit bench. A signoff run of the working tree before the changes below took 44
+minutes (rows 1492 s, faults 1111 s). Its faults were the long part: a fault reruns its row's bench at every
+corner two at a time, and the model bench, whose fault moves a figure of the model, took about 8 minutes a
+corner. The changes, none of which drops a check:
+
+* the model bench was split in two. The bench model measures the cell, the DAC, the master, a range_unit and
+  the noise, and compares the edge with the transistors' in both ranges (about 1.2 minutes a corner). The bench
+  model_residual measures the mismatch and runs the Monte Carlo of both ranges, and carries the rows on the
+  edge with three sigma. The model's fault now reruns only the first;
+* the eight-master mismatch run uses a 1 ns step instead of 0.2 ns. At tt every master's end voltage moved by
+  about 50 uV alike and their spread, which is all the model takes, by under 1 %, at a third of the time;
+* the offset bench reads the operating point instead of a 10 us transient. Pin mode holds no latch that the
+  output depends on, and the offsets agreed to five digits (tt and ss_cold, 3 samples each);
+* the first power-up of startup steps the common mode at 20 us and ends at 30 us instead of 30 and 45 us
+  (first range settled within 8 us at every corner), and idle averages the supply from 10 to 15 us, one period of
+  its tone, instead of 10 to 20 us;
+* the cal bench's first THD record is one period of 200 kHz (30 to 35 us) instead of two, so that both
+  calibrations and their tones fit in 70 us.
+
+`.ci/run` on a clean clone of 5b71e79 then took 1644 s on 8 cores (rows 1369 s, faults 208 s).

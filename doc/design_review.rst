@@ -257,7 +257,7 @@ with an ideal ladder in numpy. Each case was checked against the landed model be
        was not built; a lag that tracks the corners gives 3.88 points and was not built (it needs a change of
        gm_cell, see Lag and DC gain of a cell in place in the design notes).
      - cal edge_2mhz_error_pct and edge_centred_2mhz at every corner, the model's predicted_3sigma_2mhz_pct.
-       {R31STATE}
+       Met at the five corners: calibrated edge of the second range -2.76 to +1.71 %, the model's mean of its draws plus or minus three sigma -4.80 to +4.92 % (.ci/run of 5b71e79, extracted gm_cell, other blocks on the schematic).
    * - R3.2
      - A power-up in the second range leaves the banks' plates floating near the nodes' 1 V, and a later change
        to the first range grounds them and pulls the common mode down about 0.65 V.
@@ -265,12 +265,12 @@ with an ideal ladder in numpy. Each case was checked against the landed model be
      - bank_on high while rst_n is low and through a hold after release, in either range. The hold was first
        the 16 wake cycles, which released the plates while the ladder's common mode was still settling after a
        1 us ramp and gave -127 mV at ss_cold. It is now 48 cycles (Bank hold after reset, design notes).
-     - startup range_change_cm_mv at every corner; sar_bench checks bank_on in every case. {R32STATE}
+     - startup range_change_cm_mv at every corner; sar_bench checks bank_on in every case. Met at the five corners: -11.3 to +20.9 mV; sar_bench 0 failures over 263 searches and 134 hold ends (same run).
    * - R3.3
      - The bank switch sized at ss_cold is 1.49 times weaker at ss_hot, 1.33 mrad against 0.9 mrad.
      - minor
      - Sized at ss_hot, 1.62 V: 2/0.15 um, 574 Ohm there.
-     - range_unit ron_mrad at every corner (row range_unit_phase). {R33STATE}
+     - range_unit ron_mrad at every corner (row range_unit_phase). Met: 0.33 to 0.84 mrad at the five corners (same run) and 0.43 to 0.65 mrad at the six crossings.
 
 Review of the built second range
 --------------------------------
@@ -295,8 +295,8 @@ plan, with small numeric models and no circuit simulation.
      - serious
      - The model bench's predicted_3sigma_pct and predicted_3sigma_2mhz_pct are now the draws' own mean plus or
        minus three sigma, the end further from zero. The units were centred on that envelope
-       ({UNITNOTE}). The lag mend that would give margin needs a change of gm_cell and was not built.
-     - model_edge_3sigma_2mhz at every corner. {R41STATE}
+       (after this review the ladder units were made 9.97 um instead of 9.955 um, which moves both ranges about 0.3 % down). The lag mend that would give margin needs a change of gm_cell and was not built.
+     - model_edge_3sigma_2mhz at every corner. Met, with 0.08 % of margin at ss_cold: -4.80 % (ss_hot) to +4.92 % (ss_cold) (.ci/run of 5b71e79, extracted gm_cell, other blocks on the schematic).
    * - R4.2
      - A floating bottom plate is held only by the switch's subthreshold channel and junction, which rectify
        the signal, so under a tone the plate charges up (about +55 to +62 mV for 0.4 Vpp). A change to the first
@@ -315,7 +315,7 @@ plan, with small numeric models and no circuit simulation.
      - minor
      - The second reset is at 35.5 us and the 400 kHz tone starts at 61 us, after done; THD is read from 65 to
        70 us.
-     - cal thd_2mhz_dbc at every corner. {R43STATE}
+     - cal thd_2mhz_dbc at every corner. Met: -80.7 to -51.6 dBc (same run).
    * - R4.4
      - An AC after the transient takes a fresh operating point, where the logic's bank hold has not run out, so
        bank_on from the logic would be high and the second range's AC would measure the first range.
@@ -344,7 +344,7 @@ plan, with small numeric models and no circuit simulation.
      - minor
      - The range_unit bench prints off_g_ns beside off_c_ff. The transistor AC decks include the switch's
        off conductance at its operating point, so the calibrated rows hold it; the model leaves it out.
-     - range_unit off_g_ns at every corner, model_edge_2mhz. {R47STATE}
+     - range_unit off_g_ns at every corner, model_edge_2mhz. off_g_ns reads 0.001 to 0.28 nS a unit at the five corners (same run), about 7 nS a side on node 1 at the hot corners, and the model's second-range edge stays within +0.73 % of the transistors'.
 
 Checked and found sound by the reviewer: the capacitance arithmetic and the four-to-one cost of capacitance
 to vss; the unequal C1 and C3 of the second range, which leave the ripple at 0.50 dB in an ideal ladder; the

@@ -61,55 +61,80 @@ pins straight into the kit buffers, as the pin-mode multiplexer does with cal_en
 ## Results
 
 Every figure below comes from transistors, with gm_cell extracted from its drawn layout in all nine places
-(eight ladder cells and the master) and the other blocks on the schematic. Attenuation at 3 MHz, which the
-specification states on extracted cells, comes from the same runs. The figures are from `.ci/run` (`make test`)
-on a clean clone of commit 9de6832, which ran `signoff run` on signoff/achora.toml and signoff/gm_cell.toml. The
-worst corner is named, with the range over the corners that the row covers. The model's rows come from the model
-bench of the same run, and the logic's rows from its sar_bench and sar_flow benches. The datasheet
-([doc/datasheet.rst](doc/datasheet.rst)) adds the typical figure, the source and the run of every row, and gives
-the pins, the operating conditions, the calibration sequence, the noise estimate and plots of the calibrated
-response, the codes, the THD spectrum and the output noise density.
+(eight ladder cells and the master) and the other blocks, range_unit included, on the schematic. Attenuation,
+which the specification states on extracted cells, comes from the same runs. The figures are from `.ci/run`
+(`make test`) on a clean clone of commit 5b71e79, which ran `signoff run` on signoff/achora.toml and
+signoff/gm_cell.toml. The worst corner is named, with the range over the corners that the row covers. The
+model's rows come from the model and model_residual benches of the same run, and the logic's rows from its
+sar_bench and sar_flow benches. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) adds the typical figure,
+the source and the run of every row, and gives the pins, the operating conditions, the calibration sequence, the
+noise estimate and plots of the calibrated response of both ranges, the codes, the THD spectrum and the output
+noise density.
 
 | Row | Limit | Worst figure | Range | Corners | Bench |
 |---|---|---|---|---|---|
-| Ripple-edge error, code by pins (code 30) | within ±5 % | +0.41 % | | tt | pins |
-| Ripple-edge error, calibrated | within ±5 % | -1.52 % (tt) | -1.52 to +1.38 % | all five | cal |
+| Ripple-edge error, code by pins (code 30) | within ±5 % | -0.02 % | | tt | pins |
+| Ripple-edge error, calibrated | within ±5 % | -1.95 % (tt) | -1.95 to +0.89 % | all five | cal |
 | Calibration time | ≤ 120 cycles | 95 cycles | 95 | all five | cal |
-| Attenuation at 3 MHz | ≥ 27 dB | 29.7 dB (ss_cold) | 29.7 to 30.8 dB | all five | cal |
+| Attenuation at 3 MHz | ≥ 27 dB | 29.8 dB (ss_cold) | 29.8 to 30.9 dB | all five | cal |
 | Passband ripple | ≤ 1.0 dB | 0.57 dB (ff_cold) | 0.50 to 0.57 dB | all five | cal |
-| Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 22.6 mV (tt) | 20.1 to 22.6 mV | tt, ss_cold | offset |
-| THD, 0.4 Vpp, 200 kHz | ≤ -40 dBc (stretch -50) | -56.6 dBc (ss_hot) | -75.8 to -56.6 dBc | all five | cal |
+| Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 15.7 mV (tt) | 13.9 to 15.7 mV | tt, ss_cold | offset |
+| THD, 0.4 Vpp, 200 kHz | ≤ -40 dBc (stretch -50) | -56.8 dBc (ss_hot) | -82.2 to -56.8 dBc | all five | cal |
 | Supply current, calibration idle, code 30 | ≤ 600 uA | 502 uA | | tt | idle |
-| Output noise, 10 kHz to 1 MHz (stretch), .noise estimate | ≤ 150 uVrms | 242 uVrms (ff_cold), unmet | 154 to 242 uVrms | all five | model |
-| Model's edge against the transistors' | within ±3 % | -0.65 % (ss_cold) | -0.65 to -0.21 % | all five | model |
-| Assistant loop phase margin | ≥ 45 deg | 52.1 deg (ff_cold) | 52.1 to 54.1 deg | all five | gm_loops |
-| CMFB phase margin, four loops on node 1 | ≥ 45 deg | 65.2 deg (ss_hot) | 65.2 to 69.1 deg | all five | gm_loops |
-| Vtune buffer phase margin | ≥ 45 deg | 76.9 deg (ff_cold) | 76.9 to 79.1 deg | all five | buffer |
-| Start-up from a supply ramp | ≤ 20 us | 4.3 us (ss_hot) | 3.4 to 4.3 us | all five | startup |
-| Logic bench and reset test (198 searches) | 0 failures, 0 unknown outputs | 0 failures, 0 unknown outputs | | once, Icarus | sar_bench |
-| Logic slack and routing, 5 % derate | no negative slack, 0 violations | setup +70.45 ns, hold +0.103 ns, 0 violations | | slow and fast Liberty | sar_flow |
+| Second range: ripple-edge error of 2.0 MHz, code by pins (code 30) | within ±5 % | +0.19 % | | tt | pins |
+| Second range: ripple-edge error, calibrated | within ±5 % | -2.76 % (ss_hot) | -2.76 to +1.71 % | all five | cal |
+| Second range: attenuation at 6 MHz | ≥ 27 dB | 29.7 dB (ss_cold) | 29.7 to 31.4 dB | all five | cal |
+| Second range: passband ripple | ≤ 1.0 dB | 0.72 dB (ff_cold) | 0.50 to 0.72 dB | all five | cal |
+| Second range: THD, 0.4 Vpp, 400 kHz | ≤ -40 dBc | -51.6 dBc (ss_hot) | -80.7 to -51.6 dBc | all five | cal |
+| Output noise, 10 kHz to 1 MHz (stretch), .noise estimate | ≤ 150 uVrms | 242 uVrms (ff_cold), unmet | 158 to 242 uVrms | all five | model |
+| Model's edge against the transistors' | within ±3 % | +0.44 % (ff_hot) | -0.20 to +0.44 % | all five | model |
+| Assistant loop phase margin, both ranges | ≥ 45 deg | 52.8 deg (ss_cold) | 52.8 to 56.0 deg | all five | gm_loops |
+| CMFB phase margin, four loops on node 1, both ranges | ≥ 45 deg | 72.1 deg (ff_hot) | 72.1 to 74.0 deg | all five | gm_loops |
+| Vtune buffer phase margin | ≥ 45 deg | 77.0 deg (ff_cold) | 77.0 to 79.1 deg | all five | buffer |
+| Start-up from a supply ramp, worse of both ranges | ≤ 20 us | 13.5 us (ff_hot) | 13.1 to 13.5 us | all five | startup |
+| Logic bench and reset test (263 searches) | 0 failures, 0 unknown outputs | 0 failures, 0 unknown outputs | | once, Icarus | sar_bench |
+| Logic slack and routing, 5 % derate | no negative slack, 0 violations | setup +72.04 ns, hold +0.107 ns, 0 violations | | slow and fast Liberty | sar_flow |
+
+The start-up of the second range includes the bank hold: the banks are released 12 us after reset, at the end of
+the ramp, and the nodes settle about 0.4 us later. The first range settles within 8 us.
 
 The project's own rows hold the design review's cases:
 
 | Row | Limit | Worst figure | Corners | Bench |
 |---|---|---|---|---|
-| Master and preamplifier enable | ≤ 16 cycles | 14.1 cycles (ss_cold, ss_hot) | all five | cal |
+| Master and preamplifier enable | ≤ 16 cycles | 14.1 cycles (ss_cold) | all five | cal |
+| Calibrated edge without mismatch, first range | within ±3 % | -1.95 % (tt) | all five | cal |
+| Calibrated edge without mismatch, second range | within ±3 % | -2.76 % (ss_hot) | all five | cal |
 | Passband gain, code by pins | within ±0.2 dB | -0.007 dB | tt | pins |
 | Output common mode against vcm | within ±25 mV | -0.88 mV | tt | pins |
-| Assistant loop phase margin, 30 mismatch samples | ≥ 45 deg | 49.1 deg | ff_cold | gm_loops |
-| Lag of a cell in place, 1 MHz | within ±0.1 deg | -0.200 deg (ff_cold), +0.168 (ss_hot), unmet | all five | gm_loops |
+| Assistant loop phase margin, 30 mismatch samples | ≥ 45 deg | 50.8 deg | ff_cold | gm_loops |
+| Lag of a cell in place, 1 MHz (first range) and 2 MHz (second) | within ±0.1 deg | -0.595 deg (ff_cold, 2 MHz), +0.168 (ss_hot), unmet | all five | gm_loops |
 | DC gain of node 1 | ≥ 60 dB | 59.7 dB (ss_hot), unmet | all five | gm_loops |
 | Triode headroom margin | ≥ 0 mV | 44.7 mV (ss_hot) | all five | gm_loops |
-| Common-mode ringing after a 100 mV input step | ≤ 25 % | 2.0 % (ff_cold) | all five | startup |
+| Common-mode ringing after a 100 mV input step, both ranges | ≤ 25 % | 1.4 % (ff_cold) | all five | startup |
+| Output common mode through a change from the second range to the first | within ±50 mV | +20.9 mV (ff_hot) | all five | startup |
+| Bank switch, w R_on C at 1 MHz | ≤ 0.9 mrad | 0.84 mrad (ss_hot) | all five | range_unit |
+| Bank unit off, seen from its node | ≤ 6 fF | 5.06 fF (ss_hot) | all five | range_unit |
 | Comparator decision with 0.35 mV | ≤ 125 ns, right sign | 1.16 ns | ss_cold | comparator |
 | Calibration switch on-resistance | ≤ 8 kOhm | 6.19 kOhm | ss_cold, ss_hot | switch_ron |
 | Precharge residue | ≤ 0.2 mV | 0.0144 mV | ss_cold, ss_hot | switch_ron |
 | Master crossing against k = 1 | within ±0.3 % | +0.27 % (tt) | tt, ss_cold, ss_hot | master_trial |
-| Calibrated edge predicted by the model, no mismatch | within ±3 % | -1.22 % (ff_hot) | all five | model |
+| Calibrated edge predicted by the model, no mismatch | within ±3 % | -1.77 % (ss_hot) | all five | model |
+| The same, second range | within ±3 % | -2.78 % (ss_hot) | all five | model |
+| Model's edge against the transistors', second range | within ±3 % | +0.73 % (ff_hot) | all five | model |
+| Model's calibrated edge, mean of 2000 mismatch draws ± 3 sigma | within ±5 % | -3.69 % (ff_hot) | all five | model_residual |
+| The same, second range | within ±5 % | +4.92 % (ss_cold) | all five | model_residual |
 
-The calibrated codes are 29 (tt), 31 (ss_cold), 53 (ss_hot), 13 (ff_cold) and 36 (ff_hot), on a tune DAC of 0.083
-to 0.29 V at 2.0 % a code. `make mismatch_cal` and `make crossings`, which CI does not run, are recorded in
-doc/design_notes.rst. signoff/pending lists what is open, with reasons.
+The calibrated codes are 29 (tt), 31 (ss_cold), 53 (ss_hot), 13 (ff_cold) and 36 (ff_hot) in both calibrations
+(the second runs in the second range), on a tune DAC of 0.083 to 0.29 V at 2.0 % a code. `make mismatch_cal` and
+`make crossings`, which CI does not run, are recorded in doc/design_notes.rst. signoff/pending lists what is
+open, with reasons.
+
+### CI time
+
+`.ci/run` on that clean clone took 1644 s (27.4 minutes) on 8 cores: the Python tests 29 s, signoff/achora.toml's
+rows (spec) 1369 s and its faults 208 s, signoff/gm_cell.toml under a minute, the rest building the logic image
+and the layout. The cal bench, about 11 minutes a corner with every core busy, is the long pole.
 
 ## Layout
 
@@ -122,6 +147,9 @@ pairs are interdigitated, and the three PMOS loads form one common-centroid row.
 
 doc/gm_cell_layout.png is written by scripts/gm_cell_plot.py (`make layout_plot`).
 
+The range banks are not drawn yet. Their 124 units of 9.97 um MIM with one 2/0.15 switch each take an estimated
+0.016 mm2 (a 11.5 um pitch a slice), which stays an estimate until range_unit has its layout.
+
 ## Use
 
 A fresh machine needs the first two commands below, from the project's root.
@@ -132,7 +160,8 @@ A fresh machine needs the first two commands below, from the project's root.
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make datasheet` | writes the datasheet's plots into doc/ from a finished signoff run (build/signoff/achora, or `DATASHEET_RUN=folder`) |
 | `make sar_bench` | builds and runs the logic's testbench and reset test in Icarus (build/sar_bench) |
-| `make sar_flow` | takes rtl/sar.sv through the stock OpenROAD flow for sky130hd (build/sar_flow, about 4.5 minutes) |
+| `make sar_flow` | takes rtl/sar.sv through the stock OpenROAD flow for sky130hd (build/sar_flow, about 2 minutes) |
+| `make mismatch_cal` | the cal bench, both ranges, on 8 fixed-seed mismatch samples at ss_hot and ff_cold (outside CI, about 25 minutes on 8 cores) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
