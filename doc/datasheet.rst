@@ -73,8 +73,8 @@ Block diagram
 Each ladder node is built from F floating units between its two sides, G units from each side to vss and a
 bank of N range_unit cells on each side. The capacitance of a node is given below in units of differential
 capacitance. In the second range each open range_unit leaves only its plate's and its switch junction's
-capacitance in series, 4.6 to 5.1 fF (range_unit bench at the five corners, schematic, working tree run),
-which adds to the figures in the last column.
+capacitance in series, 4.55 to 5.06 fF (range_unit bench at the five corners, schematic, `.ci/run` of
+5b71e79), which adds to the figures in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,8 @@ which adds to the figures in the last column.
      - 8.0
 
 The banks hold 124 units, about 25 pF of MIM. Each switch has an on-resistance of 297 to 574 Ohm, so w R_on C
-of its unit at 1 MHz is 0.33 to 0.84 mrad against 0.9 mrad (same run). The runs are named under Electrical
-characteristics. The switches are static, so the banks draw no supply current.
+of its unit at 1 MHz is 0.33 to 0.84 mrad against 0.9 mrad (same run). The switches are static, so the banks
+draw no supply current.
 
 Pins
 ----
@@ -308,45 +308,25 @@ The corners of the signoff run are:
 Electrical characteristics
 --------------------------
 
-The figures below come from three runs, each named in the last column of its row.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - Run
-     - What it ran
-   * - 62b88b7
-     - `.ci/run` on a clean clone of commit 62b88b7, the built design with both ranges. The Python tests passed
-       and the gm_cell configuration ended SIGNOFF PASS. The achora configuration stopped with SIGNOFF ERROR
-       before its first bench, because its output folder was not empty when it started, so none of its rows
-       has a figure from this run. The gm_cell configuration runs the same gm_loops deck, which builds node 1
-       of the ladder in both ranges with the extracted gm_cell, so its figures are given for the rows of that
-       bench. Its 30 mismatch samples run in the achora configuration only.
-   * - 9de6832
-     - `.ci/run` on a clean clone of commit 9de6832, which ran `signoff run` on the achora and gm_cell
-       configurations. It measured the filter before the range_unit banks were added, with 9.95 um ladder units
-       and the logic without bank_on, so its figures are those of the first range of an earlier ladder. They
-       have not been repeated on the built design.
-   * - working tree
-     - `signoff run` of the achora configuration on the working tree before commit 62b88b7, with the banks,
-       the bank hold and 9.955 um ladder units. Only the second range's start-up, range change and range_unit
-       figures are taken from it, in the text.
+Every figure in this section comes from one run, `.ci/run` on a clean clone of commit 5b71e79, the built design
+with both ranges, unless its text names another. The run took 1644 s on 8 cores. Its 93 Python tests passed. The
+achora configuration ended SIGNOFF OPEN, with 46 of its 48 specification items met and all four planted faults
+caught. The two items that are not met are the design review's rows for the lag of a cell in place and the DC
+gain of node 1 (see Design review rows). The gm_cell configuration ended SIGNOFF PASS.
 
 Every figure is from transistors unless its source says model. In the achora configuration gm_cell is extracted
-from its drawn layout in all nine places (eight ladder cells and the master), and every other block is simulated
-from its schematic. The source column reads as follows:
+from its drawn layout in all nine places (eight ladder cells and the master), and every other block, range_unit
+included, is simulated from its schematic. The source column reads as follows:
 
 * *layout and schematic*: transistors, gm_cell extracted in every place where the bench uses it, the other
   blocks on the schematic. The signoff table labels these rows "met on the schematic", because every block
   other than gm_cell is simulated from its netlist.
-* *layout*: transistors, node 1 of the ladder with the extracted gm_cell and its capacitors (in 62b88b7 also
-  its range_unit banks, on the schematic).
+* *layout*: transistors, node 1 of the ladder with the extracted gm_cell, its capacitors and its range_unit
+  banks (on the schematic).
 * *schematic*: transistors, schematic only.
 * *model*: the Python model of the filter's errors and noise.
 
-Typical is the figure at tt. Worst is the figure nearest its limit over the corners that the row covers. A row
-marked not run has no figure from a signoff run of the built design or of 9de6832.
+Typical is the figure at tt. Worst is the figure nearest its limit over the corners that the row covers.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -364,185 +344,186 @@ Specification rows
      - Run, bench
    * - Ripple-edge error of 1.0 MHz, code 30 by pins
      - within ±5 %
-     - +0.41 %
-     - +0.41 %
+     - -0.02 %
+     - -0.02 %
      - tt (only)
      - layout and schematic
-     - 9de6832, pins
+     - 5b71e79, pins
    * - Ripple-edge error of 1.0 MHz after calibration
      - within ±5 %
-     - -1.52 %
-     - -1.52 %
-     - tt (+1.38 % at ss_cold)
+     - -1.95 %
+     - -1.95 %
+     - tt (+0.89 % at ss_cold)
      - layout and schematic
-     - 9de6832, cal
+     - 5b71e79, cal
    * - Calibration time, reset release to done
      - ≤ 120 cycles
      - 95 cycles
      - 95 cycles
      - every corner
      - layout and schematic
-     - 9de6832, cal
+     - 5b71e79, cal
    * - Attenuation at 3.0 MHz, calibrated code
      - ≥ 27 dB
-     - 30.66 dB
-     - 29.72 dB
+     - 30.75 dB
+     - 29.82 dB
      - ss_cold
      - layout and schematic
-     - 9de6832, cal
+     - 5b71e79, cal
    * - Passband ripple, calibrated code
      - ≤ 1.0 dB
-     - 0.529 dB
-     - 0.573 dB
+     - 0.523 dB
+     - 0.569 dB
      - ff_cold
      - layout and schematic
-     - 9de6832, cal
+     - 5b71e79, cal
    * - Differential output offset, untrimmed, \|mean\| + 3 sigma of 30 samples
      - ≤ 25 mV
-     - 22.6 mV
-     - 22.6 mV
-     - tt (20.1 mV at ss_cold)
+     - 15.7 mV
+     - 15.7 mV
+     - tt (13.9 mV at ss_cold)
      - layout and schematic
-     - 9de6832, offset
+     - 5b71e79, offset
    * - THD, 0.4 Vpp differential, 200 kHz, calibrated code
      - ≤ -40 dBc
-     - -70.1 dBc
-     - -56.6 dBc
+     - -70.0 dBc
+     - -56.8 dBc
      - ss_hot
      - layout and schematic
-     - 9de6832, cal
+     - 5b71e79, cal
    * - THD, as above (stretch)
      - ≤ -50 dBc
-     - -70.1 dBc
-     - -56.6 dBc
+     - -70.0 dBc
+     - -56.8 dBc
      - ss_hot
      - layout and schematic
-     - 9de6832, cal
+     - 5b71e79, cal
    * - Supply current, filter running, calibration idle, code 30 by pins
      - ≤ 600 uA
      - 502.1 uA
      - 502.1 uA
      - tt (only)
      - layout and schematic
-     - 9de6832, idle
+     - 5b71e79, idle
    * - **Output noise, 10 kHz to 1 MHz, .noise estimate (stretch, unmet)**
      - ≤ 150 uVrms
      - 195 uVrms
      - 242 uVrms
-     - ff_cold (154 at ss_hot)
+     - ff_cold (158 at ss_hot)
      - model, from cell runs on the layout and schematic
-     - 9de6832, model
+     - 5b71e79, model
    * - Model's ripple edge against the transistors' at the same code
      - within ±3 %
-     - -0.57 %
-     - -0.65 %
-     - ss_cold (-0.21 % at ff_hot)
+     - -0.01 %
+     - +0.44 %
+     - ff_hot (-0.20 % at ss_cold)
      - model against layout and schematic
-     - 9de6832, model
+     - 5b71e79, model
    * - Ripple-edge error of 2.0 MHz in the second range, code 30 by pins
      - within ±5 %
-     - not run
-     - not run
+     - +0.19 %
+     - +0.19 %
      - tt (only)
      - layout and schematic
-     - not run, pins
+     - 5b71e79, pins
    * - Ripple-edge error of 2.0 MHz in the second range after calibration
      - within ±5 %
-     - not run
-     - not run
-     - every corner
+     - -1.79 %
+     - -2.76 %
+     - ss_hot (+1.71 % at ss_cold)
      - layout and schematic
-     - not run, cal
+     - 5b71e79, cal
    * - Attenuation at 6.0 MHz in the second range, calibrated code
      - ≥ 27 dB
-     - not run
-     - not run
-     - every corner
+     - 30.98 dB
+     - 29.71 dB
+     - ss_cold
      - layout and schematic
-     - not run, cal
+     - 5b71e79, cal
    * - Passband ripple in the second range, calibrated code
      - ≤ 1.0 dB
-     - not run
-     - not run
-     - every corner
+     - 0.637 dB
+     - 0.715 dB
+     - ff_cold
      - layout and schematic
-     - not run, cal
+     - 5b71e79, cal
    * - THD, 0.4 Vpp differential, 400 kHz, second range, calibrated code
      - ≤ -40 dBc
-     - not run
-     - not run
-     - every corner
+     - -69.3 dBc
+     - -51.6 dBc
+     - ss_hot
      - layout and schematic
-     - not run, cal
+     - 5b71e79, cal
    * - Phase margin of the assistant-amplifier loops, worse of the two ranges
      - ≥ 45 deg
      - 53.81 deg
      - 52.75 deg
      - ss_cold (second range)
      - layout
-     - 62b88b7, gm_loops
+     - 5b71e79, gm_loops
    * - Phase margin of the CMFB on node 1, worse of the two ranges
      - ≥ 45 deg
      - 72.80 deg
      - 72.11 deg
      - ff_hot (second range)
      - layout
-     - 62b88b7, gm_loops
+     - 5b71e79, gm_loops
    * - Phase margin of the Vtune buffer with its load
      - ≥ 45 deg
      - 78.45 deg
      - 76.95 deg
      - ff_cold
      - layout and schematic
-     - 9de6832, buffer
-   * - Start-up from a 1 us supply ramp, every node at its operating point
+     - 5b71e79, buffer
+   * - Start-up from a 1 us supply ramp, every node at its operating point, worse of the two ranges
      - ≤ 20 us
-     - 3.54 us
-     - 4.30 us
-     - ss_hot (first range only)
+     - 13.12 us
+     - 13.53 us
+     - ff_hot (second range)
      - layout and schematic
-     - 9de6832, startup
+     - 5b71e79, startup
    * - Logic's self-checking bench failures
      - 0
      - 0
      - 0
      - once, no analog corner
      - RTL in Icarus
-     - 9de6832, sar_bench
+     - 5b71e79, sar_bench
    * - Logic outputs unknown after reset in Icarus
      - 0
      - 0
      - 0
      - once, no analog corner
      - RTL in Icarus
-     - 9de6832, sar_bench
+     - 5b71e79, sar_bench
    * - Setup slack, slow corner, 5 % derate
      - ≥ 0 ns
-     - +70.45 ns
-     - +70.45 ns
+     - +72.04 ns
+     - +72.04 ns
      - ss_100C_1v60 Liberty
      - routed layout of the stock flow
-     - 9de6832, sar_flow
+     - 5b71e79, sar_flow
    * - Hold slack, fast corner, 5 % derate
      - ≥ 0 ns
-     - +0.103 ns
-     - +0.103 ns
+     - +0.107 ns
+     - +0.107 ns
      - ff_n40C_1v95 Liberty
      - routed layout of the stock flow
-     - 9de6832, sar_flow
+     - 5b71e79, sar_flow
    * - Violations after detailed routing
      - 0
      - 0
      - 0
      - final layout
      - routed layout of the stock flow
-     - 9de6832, sar_flow
+     - 5b71e79, sar_flow
 
-In 62b88b7 the first range alone gives assistant-loop margins of 54.34 to 57.49 deg and CMFB margins of 81.06
-to 83.04 deg, so the second range sets both rows. The logic rows of 9de6832 come from the logic before range2,
-bank_on and the bank hold were added. The start-up row of 9de6832 covers the first range only. In the working
-tree run the startup bench, which now powers up in each range, gave 13.1 to 13.5 us, set by the second range
-(see Bank hold and range changes).
+The gm_loops bench builds node 1 in both ranges and reports the worse figure. In the first range alone the
+assistant-loop margins are 54.34 to 57.49 deg and the CMFB margins 81.06 to 83.04 deg, so the second range sets
+both rows. The startup bench powers up once in each range. The first range settles 4.78 us (ff_cold) to 7.94 us
+(ss_hot) after the start of the ramp, and the second range, which waits for the bank hold, sets the row (see
+Bank hold and range changes). The output noise is estimated for the first range only, and the run gives no
+noise figure for the second range.
 
 Design review rows
 ~~~~~~~~~~~~~~~~~~
@@ -567,179 +548,183 @@ them are unmet.
      - 14.10 cycles
      - ss_cold, ss_hot
      - layout and schematic
-     - 9de6832, cal
+     - 5b71e79, cal
    * - Passband gain at 10 kHz, code 30 by pins
      - within ±0.2 dB
      - -0.007 dB
      - -0.007 dB
      - tt (only)
      - layout and schematic
-     - 9de6832, pins
+     - 5b71e79, pins
    * - Output common mode against vcm, code 30 by pins
      - within ±25 mV
      - -0.88 mV
      - -0.88 mV
      - tt (only)
      - layout and schematic
-     - 9de6832, pins
+     - 5b71e79, pins
    * - Assistant-loop phase margin, every one of 30 mismatch samples
      - ≥ 45 deg
      - not run at tt
-     - 49.05 deg
+     - 50.76 deg
      - ff_cold, sample 2
      - layout
-     - 9de6832, gm_loops
+     - 5b71e79, gm_loops
    * - **Lag of a cell in place on node 1, at 1 MHz in the first range and 2 MHz in the second (unmet)**
      - within ±0.1 deg
      - -0.404 deg
      - -0.595 deg
      - ff_cold, second range (outside at every corner)
      - layout
-     - 62b88b7, gm_loops
+     - 5b71e79, gm_loops
    * - **DC gain of node 1 as built (unmet)**
      - ≥ 60 dB
      - 65.66 dB
      - 59.70 dB
      - ss_hot
      - layout
-     - 62b88b7, gm_loops
+     - 5b71e79, gm_loops
    * - Triode headroom margin at the 0.9 V input trough
      - ≥ 0 mV
      - 97.4 mV
      - 44.7 mV
      - ss_hot
      - layout
-     - 62b88b7, gm_loops
-   * - Common-mode ringing after a 100 mV input step
+     - 5b71e79, gm_loops
+   * - Common-mode ringing after a 100 mV input step, worse of the two ranges
      - ≤ 25 %
-     - 0.31 %
-     - 1.96 %
-     - ff_cold (first range only)
+     - 0.24 %
+     - 1.41 %
+     - ff_cold (second range)
      - layout and schematic
-     - 9de6832, startup
+     - 5b71e79, startup
    * - Output common mode through a change from the second range to the first, after a power-up in the
        second range
      - within ±50 mV
-     - not run
-     - not run
-     - every corner
+     - +1.4 mV
+     - +20.9 mV
+     - ff_hot (-11.3 mV at ss_cold)
      - layout and schematic
-     - not run, startup
+     - 5b71e79, startup
    * - w R_on C of one range_unit at 1 MHz
      - ≤ 0.9 mrad
-     - not run
-     - not run
-     - every corner
+     - 0.50 mrad
+     - 0.84 mrad
+     - ss_hot
      - schematic
-     - not run, range_unit
+     - 5b71e79, range_unit
    * - Capacitance of one open range_unit
      - ≤ 6 fF
-     - not run
-     - not run
-     - every corner
+     - 4.72 fF
+     - 5.06 fF
+     - ss_hot
      - schematic
-     - not run, range_unit
+     - 5b71e79, range_unit
    * - Comparator decision with 0.35 mV, both signs
      - ≤ 125 ns, right sign
      - not run at tt
      - 1.16 ns, right sign
      - ss_cold (only)
      - schematic
-     - 9de6832, comparator
+     - 5b71e79, comparator
    * - Calibration switch on-resistance, 0.7 to 1.1 V
      - ≤ 8 kOhm
      - not run at tt
      - 6.19 kOhm
      - ss_cold (3.27 at ss_hot)
      - layout and schematic
-     - 9de6832, switch_ron
+     - 5b71e79, switch_ron
    * - Capacitor error after a 500 ns precharge
      - ≤ 0.2 mV
      - not run at tt
      - 0.0144 mV
      - ss_cold (0.0134 at ss_hot)
      - layout and schematic
-     - 9de6832, switch_ron
+     - 5b71e79, switch_ron
    * - Master trial crossing against k = 1
      - within ±0.3 %
      - +0.272 %
      - +0.272 %
      - tt (+0.181 % at ss_cold, -0.124 % at ss_hot)
      - layout and schematic
-     - 9de6832, master_trial
+     - 5b71e79, master_trial
    * - Master trial sign at codes 0 and 63
      - too low at 0, too high at 63
      - right
      - right
      - tt, ss_cold, ss_hot
      - layout and schematic
-     - 9de6832, master_trial
+     - 5b71e79, master_trial
    * - Calibrated edge of the first range without mismatch
      - within ±3 %
-     - -1.52 %
-     - -1.52 %
-     - tt (+1.38 % at ss_cold)
+     - -1.95 %
+     - -1.95 %
+     - tt (+0.89 % at ss_cold)
      - layout and schematic
-     - 9de6832, cal
+     - 5b71e79, cal
    * - Calibrated edge of the second range without mismatch
      - within ±3 %
-     - not run
-     - not run
-     - every corner
+     - -1.79 %
+     - -2.76 %
+     - ss_hot (+1.71 % at ss_cold)
      - layout and schematic
-     - not run, cal
+     - 5b71e79, cal
    * - Calibrated edge predicted by the model, no mismatch
      - within ±3 %
-     - -0.16 %
-     - -1.22 %
-     - ff_hot (+0.72 % at ss_cold)
+     - -0.03 %
+     - -1.77 %
+     - ss_hot (+0.69 % at ss_cold)
      - model, from cell runs on the layout and schematic
-     - 9de6832, model
+     - 5b71e79, model
    * - Calibrated edge of the second range predicted by the model, no mismatch
      - within ±3 %
-     - not run
-     - not run
-     - every corner
+     - +0.36 %
+     - -2.78 %
+     - ss_hot (+1.67 % at ss_cold)
      - model, from cell runs on the layout and schematic
-     - not run, model
+     - 5b71e79, model
    * - Model's ripple edge against the transistors' in the second range, at the model's code
      - within ±3 %
-     - not run
-     - not run
-     - every corner
+     - +0.17 %
+     - +0.73 %
+     - ff_hot (-0.04 % at ss_cold)
      - model against layout and schematic
-     - not run, model
+     - 5b71e79, model
    * - Calibrated edge predicted by the model, mean of 2000 mismatch draws ± three sigma, each draw rounding to
        its own code
      - within ±5 %
-     - not run
-     - not run
-     - every corner
+     - -3.07 %
+     - -3.69 %
+     - ff_hot (+3.47 % at ss_cold)
      - model, from cell runs on the layout and schematic
-     - not run, model_residual
+     - 5b71e79, model_residual
    * - As above, second range
      - within ±5 %
-     - not run
-     - not run
-     - every corner
+     - -3.01 %
+     - +4.92 %
+     - ss_cold (-4.80 % at ss_hot)
      - model, from cell runs on the layout and schematic
-     - not run, model_residual
+     - 5b71e79, model_residual
 
 The lag of a cell in place and the DC gain of node 1 are the design review's own rows, not rows of the
 specification. The lag follows the triode pair's gate-drain capacitance, which moves with Vtune while the
 cancelling capacitor is fixed. In the first range (1 MHz) it reads -0.200 deg at ff_cold and +0.168 deg at
 ss_hot, and -0.084 to -0.014 deg at the other corners. In the second range (2 MHz) it reads -0.595 deg at
-ff_cold and is outside the limit at every corner but ss_hot (+0.068 deg) (62b88b7, gm_loops, layout). Wider
-loads, which would add DC gain, slowed the common-mode feed-forward until the ladder's common mode oscillated
-(Design notes, Common-mode feed-forward slowed by the loads). Both rows stay open. The first range's calibrated
-edge, which they move, stayed within -1.52 to +1.38 % at every corner in 9de6832. The rows of the calibrated
-edge without mismatch ask for ±3 % in each range, so that mismatch has the rest of 5 %.
+ff_cold and is outside the limit at every corner but ss_hot (+0.068 deg). The DC gain is the same in both
+ranges. Wider loads, which would add DC gain, slowed the common-mode feed-forward until the ladder's common mode
+oscillated (Design notes, Common-mode feed-forward slowed by the loads). Both rows stay open. The calibrated
+edge, which they move, stays within -1.95 to +0.89 % in the first range and -2.76 to +1.71 % in the second at
+every corner. The rows of the calibrated edge without mismatch ask for ±3 % in each range, so that mismatch has
+the rest of 5 %.
+
+The common-mode ringing row is set by the second range at every corner. In the first range it reads 0.009 to
+0.34 %.
 
 Calibrated figures by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cal bench runs one transient with the logic in Icarus through d_cosim, then AC decks at the calibrated
-codes entered by pins. Its timeline for both ranges is:
+codes entered by pins. Its timeline is:
 
 .. list-table::
    :header-rows: 1
@@ -760,89 +745,124 @@ codes entered by pins. Its timeline for both ranges is:
      - AC of the first range at the code of the first done, and of the second range at the code of the second
        done, each entered by pins with bank_on set by a bench source through the same kit buffer.
 
-The bench also checks from the transient that the banks are closed at the first done and open at the second.
-
-The figures below are the ones that the cal bench printed in 9de6832 (layout and schematic). That bench ran the
-first range only, with the tone at 200 kHz from 25 us, THD read from 30 to 40 us and the second reset at 41 us.
-The second range has no figures by corner from a signoff run yet.
+The bench also checks from the transient that the banks are closed at the first done and open at the second,
+and the check held at every corner. The figures below are the ones that the cal bench printed (layout and
+schematic, `.ci/run` of 5b71e79). The first table is the first range.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code at done
-     - Code after a second reset
      - Edge error (%)
      - Ripple (dB)
      - Attenuation at 3 MHz (dB)
-     - THD (dBc)
+     - THD at 200 kHz (dBc)
      - Enable (cycles)
    * - tt
      - 29
-     - 29
-     - -1.52
-     - 0.529
-     - 30.66
-     - -70.1
+     - -1.95
+     - 0.523
+     - 30.75
+     - -70.0
      - 12.22
    * - ss_cold
      - 31
-     - 31
-     - +1.38
+     - +0.89
      - 0.500
-     - 29.72
-     - -60.9
+     - 29.82
+     - -60.8
      - 14.10
    * - ss_hot
      - 53
-     - 53
-     - -1.16
-     - 0.508
-     - 30.04
-     - -56.6
+     - -1.68
+     - 0.510
+     - 30.14
+     - -56.8
      - 14.10
    * - ff_cold
      - 13
-     - 13
-     - -1.25
-     - 0.573
-     - 30.82
+     - -1.66
+     - 0.569
+     - 30.92
      - -68.9
      - 10.34
    * - ff_hot
      - 36
-     - 35
-     - -1.01
-     - 0.529
-     - 30.57
-     - -75.8
+     - -1.43
+     - 0.525
+     - 30.66
+     - -82.2
      - 9.78
 
-At ff_hot the second calibration ended one code below the first, because that corner's trial sits on the
-threshold between two codes. Both are valid results of the search.
+The second calibration, in the second range, ended on the same code as the first at every corner. The second
+range's figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code after the second reset
+     - Edge error (%)
+     - Ripple (dB)
+     - Attenuation at 6 MHz (dB)
+     - THD at 400 kHz (dBc)
+   * - tt
+     - 29
+     - -1.79
+     - 0.637
+     - 30.98
+     - -69.3
+   * - ss_cold
+     - 31
+     - +1.71
+     - 0.578
+     - 29.71
+     - -58.5
+   * - ss_hot
+     - 53
+     - -2.76
+     - 0.500
+     - 30.53
+     - -51.6
+   * - ff_cold
+     - 13
+     - -2.51
+     - 0.715
+     - 31.03
+     - -68.4
+   * - ff_hot
+     - 36
+     - -2.60
+     - 0.642
+     - 31.41
+     - -80.7
 
 .. figure:: datasheet_response.png
    :width: 100 %
 
-   Calibrated response at every corner, relative to the gain at 10 kHz, with the edge that each corner's bench
-   printed marked on the -0.5 dB line. The grey band is 1 MHz ±5 %. Cal bench, `.ci/run` of 9de6832, layout
-   and schematic, first range before the banks were added.
+   Calibrated response of the first range at every corner, relative to the gain at 10 kHz, with the edge that
+   each corner's bench printed marked on the -0.5 dB line. The grey band is 1 MHz ±5 %. Cal bench, `.ci/run` of
+   5b71e79, layout and schematic.
+
+.. figure:: datasheet_response_2mhz.png
+   :width: 100 %
+
+   Calibrated response of the second range at every corner, at the code of the second calibration, drawn as
+   above. The grey band is 2 MHz ±5 %. Cal bench, `.ci/run` of 5b71e79, layout and schematic.
 
 .. figure:: datasheet_code.png
    :width: 100 %
 
-   Code at done at every corner, and after the second reset, both in the first range. Cal bench, `.ci/run` of
-   9de6832, layout and schematic.
+   Code at done at every corner, in the first calibration (first range) and after the second reset (second
+   range). Cal bench, `.ci/run` of 5b71e79, layout and schematic.
 
 .. figure:: datasheet_thd.png
    :width: 100 %
 
-   Spectrum of the differential output at ss_hot, the corner of the highest THD, from a coherent FFT of the
-   record from 30 to 40 us resampled at 40 MS/s. THD takes harmonics 2 to 9. Cal bench, `.ci/run` of
-   9de6832, layout and schematic.
-
-The plot of the second range's calibrated response (datasheet_response_2mhz.png) is written from a signoff run
-whose cal bench covers both ranges, and no such run has finished yet.
+   Spectrum of the differential output at ss_hot, the corner of the highest THD in the first range, from a
+   coherent FFT of the record from 30 to 35 us resampled at 40 MS/s. THD takes harmonics 2 to 9. Cal bench,
+   `.ci/run` of 5b71e79, layout and schematic. The 400 kHz tone of the second range is not plotted.
 
 Calibration
 -----------
@@ -850,8 +870,8 @@ Calibration
 With cal_en high, the sar logic counts rising clock edges from the release of rst_n. The first 16 cycles let
 the master's bias and the preamplifier start. The search then decides code[5] down to code[0] in 13 cycles a
 bit and raises done at the 95th rising edge after release, within 95 clock periods (23.75 us at 4 MHz). The
-specification allows 120 cycles. The cal bench measured 95 cycles at every corner (9de6832). The sequence does
-not depend on range2, so the code serves either range.
+specification allows 120 cycles. The cal bench measured 95 cycles at every corner. The sequence does not
+depend on range2, so the code serves either range.
 
 Each bit takes the steps below, counted from its first cycle (step 0). One trial measures k = Gm·T/(2·C_m),
 and the capacitor ends at (k - 1)·0.2 V.
@@ -924,16 +944,17 @@ With range2 high, bank_on falls one clock-to-output delay after the 48th rising 
 hold it follows range2 combinationally, so a change of range2 takes effect through the logic and the kit
 buffer alone.
 
-After a power-up in the second range, with rst_n released at the end of a 1 us ramp and bank_on falling 12 us
-later, every node settles within 1 mV of its operating point 13.1 to 13.5 us after the start of the ramp, that
-is 0.1 to 0.5 us after the banks open (startup bench at the five corners, layout and schematic, working tree
-run). The release kicks the nodes by the switches' own charge. In that bench bank_on is driven by a source
-that follows the logic's timing.
+The startup bench powers up from a 1 us supply ramp in each range. It drives bank_on from a source, through
+the same kit buffer, as the logic would drive it after a release of rst_n at the end of the ramp, so in the
+second range bank_on falls at 13 us. Every node then settles within 1 mV of its operating point 13.12 to
+13.53 us after the start of the ramp, that is 0.12 to 0.53 us after the banks open (startup bench at the five
+corners, layout and schematic, `.ci/run` of 5b71e79). The release kicks the nodes by the switches' own
+charge.
 
 A change of range moves only the switches' charge when the plates were released at a settled level. Through a
-change from the second range to the first, after a power-up in the second range, the output common mode stayed
-within -11.3 mV (ss_cold) to +20.9 mV (ff_hot) of vcm against ±50 mV (startup bench, layout and schematic,
-working tree run). The filter need not be recalibrated after a change of range.
+change from the second range to the first at 26 us, after the power-up in the second range, the output common
+mode stayed within -11.3 mV (ss_cold) to +20.9 mV (ff_hot) of vcm against ±50 mV (same bench and run). The
+filter need not be recalibrated after a change of range.
 
 A change to the first range after long use in the second can move the common mode further, which is a known
 limitation and is open. Under a signal an open unit's floating plate rectifies through its switch's channel
@@ -947,16 +968,18 @@ rising edge of bank_on, is not built.
 Tuning range and model
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The tune DAC spans 0.083 V at code 0 to 0.29 V at code 63, at 2.0 % a code. The calibrated codes of 9de6832
-(13 to 53) leave 13 codes below and 10 codes above. With 8 fixed-seed mismatch samples at each end of the
-range, the search ended on codes 52 to 54 at ss_hot and 11 to 16 at ff_cold, with calibrated edges of -2.01 to
-+0.44 % and -2.06 to +1.71 % (`make mismatch_cal` on commit f0711f7, layout and schematic, in Design notes,
-Tuning range under mismatch). With eight samples these spreads are rough.
+The tune DAC spans 0.083 V at code 0 to 0.29 V at code 63, at 2.0 % a code. The calibrated codes (13 to 53)
+leave 13 codes below and 10 codes above. With 8 fixed-seed mismatch samples at each end of the range, the
+search ended on codes 52 to 54 at ss_hot and 11 to 16 at ff_cold, with calibrated edges of -2.01 to +0.44 % and
+-2.06 to +1.71 % in the first range (`make mismatch_cal` on commit f0711f7, layout and schematic, in Design
+notes, Tuning range under mismatch). With eight samples these spreads are rough, and they predate the second
+range.
 
-The model bench predicts the code, the calibrated edge and its three-sigma spread from cell runs at each
-corner. The table below is from 9de6832, where the model covered the first range only. Its code was the cal
-bench's or one above it, and the three-sigma residual of the calibrated edge was 1.8 to 2.5 %. The code step
-alone moves the nominal edge by -0.53 to +0.96 %.
+The model bench predicts the code and the calibrated edge of both ranges from cell and master runs at each
+corner. The model_residual bench draws 2000 mismatch samples of the cells' Gm, offset, lag and output
+conductance, the capacitor units, the master's trial, the comparator and the tune line, each draw rounding to
+its own code. The rows judge the mean of the draws plus or minus three sigma, the one further from zero. The
+model's figures for the first range are:
 
 .. list-table::
    :header-rows: 1
@@ -964,66 +987,131 @@ alone moves the nominal edge by -0.53 to +0.96 %.
    * - Corner
      - Model code
      - Cal code
-     - Predicted edge (%)
-     - Three-sigma residual (%)
      - Code sigma
+     - Predicted edge (%)
+     - Model against transistors (%)
+     - Mean of draws (%)
+     - Three sigma (%)
+     - Mean ± three sigma (%)
    * - tt
      - 30
      - 29
-     - -0.16
-     - 2.23
-     - 1.41
+     - 1.39
+     - -0.03
+     - -0.01
+     - -0.49
+     - 2.58
+     - -3.07
    * - ss_cold
      - 31
      - 31
-     - +0.72
-     - 2.11
-     - 1.34
+     - 1.33
+     - +0.69
+     - -0.20
+     - +0.91
+     - 2.56
+     - +3.47
    * - ss_hot
-     - 54
      - 53
-     - +0.29
-     - 1.81
+     - 53
      - 0.91
+     - -1.77
+     - -0.09
+     - -1.46
+     - 2.07
+     - -3.52
    * - ff_cold
      - 14
      - 13
-     - +0.21
-     - 2.48
-     - 1.91
+     - 1.89
+     - +0.46
+     - +0.15
+     - -0.36
+     - 3.05
+     - -3.41
    * - ff_hot
      - 36
      - 36
-     - -1.22
-     - 2.10
-     - 1.23
+     - 1.24
+     - -1.00
+     - +0.44
+     - -1.29
+     - 2.40
+     - -3.69
 
-Against eight fixed-seed samples of the whole calibration (`make mismatch_cal`), that model's code spread agrees
-(0.91 against 0.83 codes at ss_hot, 1.91 against 1.81 at ff_cold), while its edge spread is about a third
-lower, so the residual above is an underestimate. The model now solves both ranges, takes its threshold from
-master trials of its own and draws three further sources of mismatch, and its rows judge the mean of the draws
-plus or minus three sigma, each draw rounding to its own code (Design notes, Both ranges and the two gaps of the
-first model). Those rows have not run in a signoff run of the built design.
+The second range uses the same code and the same draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted edge (%)
+     - Model against transistors (%)
+     - Mean of draws (%)
+     - Three sigma (%)
+     - Mean ± three sigma (%)
+   * - tt
+     - +0.36
+     - +0.17
+     - -0.10
+     - 2.91
+     - -3.01
+   * - ss_cold
+     - +1.67
+     - -0.04
+     - +1.91
+     - 3.02
+     - +4.92
+   * - ss_hot
+     - -2.78
+     - -0.02
+     - -2.47
+     - 2.32
+     - -4.80
+   * - ff_cold
+     - -0.13
+     - +0.36
+     - -0.98
+     - 3.33
+     - -4.31
+   * - ff_hot
+     - -1.89
+     - +0.73
+     - -2.19
+     - 2.60
+     - -4.78
+
+The predicted edge is the model's at its code without mismatch, and the model against transistors is the
+model's edge less the transistors' at the same code (model and model_residual benches, `.ci/run` of 5b71e79,
+from cell runs on the layout and schematic). The model's code matches the cal bench's at ss_cold, ss_hot and
+ff_hot and is one above it at tt and ff_cold, a difference that lies in the cal transient and is open. The code
+step alone moves the nominal edge by -0.27 to +0.82 % in the first range and -0.26 to +0.86 % in the second.
+
+Against eight fixed-seed samples of the whole calibration (`make mismatch_cal`), the model's code sigma agrees
+(0.91 against 0.83 codes at ss_hot, 1.89 against 1.81 at ff_cold). Its three sigma of the first range's edge,
+2.07 % at ss_hot and 3.05 % at ff_cold, lies below the samples' 2.55 and 3.84 %, inside the 95 % interval of an
+8-sample sigma (Design notes, Both ranges and the two gaps of the first model). The second range's mean plus
+three sigma at ss_cold, +4.92 %, lies 0.08 % inside the limit.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the output noise of this
 clocked circuit can only be estimated. The figure is a .noise estimate made by the model bench at every corner:
-the .noise densities of a gm_cell (extracted) are carried through the ladder's transfer impedances to the
-differential output and integrated from 10 kHz to 1 MHz. In 9de6832 it read 195 uVrms at tt and 154 to 242
-uVrms over the corners, above the stretch limit of 150 uVrms, so the stretch row is unmet. The density is flat
-at about 200 nV/√Hz through the passband with a flicker rise below 100 kHz. Noise on the Vtune line, from the
-DAC and its buffer, moves the cells' Gm together and adds 24 to 48 uVrms of sidebands to a 0.4 Vpp tone, which
-the zero-input figure leaves out. The bench checks that the DAC's poly resistors make their thermal noise (0.96
-to 0.98 of 4kT Re(Z)). The ladder of 9de6832 had no banks.
+the .noise densities of a gm_cell (extracted) are carried through the ladder's transfer impedances of the first
+range to the differential output and integrated from 10 kHz to 1 MHz. It reads 195 uVrms at tt and 158 to 242
+uVrms over the corners, above the stretch limit of 150 uVrms, so the stretch row is unmet (`.ci/run` of
+5b71e79). At tt the density falls with a flicker slope from about 340 nV/√Hz at 10 kHz to 200 nV/√Hz at 100
+kHz, is lowest at about 170 nV/√Hz near 500 kHz and peaks near the edge. Noise on the Vtune line, from the DAC
+and its buffer, moves the cells' Gm together and adds 26 to 48 uVrms of sidebands to a 0.4 Vpp tone, which the
+zero-input figure leaves out. The bench checks that the DAC's poly resistors make their thermal noise (0.96 to
+0.98 of 4kT Re(Z)). The run gives no noise estimate for the second range.
 
 .. figure:: datasheet_noise.png
    :width: 100 %
 
-   Output noise density at every corner, .noise estimate of the model bench, `.ci/run` of 9de6832, gm_cell
-   extracted, the other blocks schematic, first range before the banks were added. The grey band is 10 kHz to
-   1 MHz.
+   Output noise density of the first range at every corner, .noise estimate of the model bench, `.ci/run` of
+   5b71e79, gm_cell extracted, the other blocks schematic. The grey band is 10 kHz to 1 MHz.
 
 Crossings and corners outside the signoff run
 ---------------------------------------------
@@ -1039,7 +1127,8 @@ crossing. The master trial's crossing against k = 1 reads +0.02 to +0.20 % at fi
 ss_passive_low_cold, 0.02 % outside the design review's 0.3 %.
 
 The second range has not run at the crossings. Its cal, startup and gm_loops benches were not repeated there
-after the banks were added, and only the range_unit bench has run at the six crossings.
+after the banks were added, and only the range_unit bench has run at the six crossings (0.43 to 0.65 mrad and
+4.6 to 5.0 fF open, schematic).
 
 Layout
 ------
@@ -1047,8 +1136,8 @@ Layout
 Only gm_cell is drawn. It is drawn by a gdstk script and is 66.8 by 124.8 um, 8335 um2 including its MIM
 capacitors, with 1181 fF of extracted wiring. It is clean in KLayout's and Magic's DRC and matches its schematic
 in netgen (38 devices and 9 ports), and the planted layout fault cascode_gate_on_ga is caught by LVS (`signoff
-run` of the gm_cell configuration in 62b88b7, SIGNOFF PASS). The other blocks are not drawn, so the area of the
-IP is not known yet.
+run` of the gm_cell configuration in the `.ci/run` of 5b71e79, SIGNOFF PASS). The other blocks are not drawn, so
+the area of the IP is not known yet.
 
 The banks are not drawn either. Their 124 units of 9.97 um, with the spacing between plates, are estimated at
 about 0.016 mm2. This is an estimate, not a drawn figure.
@@ -1067,8 +1156,7 @@ b sides see the same wiring.
 Open items
 ----------
 
-The items below are not met, not run or not built yet. All but the first stand in the pending list of the
-project.
+The items below are not met, not run or not built yet. Each stands in the pending list of the project.
 
 .. list-table::
    :header-rows: 1
@@ -1076,17 +1164,13 @@ project.
 
    * - Item
      - State and best figure
-   * - Signoff of the built design
-     - The achora configuration has no signoff run of commit 62b88b7 (SIGNOFF ERROR before its first bench,
-       see Electrical characteristics). The rows of the second range and the rows added with it have no
-       figure, and the first range's rows carry the figures of 9de6832, before the banks were added.
    * - Lag of a cell in place
      - Unmet at -0.595 deg (ff_cold, second range, 2 MHz), and at -0.200 deg (ff_cold) and +0.168 deg (ss_hot)
-       in the first range, against ±0.1 deg (62b88b7, gm_loops, layout), and -0.249 deg at the crossing
-       ss_passive_low_cold (first range).
+       in the first range, against ±0.1 deg (`.ci/run` of 5b71e79, gm_loops, layout), and -0.249 deg at the
+       crossing ss_passive_low_cold (first range).
    * - DC gain of node 1
-     - Unmet at 59.70 dB (ss_hot) against 60 dB (62b88b7, gm_loops, layout), and 57.6 dB at the crossing
-       ff_hot_low.
+     - Unmet at 59.70 dB (ss_hot) against 60 dB (`.ci/run` of 5b71e79, gm_loops, layout), and 57.6 dB at the
+       crossing ff_hot_low.
    * - Range change under a signal
      - Open. After long use in the second range, a change to the first dips the common mode by the charge that
        the open plates have rectified (see Bank hold and range changes). The slow rising edge of bank_on that
@@ -1097,7 +1181,7 @@ project.
        gaps of the first model).
    * - Output noise (stretch)
      - Unmet at 242 uVrms (ff_cold) and 195 uVrms at tt against 150 uVrms, .noise estimate of the model
-       (9de6832). A stretch row gates nothing.
+       (`.ci/run` of 5b71e79). A stretch row gates nothing.
    * - Master trial at a crossing
      - +0.321 % at ss_passive_low_cold against the design review's ±0.3 % (make crossings on f0711f7, layout and
        schematic). The calibrated edge there is -0.27 %.
@@ -1106,4 +1190,4 @@ project.
 
 The plots of this datasheet, except the layout, are written by scripts/datasheet_plots.py (`make datasheet`)
 from a signoff run folder, build/signoff/achora unless DATASHEET_RUN names another. The committed plots come
-from the run named in each caption.
+from the `.ci/run` of 5b71e79, as each caption states.

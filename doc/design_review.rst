@@ -75,7 +75,7 @@ First review
      - serious
      - startup runs in pin mode; the cal bench measures enable_cycles and repeats calibration after a second
        reset.
-     - startup settle_us at every corner; cal enable_cycles and recal_code. Met: settle_us 4.3 or less at every corner (startup); enable_cycles 14.1 or less at every corner, and recal_code equal to code except at ff_hot, where it is one code away on a threshold (cal, extracted gm_cell, .ci/run of 27f58b7).
+     - startup settle_us at every corner; cal enable_cycles and recal_code. Met: settle_us 4.8 to 7.9 us after a power-up in the first range and 13.1 to 13.5 us in the second, which holds the banks for 12 us after reset (startup); enable_cycles 14.1 or less at every corner, and recal_code, now the second range's calibration, equal to code at every corner (cal, extracted gm_cell, .ci/run of 5b71e79).
    * - DR10
      - The StrongARM must regenerate at ss_cold, 1.62 V, where the pfet and nfet thresholds add to about the
        supply.
