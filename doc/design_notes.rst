@@ -985,6 +985,43 @@ The second range keeps 29.7 dB or more at 6 MHz and 0.72 dB or less of ripple, a
 -51.6 dBc at ss_hot. The model's mean of 2000 draws plus or minus three sigma reaches -3.69 % (ff_hot) in the first
 range and +4.92 % (ss_cold) and -4.80 % (ss_hot) in the second (model_residual, same run).
 
+Mismatch samples in both ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make mismatch_cal` on the design of 5b71e79 (working tree, documents only changed) ran the cal bench on 8 fixed-seed mismatch samples at
+ss_hot and ff_cold, each sample calibrating in the first range and again, after the second reset, in the
+second (extracted gm_cell, other blocks on the schematic). Every sample calibrated in 95 cycles, with the same
+code in both calibrations and enable_cycles of 14.2 or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - First range edge (%)
+     - Second range edge (%)
+     - Samples' mean ± 3 sigma, first / second (%)
+     - Model's mean ± 3 sigma, first / second (%)
+   * - ss_hot
+     - 52 to 54 (sigma 0.93)
+     - -3.12 to -0.65
+     - -4.30 to -1.62
+     - -4.44 / -5.35
+     - -3.52 / -4.80
+   * - ff_cold
+     - 12 to 16 (sigma 1.60)
+     - -3.03 to +0.79
+     - -3.57 to +0.23
+     - -5.24 / -6.27
+     - -3.41 / -4.31
+
+No sample lies outside 5 % in either range. The samples' three sigma (2.68 and 2.53 % at ss_hot, 4.47 and
+4.68 % at ff_cold) lies above the model's (2.07 and 2.32 %, 3.05 and 3.33 %, model_residual of the .ci/run of
+5b71e79), by 1.1 to 1.5 times. With 8 samples the 95 % interval of a sigma runs from about 0.66 to 2.0 times the
+figure, so both lie inside it, but the samples' own envelope passes 5 % at ff_cold in both ranges and at ss_hot
+in the second. The model's envelope rows therefore do not show that 5 % holds at three sigma. This stays open in
+signoff/pending (mismatch_envelope).
+
 Units of 9.97 um
 ~~~~~~~~~~~~~~~~
 
