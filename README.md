@@ -134,7 +134,9 @@ open, with reasons.
 
 `.ci/run` on that clean clone took 1644 s (27.4 minutes) on 8 cores: the Python tests 29 s, signoff/achora.toml's
 rows (spec) 1369 s and its faults 208 s, signoff/gm_cell.toml under a minute, the rest building the logic image
-and the layout. The cal bench, about 11 minutes a corner with every core busy, is the long pole.
+and the layout. The cal bench, about 11 minutes a corner with every core busy, is the long pole. A last `.ci/run` on a clean clone of 7f017d1, whose changes after
+5b71e79 touch only the documents and the reasons in signoff/pending, took 1497 s (rows 1219 s, faults 204 s)
+and gave every figure of spec/values.csv equal to the run above.
 
 ## Layout
 
