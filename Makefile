@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIM := signoff sim signoff/achora.toml
 RTL := rtl/sar.sv rtl/sar_cosim.sv
 
-.PHONY: all deps rtl gds layout_plot datasheet gmid cal test pytest signoff pending sar_bench sar_flow crossings mismatch_ff_cold mismatch_cal master_trial switch_ron comparator clean
+.PHONY: all deps rtl gds layout_plot datasheet gmid cal test pytest signoff pending sar_bench sar_flow crossings noise_breakdown mismatch_ff_cold mismatch_cal master_trial switch_ron comparator clean
 
 all: deps rtl gds gmid cal
 
@@ -87,6 +87,20 @@ crossings: rtl gds
 	-$(CROSS) startup_ramp --corner tt,$(CROSSING_CORNERS) -j 2 --out build/crossings/ramp > build/crossings/ramp.log 2>&1
 	@grep -hE '^row ' build/crossings/blocks.log build/crossings/ramp.log
 	@! grep -qhE '^row .*(missed|not measured)|SIGNOFF ERROR' build/crossings/blocks.log build/crossings/ramp.log
+
+# one gm_cell's output noise by device, on the schematic because extraction renames the devices, at the
+# tune level of the code that the model bench finds at each corner; figures go to build/noise_breakdown/*.log
+NOISE_CORNERS := tt ff_cold
+
+noise_breakdown: gds
+	@mkdir -p build/noise_breakdown
+	@for corner in $(NOISE_CORNERS); do \
+	  $(SIM) model --corner $$corner --schematic --out build/noise_breakdown/model_$$corner > build/noise_breakdown/model_$$corner.log 2>&1 || exit 1; \
+	  vt=$$($(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))['noise']['vtune_v'])" build/noise_breakdown/model_$$corner/spec/model/$$corner/model_parameters.json) || exit 1; \
+	  $(CROSS) noise_breakdown --corner $$corner --schematic --at vt=$$vt --out build/noise_breakdown/$$corner > build/noise_breakdown/$$corner.log 2>&1 || exit 1; \
+	  grep -hE '^(vtune_mv|total_|shares_)' build/noise_breakdown/$$corner/spec/noise_breakdown/*/run.log; \
+	  ! grep -qE '^row .*(missed|not measured)|SIGNOFF ERROR' build/noise_breakdown/$$corner.log || exit 1; \
+	done
 
 clean:
 	rm -rf build
