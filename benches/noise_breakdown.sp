@@ -38,9 +38,10 @@ alter iprobep acmag = 0
 alter iproben acmag = 0
 alter vinp acmag = 1
 
-* every generator's share from the points-per-summary argument
+* every generator's share from the points-per-summary argument, in the spectra that come before
+* the integrated plot
 noise v(outp,outn) vinp dec 20 10k 1meg 1
-setplot noise1
+setplot previous
 let freq = frequency
 let np = length(freq)
 let dlog = ln(10)/20
