@@ -36,6 +36,11 @@ CELL_FIELDS = ("gm_s", "forward_c_f", "input_g_s", "input_c_f", "reverse_g_s", "
 BANK_FIELDS = ("on_c_f", "on_r_ohm", "off_c_f")
 HIGH_HZ = 2e6
 
+# MIM of the ladder and the banks, of C_m, and of the cells' own capacitors; each has its own size, so the
+# kit's far end scales each by its own factor
+MIM_GROUPS = ("ladder", "master", "cell")
+MIM_ENDS = ("low", "high")
+
 
 class ParameterError(ValueError):
     pass
@@ -222,7 +227,7 @@ def _section(table, key):
     return table[key]
 
 
-def load_parameters(path):
+def load_parameters(path, mim=None):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path}: no parameter file")
@@ -233,29 +238,71 @@ def load_parameters(path):
     if not isinstance(table, dict):
         raise ParameterError(f"{path}: not a parameter file")
     try:
-        return FilterModel(table)
+        return FilterModel(table, mim)
     except ParameterError as error:
         raise ParameterError(f"{path}: {error}") from None
 
 
-class FilterModel:
-    """The calibrated filter at one corner, from the parameters that the model bench measures."""
+def _mim_split(table):
+    """Each MIM group's factor at the kit's far ends, and the MIM part of every measured term at the corner."""
+    split = _section(table, "mim")
+    factors = _section(split, "far_factors")
+    ends = [end for end in MIM_ENDS if end in factors]
+    if not ends or set(factors) - set(MIM_ENDS):
+        raise ParameterError(f"section far_factors must name the ends {' or '.join(MIM_ENDS)}")
+    far = {end: {group: _number(_section(factors, end), group) for group in MIM_GROUPS} for end in ends}
+    return split, far
 
-    def __init__(self, table):
+
+class FilterModel:
+    """The calibrated filter at one corner, from the parameters that the model bench measures.
+
+    Every measured term is a transistor part and a MIM part, T = T_x + m T_mim, with m = 1 at the corner.
+    mim sets m: a number scales every MIM alike, and "low" or "high" takes the kit's far end, where each
+    group (ladder and bank units, C_m, the cells' own capacitors) has the factor of its own size.
+    """
+
+    def __init__(self, table, mim=None):
+        split, self.far_factors = _mim_split(table)
+        if mim is None:
+            mim = 1.0
+        if isinstance(mim, str):
+            if mim not in self.far_factors:
+                raise ParameterError(f"the parameter file holds no factors for the {mim} MIM end")
+            self.mim = dict(self.far_factors[mim])
+        elif isinstance(mim, dict):
+            if set(mim) != set(MIM_GROUPS):
+                raise ParameterError(f"MIM factors must name the groups {', '.join(MIM_GROUPS)}")
+            self.mim = {group: float(mim[group]) for group in MIM_GROUPS}
+        else:
+            self.mim = {group: float(mim) for group in MIM_GROUPS}
+        if not all(math.isfinite(m) and m > 0 for m in self.mim.values()):
+            raise ParameterError("a MIM factor must be positive")
+
         cell = _section(table, "cell")
         self.vtune_grid = _array(cell, "vtune_v")
         if np.any(np.diff(self.vtune_grid) <= 0):
             raise ParameterError("parameter vtune_v must rise")
-        self.cell_table = {field: _array(cell, field, len(self.vtune_grid)) for field in CELL_FIELDS}
+        count = len(self.vtune_grid)
         high = _section(cell, "at_2mhz")
-        self.rise_table = {field: _array(high, field, len(self.vtune_grid)) - self.cell_table[field]
-                           for field in CELL_FIELDS}
+        cell_mim, high_mim = _section(split, "cell"), _section(split, "cell_at_2mhz")
+        m = self.mim["cell"]
+        self.cell_table, self.rise_table = {}, {}
+        for field in CELL_FIELDS:
+            at_1mhz = _array(cell, field, count) + (m - 1) * _array(cell_mim, field, count)
+            at_2mhz = _array(high, field, count) + (m - 1) * _array(high_mim, field, count)
+            self.cell_table[field] = at_1mhz
+            self.rise_table[field] = at_2mhz - at_1mhz
         if np.any(self.cell_table["gm_s"] <= 0) or np.any(np.diff(self.cell_table["gm_s"]) <= 0):
             raise ParameterError("parameter gm_s must be positive and rise with vtune")
         self.tune_levels = _array(table, "tune_levels_v", CODES)
 
         ladder = _section(table, "ladder")
-        self.capacitance = tuple(_array(ladder, "node_c_f", 3))
+        node_mim = _array(split, "node_c_f", 3)
+        fixed = _array(ladder, "node_c_f", 3) - node_mim
+        if np.any(node_mim < 0) or np.any(fixed < 0):
+            raise ParameterError("a ladder node's MIM part lies outside its capacitance")
+        self.capacitance = tuple(fixed + self.mim["ladder"] * node_mim)
         self.floating_units = _array(ladder, "units", 3)
         self.grounded_units = _array(ladder, "grounded_units", 3)
         self.bank_units = _array(ladder, "bank_units", 3)
@@ -266,18 +313,32 @@ class FilterModel:
         self.source_g = _number(ladder, "source_g_s")
         bank = _section(ladder, "bank")
         self.bank = {field: _number(bank, field) for field in BANK_FIELDS}
+        bank_mim = _section(split, "bank")
+        for field in ("on_c_f", "off_c_f"):
+            self.bank[field] += (self.mim["ladder"] - 1) * _number(bank_mim, field, positive=False)
+            if self.bank[field] <= 0:
+                raise ParameterError(f"the bank's {field} is not positive at the MIM factor")
 
         master = _section(table, "master")
         self.period = _number(master, "period_s")
         self.step = _number(master, "step_v")
-        self.plate_c = _number(master, "plate_c_f")
-        self.cell_side_c = _number(master, "cell_side_c_f")
+        master_mim = _section(split, "master")
+        corner_plate_c, corner_side_c = _number(master, "plate_c_f"), _number(master, "cell_side_c_f")
+        self.plate_c = corner_plate_c + (self.mim["master"] - 1) * _number(master_mim, "plate_c_f")
+        self.cell_side_c = corner_side_c + (self.mim["cell"] - 1) * _number(master_mim, "cell_side_c_f",
+                                                                                 positive=False)
+        if not 0 <= self.cell_side_c < self.plate_c:
+            raise ParameterError("the master's cell side is not below its plates at the MIM factor")
+        # the trial's crossing moves with C_eff, which the MIM factor moves
+        self.mim_threshold_ratio = (effective_capacitance(self.plate_c, self.cell_side_c)
+                                    / effective_capacitance(corner_plate_c, corner_side_c))
         self.master_units = _number(master, "units")
         self.residue = _number(master, "residue_v", positive=False)
         self.code_ratio = _number(master, "code_ratio")
         self.crossing_vtune = _number(master, "crossing_vtune_v")
         if not self.vtune_grid[0] <= self.crossing_vtune <= self.vtune_grid[-1]:
             raise ParameterError("the master's crossing lies outside the cell's table")
+        self.crossing_gm = float(np.interp(self.crossing_vtune, self.vtune_grid, _array(cell, "gm_s", count)))
 
         # the mismatch section is measured only where the residuals are wanted
         self.has_mismatch = "mismatch" in table
@@ -354,8 +415,9 @@ class FilterModel:
         return threshold_gm(c_eff, self.period, self.step, 0.0, self.residue)
 
     def threshold(self, comparator_offset_v=0.0, capacitance_factor=1.0):
-        """Gm at the master trial's measured crossing, moved by the comparator's offset and C_m's mismatch."""
-        return float(self.gm(self.crossing_vtune)) * capacitance_factor * (1 + comparator_offset_v / self.step)
+        """Gm at the master trial's measured crossing, moved by the MIM factor through C_eff, the comparator's
+        offset and C_m's mismatch. The crossing is taken on the corner's own cell, which the trial ran."""
+        return self.crossing_gm * self.mim_threshold_ratio * capacitance_factor * (1 + comparator_offset_v / self.step)
 
     def code(self, master_gm_factor=1.0, comparator_offset_v=0.0, capacitance_factor=1.0, tune_offset_v=0.0):
         gm_of_code = self.gm(self.tune_levels + tune_offset_v) * master_gm_factor

@@ -287,10 +287,74 @@ def mismatch_header(folder):
     return path
 
 
-def characterise(folder, vdd):
-    log = simulate("model_cell", expand(ROOT / "benches/model_cell.sp"), folder,
-                   f".param ladder_unit={ladder_unit_size():g} master_unit={master_units()[1]:g}\n")
-    ladder_unit, master_unit = tagged(log, "units", 2)[0]
+def mim_ends():
+    """The kit's MIM end that the corner's header takes, and the far ends against it: low for a high
+    corner, high for a low one, and both for the typical one."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    ends = re.findall(r"(?im)^\.include\s+\S*parameters_cap_(low|nom|high)\.spice\s*$", text)
+    if len(ends) != 1:
+        raise BenchError("the header does not include exactly one of the kit's parameters_cap files")
+    return ends[0], {"high": ("low",), "low": ("high",), "nom": ("low", "high")}[ends[0]]
+
+
+def mim_header(folder, end):
+    """The corner's header with the MIM's area density and edge bias of the kit's other capacitance end.
+
+    The kit's cap_mim_m3_1 takes sw_cap_mim_ca and sw_cap_mim_dw from parameters_cap_*.spice (camimc and
+    cpmimc of the r+c files reach no model here), so the far end's two lines follow the corner's include and
+    override it, and the rest of the corner stays as it is."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    match = re.search(r"(?im)^\.include\s+(\S*)parameters_cap_(?:low|nom|high)\.spice\s*$", text)
+    if not match:
+        raise BenchError("the header has no parameters_cap include to set the MIM's end")
+    kit = Path(f"{match[1]}parameters_cap_{end}.spice")
+    if not kit.is_file():
+        raise BenchError(f"the kit has no {kit}")
+    lines = [line for line in kit.read_text().splitlines() if re.match(r"\.param\s+sw_cap_mim_(ca|dw)\s*=", line)]
+    if len(lines) != 2:
+        raise BenchError(f"{kit.name} does not set sw_cap_mim_ca and sw_cap_mim_dw once each")
+    path = folder / f"mim_{end}_header.spice"
+    path.write_text(text[:match.end()] + "\n" + "\n".join(lines) + text[match.end():])
+    return path
+
+
+def cell_mim_sizes():
+    """Width and length of every cap_mim_m3_1 in the gm_cell that the bench simulates."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+gm_cell\s.*?^\.ends", text)
+    if not match:
+        raise BenchError("the netlist holds no gm_cell")
+    sizes = []
+    for line in match[0].splitlines():
+        fields = line.split("$")[0].split()
+        if fields and "sky130_fd_pr__cap_mim_m3_1" in fields:
+            size = dict(field.split("=") for field in fields if "=" in field)
+            sizes.append((spice_number(size["w"]), spice_number(size["l"])))
+    return sizes
+
+
+def units_deck(sizes):
+    lines = ["model: one MIM unit of each size", ""]
+    for k, (width, length) in enumerate(sizes):
+        lines += [f"xunit{k} unit{k} 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}",
+                  f"vunit{k} unit{k} 0 dc 0 ac 1"]
+    lines += ["", ".control", "save " + " ".join(f"i(vunit{k})" for k in range(len(sizes))), "ac lin 1 1meg 1meg"]
+    for k in range(len(sizes)):
+        lines += [f"let unit = imag(-i(vunit{k}))/(2*pi*1e6)", f'echo "unit {k} $&unit"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def mim_groups(folder, name, header):
+    """Capacitance of a ladder unit, a master unit and the gm_cell's own MIM, summed, under one header."""
+    cell_sizes = cell_mim_sizes()
+    sizes = [(ladder_unit_size(),) * 2, (master_units()[1],) * 2] + cell_sizes
+    units = tagged(simulate(name, units_deck(sizes), folder, header=header), "unit", 2)
+    if not np.array_equal(units[:, 0], np.arange(len(sizes))) or np.any(units[:, 1] <= 0):
+        raise BenchError(f"{name}: a MIM unit is missing or not positive")
+    return {"ladder": units[0, 1], "master": units[1, 1], "cell": float(np.sum(units[2:, 1]))}
+
+
+def cell_parameters(log):
     forward, reverse = tagged(log, "forward", 5), tagged(log, "reverse", 5)
     if forward.shape != reverse.shape or not np.array_equal(forward[:, 0], reverse[:, 0]):
         raise BenchError("the cell's two runs do not share their vtune levels")
@@ -304,6 +368,18 @@ def characterise(folder, vdd):
     cell["at_2mhz"] = {field: high[:, k].tolist() for k, field in enumerate(model.CELL_FIELDS)}
     if np.any(rows[:, 1] <= 0):
         raise BenchError("the cell's Gm is not positive, so the ladder's wiring would not hold")
+    return cell, rows
+
+
+def mim_part(corner, far, factor):
+    """MIM part of a term at the corner, from the term there and at the far end: T = T_x + m T_mim."""
+    return ((np.asarray(corner) - np.asarray(far)) / (1 - factor)).tolist()
+
+
+def characterise(folder, vdd):
+    cell, rows = cell_parameters(simulate("model_cell", expand(ROOT / "benches/model_cell.sp"), folder))
+    units = mim_groups(folder, "model_units", None)
+    ladder_unit, master_unit = units["ladder"], units["master"]
 
     levels = tagged(simulate("model_tuning", tuning_deck(vdd), folder), "level", 2)
     if levels.shape[0] != model.CODES or not np.array_equal(levels[:, 0], np.arange(model.CODES)):
@@ -311,9 +387,10 @@ def characterise(folder, vdd):
 
     # the trial runs either side of the vtune at which Gm T/2 meets C_m with its wiring, about 5 % over
     # its units, and the crossing is interpolated between them
-    units, _ = master_units()
-    estimate = float(np.interp(2 * MASTER_WIRING * units * master_unit / PERIOD_S, rows[:, 1], rows[:, 0]))
-    log = simulate("model_master", expand(ROOT / "benches/model_master.sp"), folder, f".param vt={estimate:.6g}\n")
+    master_count, _ = master_units()
+    estimate = float(np.interp(2 * MASTER_WIRING * master_count * master_unit / PERIOD_S, rows[:, 1], rows[:, 0]))
+    log = simulate("model_master", expand(ROOT / "benches/model_master.sp"), folder,
+                   f".param vt={estimate:.6g} trials=2\n")
     plate_c = tagged(log, "plate", 1)[0, 0]
     side_c = tagged(log, "cell_side", 1)[0, 0]
     residue = tagged(log, "residue", 1)[0, 0]
@@ -333,7 +410,7 @@ def characterise(folder, vdd):
         raise BenchError(f"range_unit gives {on_c:.4g} F on and {off_c:.4g} F off, not a switched unit")
 
     node_c, floating, grounded, bank, _ = ladder_capacitance(ladder_unit)
-    return {
+    table = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "cell": cell,
         "tune_levels_v": levels[:, 1].tolist(),
@@ -341,9 +418,60 @@ def characterise(folder, vdd):
                    "source_g_s": 1 / (2 * SOURCE_OHM), "unit_c_f": ladder_unit,
                    "bank": {"on_c_f": on_c, "on_r_ohm": on_r, "off_c_f": off_c}},
         "master": {"period_s": PERIOD_S, "step_v": STEP_V, "plate_c_f": plate_c, "cell_side_c_f": side_c,
-                   "units": units, "unit_c_f": master_unit, "residue_v": residue, "code_ratio": CODE_RATIO,
+                   "units": master_count, "unit_c_f": master_unit, "residue_v": residue, "code_ratio": CODE_RATIO,
                    "crossing_vtune_v": crossing, "trial_slope_v": slope},
     }
+    table["mim"] = mim_split(folder, table, units, estimate)
+    return table
+
+
+def mim_split(folder, table, units, estimate):
+    """Every MIM term measured again at the far end of the kit's MIM, the cell on the same vtune levels and
+    the master without its trials. Each term is linear in the MIM's density, so the two give its MIM part,
+    and the factor of each group's own size moves it to the other end as well."""
+    corner_end, far_ends = mim_ends()
+    headers = {end: mim_header(folder, end) for end in far_ends}
+    factors = {}
+    for end, header in headers.items():
+        far_units = mim_groups(folder, f"model_units_{end}", header)
+        factors[end] = {group: far_units[group] / units[group] for group in model.MIM_GROUPS}
+    end = far_ends[0]
+    factor = factors[end]
+    if any(abs(value - 1) < 0.02 for value in factor.values()):
+        raise BenchError(f"the {end} MIM end moves a unit by under 2 %, too little to split the terms")
+
+    far_cell, rows = cell_parameters(simulate(f"model_cell_{end}", expand(ROOT / "benches/model_cell.sp"), folder,
+                                              header=headers[end]))
+    if not np.array_equal(rows[:, 0], table["cell"]["vtune_v"]):
+        raise BenchError("the far cell run does not share the cell's vtune levels")
+    cell = table["cell"]
+    cell_mim = {field: mim_part(cell[field], far_cell[field], factor["cell"]) for field in model.CELL_FIELDS}
+    high_mim = {field: mim_part(cell["at_2mhz"][field], far_cell["at_2mhz"][field], factor["cell"])
+                for field in model.CELL_FIELDS}
+
+    log = simulate(f"model_master_{end}", expand(ROOT / "benches/model_master.sp"), folder,
+                   f".param vt={estimate:.6g} trials=0\n", header=headers[end])
+    master = table["master"]
+    master_mim = {"plate_c_f": master["units"] * master["unit_c_f"],
+                  "cell_side_c_f": mim_part(master["cell_side_c_f"], tagged(log, "cell_side", 1)[0, 0],
+                                            factor["cell"])}
+    # the plates hold C_m's units and no other MIM, which the far run must bear out within 1 %
+    plate_far = tagged(log, "plate", 1)[0, 0]
+    plate_expected = master["plate_c_f"] + (factor["master"] - 1) * master_mim["plate_c_f"]
+    if abs(plate_far / plate_expected - 1) > 0.01:
+        raise BenchError(f"the plates read {plate_far:.4g} F at the {end} MIM end against {plate_expected:.4g} F "
+                         "from C_m's units, so they hold MIM that the model does not count")
+
+    log = simulate(f"model_bank_{end}", bank_deck(), folder, header=headers[end])
+    on_c, _ = tagged(log, "bank_on", 2)[0]
+    off_c = tagged(log, "bank_off", 1)[0, 0]
+    bank = table["ladder"]["bank"]
+    bank_mim = {"on_c_f": mim_part(bank["on_c_f"], on_c, factor["ladder"]),
+                "off_c_f": mim_part(bank["off_c_f"], off_c, factor["ladder"])}
+
+    node_mim = (np.array(table["ladder"]["node_c_f"]) - np.array(ladder_capacitance(0.0)[0])).tolist()
+    return {"corner_end": corner_end, "split_end": end, "unit_c_f": units, "far_factors": factors,
+            "cell": cell_mim, "cell_at_2mhz": high_mim, "node_c_f": node_mim, "bank": bank_mim, "master": master_mim}
 
 
 def ladder_unit_size():
@@ -454,11 +582,27 @@ def edge_figures(folder, filter_model, code, vtune):
     figures["crossing_vtune_mv"] = 1e3 * filter_model.crossing_vtune
     figures["threshold_analytic_pct"] = 100 * (filter_model.analytic_threshold() / filter_model.threshold() - 1)
     figures["analytic_code"] = model.sar_code(filter_model.gm(filter_model.tune_levels), filter_model.analytic_threshold())
+    return figures | far_mim_figures(folder, filter_model.far_factors)
+
+
+def far_mim_figures(folder, ends):
+    """The calibrated edge in both ranges at each far end of the kit's MIM, no mismatch."""
+    figures = {}
+    for end in ends:
+        far = model.load_parameters(folder / "model_parameters.json", mim=end)
+        code = far.code()
+        figures[f"model_code_{end}_mim"] = code
+        for second_range, suffix in ((False, ""), (True, "_2mhz")):
+            freq = np.logspace(math.log10(5e3), math.log10(3 * far.nominal_edge_hz(second_range)), 600)
+            edge = far.edge_hz(far.tune_levels[code], freq, second_range=second_range)
+            figures[f"predicted_edge_{end}_mim{suffix}_pct"] = far.edge_error_pct(edge, second_range)
     return figures
 
 
-def residual_figures(filter_model, code, vtune, seed):
-    """The calibrated edge over mismatch draws in both ranges, each draw rounding to its own code."""
+def residual_figures(filter_model, code, vtune, seed, far_models):
+    """The calibrated edge over mismatch draws in both ranges, each draw rounding to its own code, at the
+    corner and at each far end of the kit's MIM. The row's figure at the far end is the end further from
+    zero where the corner has two."""
     figures = {}
     for second_range, suffix in ((False, ""), (True, "_2mhz")):
         freq = np.logspace(math.log10(5e3), math.log10(3 * filter_model.nominal_edge_hz(second_range)), 600)
@@ -470,6 +614,15 @@ def residual_figures(filter_model, code, vtune, seed):
         }
         if not second_range:
             figures["code_sigma"] = float(np.std(codes))
+        far_envelopes = []
+        for end, far in far_models.items():
+            _, far_edges = far.monte_carlo(freq, MONTE_CARLO_SAMPLES, seed, second_range=second_range)
+            far_envelopes.append(envelope(far_edges))
+            figures |= {
+                f"predicted_3sigma_{end}_mim{suffix}_pct": far_envelopes[-1],
+                f"residual_mean_{end}_mim{suffix}_pct": float(np.mean(far_edges)),
+            }
+        figures[f"predicted_3sigma_far_mim{suffix}_pct"] = max(far_envelopes, key=abs)
     slope = np.gradient(filter_model.cell_table["gm_s"], filter_model.vtune_grid)
     gm = float(filter_model.gm(vtune))
     figures |= {
@@ -506,7 +659,9 @@ def main(argv=None):
         if filter_model.code() != code:
             raise BenchError("the parameter file gives another code than the bench found")
         if residuals:
-            figures = residual_figures(filter_model, code, vtune, seed)
+            far_models = {end: model.load_parameters(folder / "model_parameters.json", mim=end)
+                          for end in filter_model.far_factors}
+            figures = residual_figures(filter_model, code, vtune, seed, far_models)
         else:
             figures = edge_figures(folder, filter_model, code, vtune) | {"dac_noise_ratio": dac_noise_ratio}
     except (BenchError, measure.MeasureError, model.ParameterError) as error:

@@ -1,4 +1,4 @@
-model: gm_cell admittances against vtune, and the capacitor units
+model: gm_cell admittances against vtune
 
 vdd vdd 0 {vdd}
 vtune vtune 0 0.15
@@ -12,25 +12,8 @@ voutp outp 0 dc 1.0 ac 0
 voutn outn 0 dc 1.0 ac 0 180
 xcell vdd 0 inp inn outp outn vtune vcm ibias gm_cell
 
-* one unit of the ladder and one of the master
-xunit_ladder unit_ladder 0 sky130_fd_pr__cap_mim_m3_1 w={ladder_unit} l={ladder_unit}
-vunit_ladder unit_ladder 0 dc 0 ac 0
-xunit_master unit_master 0 sky130_fd_pr__cap_mim_m3_1 w={master_unit} l={master_unit}
-vunit_master unit_master 0 dc 0 ac 0
-
 .control
-save i(vinp) i(vinn) i(voutp) i(voutn) i(vunit_ladder) i(vunit_master)
-
-alter vinp acmag = 0
-alter vinn acmag = 0
-alter vunit_ladder acmag = 1
-alter vunit_master acmag = 1
-ac lin 1 1meg 1meg
-let ladder_f = imag(-i(vunit_ladder))/(2*pi*1e6)
-let master_f = imag(-i(vunit_master))/(2*pi*1e6)
-echo "units $&ladder_f $&master_f"
-alter vunit_ladder acmag = 0
-alter vunit_master acmag = 0
+save i(vinp) i(vinn) i(voutp) i(voutn)
 
 * y11 and y21 with the outputs held, then y12 and y22 with the inputs held, at 1 khz, 1 mhz and 2 mhz
 foreach level 0.075 0.085 0.095 0.105 0.115 0.125 0.135 0.145 0.155 0.165 0.175 0.185 0.195 0.205 0.215 0.225 0.235 0.245 0.255 0.265 0.275 0.285 0.295 0.305

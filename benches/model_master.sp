@@ -20,9 +20,11 @@ ctune vtune 0 1p
 ibias ibias 0 2.5u
 ipreamp preamp 0 2.5u
 
-* the analytic threshold's vtune, read back in the control section through a node
+* the analytic threshold's vtune and the number of trials, read back in the control section through nodes
 vestimate estimate 0 {vt}
 restimate estimate 0 1k
+vtrials trials 0 {trials}
+rtrials trials 0 1k
 
 * one trial on a 4 MHz clock: precharge for two cycles, +0.2 V while parked, straight window in the
 * clk-high half at 770 ns, a parked cycle with the inputs at -0.2 V, crossed window in the clk-low half at
@@ -53,7 +55,7 @@ iside_p 0 xmaster.moutp dc 0 ac 0
 iside_n 0 xmaster.moutn dc 0 ac 0 180
 
 .control
-save v(capp) v(capn) v(xmaster.moutp) v(xmaster.moutn) v(estimate)
+save v(capp) v(capn) v(xmaster.moutp) v(xmaster.moutn) v(estimate) v(trials)
 
 * the comparator's input capacitance moves with its input, so both are taken at the middle of the
 * trial's range (-0.1 V). The references' 1 pF would appear through the switches as capacitance, so
@@ -82,18 +84,21 @@ alter vstepn_src dc = 0.9
 alter rstepp = 1k
 alter rstepn = 1k
 
-* precharge residue, then the trial's end voltage 1 % either side of the estimate
+* precharge residue, then the trial's end voltage 1 % either side of the estimate; a run with no trials
+* gives the capacitances alone
 setplot const
 let estimate = 0
+let trials = 0
 let tuning = vector(2)
 let vcap = vector(2)
 op
 let const.estimate = v(estimate)
+let const.trials = v(trials)
 setplot const
 let tuning[0] = 0.99*estimate
 let tuning[1] = 1.01*estimate
 let run = 0
-while const.run < 2
+while const.run < const.trials
   let index = const.run
   let value = const.tuning[index]
   alter vtune_src dc = $&value

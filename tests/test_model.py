@@ -47,6 +47,13 @@ def parameters(gm_per_volt=240e-6, levels=None):
                   "tune_line_v": [1e-7] * 41},
     }
     table["cell"]["at_2mhz"] = {field: list(table["cell"][field]) for field in model.CELL_FIELDS}
+    # every capacitor of the ladder and the master is MIM, and the cells hold none
+    table["mim"] = {"far_factors": {"low": {"ladder": 0.8, "master": 0.8, "cell": 0.8}},
+                    "cell": {field: zeros for field in model.CELL_FIELDS},
+                    "cell_at_2mhz": {field: zeros for field in model.CELL_FIELDS},
+                    "node_c_f": list(table["ladder"]["node_c_f"]),
+                    "bank": {"on_c_f": 0.2e-12, "off_c_f": 0.0},
+                    "master": {"plate_c_f": table["master"]["plate_c_f"], "cell_side_c_f": 0.0}}
     return table
 
 
@@ -170,6 +177,8 @@ def second_range_table(bank_on_c=0.2e-12, bank_off_c=1e-21):
     unit = 0.2e-12
     half = [c / 2 for c in model.prototype_capacitance(GM)]
     table["ladder"]["node_c_f"] = half
+    table["mim"]["node_c_f"] = half
+    table["mim"]["bank"]["on_c_f"] = bank_on_c
     table["ladder"]["bank_units"] = [2 * c / unit for c in half]
     table["ladder"]["bank"] = {"on_c_f": bank_on_c, "on_r_ohm": 1e-3, "off_c_f": bank_off_c}
     return table
@@ -302,3 +311,145 @@ def test_a_model_without_mismatch_solves_the_edge_but_draws_nothing():
     assert filter_model.code() == model.FilterModel(parameters()).code()
     with pytest.raises(ParameterError, match="mismatch"):
         filter_model.monte_carlo(FREQ, 10, 1)
+
+
+# the split of every term into its transistor and MIM parts
+
+def threshold_edge(filter_model):
+    """Edge with Gm exactly at the master's threshold, so that the code's rounding leaves nothing."""
+    vtune = float(np.interp(filter_model.threshold(), filter_model.cell_table["gm_s"], filter_model.vtune_grid))
+    return filter_model.edge_hz(vtune, EDGE_FREQ)
+
+
+@pytest.mark.parametrize("share", [0.0, 0.25])
+def test_mim_factor_moves_the_calibrated_edge_by_the_transistor_share(share):
+    """With a share s of each node's capacitance off the MIM, a factor m on every MIM moves the threshold by m
+    and the nodes by s + m (1 - s), so the calibrated edge by m / (s + m (1 - s))."""
+    table = parameters()
+    table["mim"]["node_c_f"] = [(1 - share) * c for c in table["ladder"]["node_c_f"]]
+    corner = model.FilterModel(table)
+    for mim in (0.8, 1.25):
+        far = model.FilterModel(table, mim=mim)
+        assert far.threshold() == pytest.approx(mim * corner.threshold(), rel=1e-6)
+        assert threshold_edge(far) / threshold_edge(corner) == pytest.approx(mim / (share + mim * (1 - share)),
+                                                                              rel=2e-3)
+
+
+def test_far_end_takes_each_groups_own_factor():
+    table = parameters()
+    table["mim"]["far_factors"]["low"] = {"ladder": 0.77, "master": 0.76, "cell": 0.75}
+    far = model.FilterModel(table, mim="low")
+    assert far.mim == {"ladder": 0.77, "master": 0.76, "cell": 0.75}
+    assert far.threshold() == pytest.approx(0.76 * model.FilterModel(table).threshold(), rel=1e-6)
+    with pytest.raises(ParameterError, match="high"):
+        model.FilterModel(table, mim="high")
+
+
+def test_mim_factor_lands_on_every_mim_and_on_no_transistor_term():
+    table = parameters()
+    count = len(table["cell"]["vtune_v"])
+    # each term a transistor part of 100 fF or 1 uS and a MIM part of 40 fF or 0.1 uS at the corner
+    for field in model.CELL_FIELDS:
+        unit = 1e-6 if field.endswith("_s") else 100e-15
+        if field != "gm_s":
+            table["cell"][field] = [1.4 * unit] * count
+            table["cell"]["at_2mhz"][field] = [1.4 * unit] * count
+        table["mim"]["cell"][field] = [0.4 * unit if field != "gm_s" else 0.0] * count
+        table["mim"]["cell_at_2mhz"][field] = [0.4 * unit if field != "gm_s" else 0.0] * count
+    node_c = table["ladder"]["node_c_f"]
+    table["mim"]["node_c_f"] = [c - 0.3e-12 for c in node_c]
+    table["ladder"]["bank"] |= {"on_c_f": 0.25e-12, "off_c_f": 5e-15}
+    table["mim"]["bank"] = {"on_c_f": 0.2e-12, "off_c_f": 1e-15}
+    table["master"]["cell_side_c_f"] = 0.15e-12
+    table["mim"]["master"] = {"plate_c_f": table["master"]["plate_c_f"] - 0.5e-12, "cell_side_c_f": 0.05e-12}
+    mim = {"ladder": 0.5, "master": 0.6, "cell": 0.7}
+    corner, far = model.FilterModel(table), model.FilterModel(table, mim=mim)
+
+    for field in model.CELL_FIELDS:
+        unit = 1e-6 if field.endswith("_s") else 100e-15
+        expected = corner.cell_table[field] if field == "gm_s" else np.full(count, (1 + 0.7 * 0.4) * unit)
+        assert far.cell_table[field] == pytest.approx(expected)
+        assert far.rise_table[field] == pytest.approx(corner.rise_table[field], abs=1e-30)
+    assert far.capacitance == pytest.approx([0.3e-12 + 0.5 * (c - 0.3e-12) for c in node_c])
+    assert far.bank["on_c_f"] == pytest.approx(0.05e-12 + 0.5 * 0.2e-12)
+    assert far.bank["off_c_f"] == pytest.approx(4e-15 + 0.5 * 1e-15)
+    assert far.bank["on_r_ohm"] == corner.bank["on_r_ohm"]
+    assert far.plate_c == pytest.approx(0.5e-12 + 0.6 * (corner.plate_c - 0.5e-12))
+    assert far.cell_side_c == pytest.approx(0.1e-12 + 0.7 * 0.05e-12)
+    for name in ("tune_levels", "source_g", "step", "period", "crossing_vtune", "residue", "cell_noise",
+                 "tune_noise", "gm_sigma", "unit_sigma", "trial_sigma", "forward_c_sigma", "output_g_sigma"):
+        assert np.all(getattr(far, name) == getattr(corner, name)), name
+
+
+@pytest.mark.parametrize("damage", ["no_section", "no_factors", "unknown_end", "factor_text", "no_cell_field",
+                                    "short_cell_field", "node_over", "no_master", "zero_factor", "no_group"])
+def test_damaged_mim_split_fails(tmp_path, damage):
+    table = parameters()
+    split = table["mim"]
+    if damage == "no_section":
+        del table["mim"]
+    elif damage == "no_factors":
+        split["far_factors"] = {}
+    elif damage == "unknown_end":
+        split["far_factors"]["middle"] = split["far_factors"]["low"]
+    elif damage == "factor_text":
+        split["far_factors"]["low"]["ladder"] = "0.8"
+    elif damage == "no_cell_field":
+        del split["cell_at_2mhz"]["forward_c_f"]
+    elif damage == "short_cell_field":
+        split["cell"]["input_c_f"] = split["cell"]["input_c_f"][:5]
+    elif damage == "node_over":
+        split["node_c_f"][1] *= 1.01
+    elif damage == "no_master":
+        del split["master"]["cell_side_c_f"]
+    elif damage == "zero_factor":
+        split["far_factors"]["low"]["cell"] = 0.0
+    else:
+        del split["far_factors"]["low"]["master"]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(ParameterError):
+        model.load_parameters(path, mim="low")
+
+
+def test_mim_part_of_a_term():
+    # 100 fF of transistors and 200 fF of MIM, the far end at 0.77 of the MIM
+    assert model_bench.mim_part(300e-15, 100e-15 + 0.77 * 200e-15, 0.77) == pytest.approx(200e-15)
+
+
+KIT_HEADER = """* ss_hot
+.param MC_MM_SWITCH=0
+.include {kit}/parameters_fet_ss.spice
+.include {kit}/parameters_cap_{end}.spice
+.include {kit}/models_capacitors.spice
+.temp 85
+"""
+
+
+@pytest.mark.parametrize("end, far", [("high", ("low",)), ("low", ("high",)), ("nom", ("low", "high"))])
+def test_far_mim_header_overrides_the_mim_alone(tmp_path, monkeypatch, end, far):
+    for name, area in (("low", "-2.2e-16"), ("nom", "0.0"), ("high", "2.3e-16")):
+        (tmp_path / f"parameters_cap_{name}.spice").write_text(
+            f".param sw_fox_cap = {{1.0+corner_factor*0.19}}\n"
+            f".param sw_cap_mim_ca = {{2e-15+corner_factor*{area}}}\n"
+            f".param sw_cap_mim_dw = {{1.5e-07+corner_factor*0.0}}\n")
+    header = tmp_path / "header.spice"
+    header.write_text(KIT_HEADER.format(kit=tmp_path, end=end))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert model_bench.mim_ends() == (end, far)
+    text = model_bench.mim_header(tmp_path, far[0]).read_text().splitlines()
+    include = text.index(f".include {tmp_path}/parameters_cap_{end}.spice")
+    assert text[include + 1].startswith(".param sw_cap_mim_ca")
+    assert text[include + 2].startswith(".param sw_cap_mim_dw")
+    assert "sw_fox_cap" not in "\n".join(text)
+    assert text[include + 3] == f".include {tmp_path}/models_capacitors.spice"
+
+
+def test_header_without_a_capacitance_corner_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.mim_ends()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.mim_header(tmp_path, "low")
