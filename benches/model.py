@@ -431,13 +431,16 @@ def mim_split(folder, table, units, estimate):
     and the factor of each group's own size moves it to the other end as well."""
     corner_end, far_ends = mim_ends()
     headers = {end: mim_header(folder, end) for end in far_ends}
+    # a cell without MIM of its own keeps a factor of one and no MIM part
+    has_cell_mim = units["cell"] > 0
     factors = {}
     for end, header in headers.items():
         far_units = mim_groups(folder, f"model_units_{end}", header)
-        factors[end] = {group: far_units[group] / units[group] for group in model.MIM_GROUPS}
+        factors[end] = {group: far_units[group] / units[group] if units[group] > 0 else 1.0
+                        for group in model.MIM_GROUPS}
     end = far_ends[0]
     factor = factors[end]
-    if any(abs(value - 1) < 0.02 for value in factor.values()):
+    if any(abs(factor[group] - 1) < 0.02 for group in model.MIM_GROUPS if group != "cell" or has_cell_mim):
         raise BenchError(f"the {end} MIM end moves a unit by under 2 %, too little to split the terms")
 
     far_cell, rows = cell_parameters(simulate(f"model_cell_{end}", expand(ROOT / "benches/model_cell.sp"), folder,
@@ -445,16 +448,19 @@ def mim_split(folder, table, units, estimate):
     if not np.array_equal(rows[:, 0], table["cell"]["vtune_v"]):
         raise BenchError("the far cell run does not share the cell's vtune levels")
     cell = table["cell"]
-    cell_mim = {field: mim_part(cell[field], far_cell[field], factor["cell"]) for field in model.CELL_FIELDS}
-    high_mim = {field: mim_part(cell["at_2mhz"][field], far_cell["at_2mhz"][field], factor["cell"])
-                for field in model.CELL_FIELDS}
+    if has_cell_mim:
+        cell_mim = {field: mim_part(cell[field], far_cell[field], factor["cell"]) for field in model.CELL_FIELDS}
+        high_mim = {field: mim_part(cell["at_2mhz"][field], far_cell["at_2mhz"][field], factor["cell"])
+                    for field in model.CELL_FIELDS}
+    else:
+        cell_mim = high_mim = {field: [0.0] * len(rows) for field in model.CELL_FIELDS}
 
     log = simulate(f"model_master_{end}", expand(ROOT / "benches/model_master.sp"), folder,
                    f".param vt={estimate:.6g} trials=0\n", header=headers[end])
     master = table["master"]
+    side_far = tagged(log, "cell_side", 1)[0, 0]
     master_mim = {"plate_c_f": master["units"] * master["unit_c_f"],
-                  "cell_side_c_f": mim_part(master["cell_side_c_f"], tagged(log, "cell_side", 1)[0, 0],
-                                            factor["cell"])}
+                  "cell_side_c_f": mim_part(master["cell_side_c_f"], side_far, factor["cell"]) if has_cell_mim else 0.0}
     # the plates hold C_m's units and no other MIM, which the far run must bear out within 1 %
     plate_far = tagged(log, "plate", 1)[0, 0]
     plate_expected = master["plate_c_f"] + (factor["master"] - 1) * master_mim["plate_c_f"]
@@ -466,6 +472,9 @@ def mim_split(folder, table, units, estimate):
     on_c, _ = tagged(log, "bank_on", 2)[0]
     off_c = tagged(log, "bank_off", 1)[0, 0]
     bank = table["ladder"]["bank"]
+    # the bank's MIM takes the ladder unit's factor, so its unit must be the ladder's size
+    if abs(bank["on_c_f"] / table["ladder"]["unit_c_f"] - 1) > 0.02:
+        raise BenchError("range_unit's capacitance on is not the ladder's unit, so its MIM is another size")
     bank_mim = {"on_c_f": mim_part(bank["on_c_f"], on_c, factor["ladder"]),
                 "off_c_f": mim_part(bank["off_c_f"], off_c, factor["ladder"])}
 

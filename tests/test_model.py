@@ -453,3 +453,14 @@ def test_header_without_a_capacitance_corner_fails(tmp_path, monkeypatch):
         model_bench.mim_ends()
     with pytest.raises(model_bench.BenchError):
         model_bench.mim_header(tmp_path, "low")
+
+
+def test_cell_mim_sizes_come_from_the_simulated_gm_cell(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt range_unit node on vss\nxcap node plate sky130_fd_pr__cap_mim_m3_1 w=9.97 l=9.97\n.ends\n"
+                       ".subckt gm_cell vdd vss inp inn outp outn vtune vcm ibias\n"
+                       "X0 inn xa sky130_fd_pr__cap_mim_m3_1 l=8.38 w=8.38\n"
+                       "X1 xr ga pm vss sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.6\n"
+                       "X57 gb vss sky130_fd_pr__cap_mim_m3_1 l=8.5 w=8.5\n.ends gm_cell\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert model_bench.cell_mim_sizes() == [(8.38, 8.38), (8.5, 8.5)]
