@@ -51,14 +51,16 @@ xpt0 pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xrb pt ibias vss sky130_fd_pr__res_high_po_0p35 l=140 $ 146 kohm, 0.37 v below pt
 
 * assistant compensation
-xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 ff, 51 deg at ff_cold on the schematic, margin for mismatch (sigma 1.5 deg) and the drawn xa
-xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xcca
+xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 126 ff, 150 ff on ga with xcya, 55 deg at ff_cold on the schematic, margin for mismatch (sigma 1.5 deg) and the drawn xa
+xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ as xcca
 
-* the gate-drain capacitance of the triode pair feeds each input into its held drain, and with
-* the assistant's finite gain this lags the transconductance by about 1 deg at 1 mhz. capacitors
-* from each input to the opposite held drain cancel it. they must not go to the outputs, because a
-* capacitor from input to output couples both ways and cancels out between the two cells of a
-* leapfrog pair, so the ladder would still see the whole lag.
-xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 147 ff, centres the phase of the extracted cell over the corners with xcca at 150 ff
-xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ as xcxa
+* the triode pair's gate-drain capacitance and the assistant's finite gain (gds1/gm3 over its gain)
+* lag the transconductance. xcya feeds each input into its own assistant output, where its lead
+* scales over the corners with the same gds1 over the assistant's gm and mirror as the lag does, and
+* xcxa into the opposite held drain cancels the fixed rest. neither goes to the outputs, because a
+* capacitor from input to output couples both ways and cancels between the two cells of a leapfrog pair.
+xcya ga inp sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 ff, the tracking share, levels the lag from ss_hot to ff_cold in both ranges
+xcyb gb inn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ as xcya
+xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 88 ff, centres the lag of both ranges with xcya
+xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ as xcxa
 .ends gm_cell
