@@ -51,15 +51,16 @@ xpt0 pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xrb pt ibias vss sky130_fd_pr__res_high_po_0p35 l=140 $ 146 kohm, 0.37 v below pt
 
 * assistant compensation
-xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 126 ff, 150 ff on ga with xcya, 55 deg at ff_cold on the schematic, margin for mismatch (sigma 1.5 deg) and the drawn xa
+xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 126 ff, 150 ff on ga with xcya, 54.9 deg at ff_cold on the schematic and 53.5 deg or more in 30 samples, margin for the drawn xa
 xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ as xcca
 
-* the triode pair's gate-drain capacitance and the assistant's finite gain (gds1/gm3 over its gain)
-* lag the transconductance. xcya feeds each input into its own assistant output, where its lead
-* scales over the corners with the same gds1 over the assistant's gm and mirror as the lag does, and
-* xcxa into the opposite held drain cancels the fixed rest. neither goes to the outputs, because a
-* capacitor from input to output couples both ways and cancels between the two cells of a leapfrog pair.
-xcya ga inp sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 ff, the tracking share, levels the lag from ss_hot to ff_cold in both ranges
+* the triode pair's gate-drain capacitance and the assistant's finite gain lag the transconductance.
+* against the calibrated gm the gate-drain part grows toward low vtune, as the triode pair's gds does.
+* xcya feeds each input into its own assistant output, from where its lead reaches the held drain in
+* proportion to gds1 over the assistant's gm, and xcxa into the opposite held drain cancels the fixed
+* rest. neither goes to the outputs, because a capacitor from input to output couples both ways and
+* cancels between the two cells of a leapfrog pair.
+xcya ga inp sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 ff, the share that follows the corners, levels the lag from ss_hot to ff_cold in both ranges
 xcyb gb inn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ as xcya
 xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 88 ff, centres the lag of both ranges with xcya
 xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ as xcxa
