@@ -523,7 +523,8 @@ def build():
         cx = x + (CROSS_SIDE - COMPENSATION_SIDE if facing > 0 else 0)
         mim(b, cx, high, COMPENSATION_SIDE, facing, comp_top, tracks["cascode"][comp_top], "vss", rail)
 
-    # feeds from each input to its own assistant output, over the triode row beside the ga and gb spines
+    # feeds from each input to its own assistant output, beside the ga and gb spines and clear of the
+    # triode diffusion. magic wants a plate 1.34 um from unrelated met3 (capm.11), more than the deck.
     for facing, top, bottom in ((1, "ga", "inp"), (-1, "gb", "inn")):
         spine = b.spines[top]
         x = spine + facing * (SPINE / 2 + 1.4) - (FEED_SIDE if facing < 0 else 0)
