@@ -51,8 +51,8 @@ xpt0 pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xrb pt ibias vss sky130_fd_pr__res_high_po_0p35 l=140 $ 146 kohm, 0.37 v below pt
 
 * assistant compensation
-xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 126 ff, 150 ff on ga with xcya, 54.9 deg at ff_cold on the schematic and 53.5 deg or more in 30 samples, margin for the drawn xa
-xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ as xcca
+xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.615 l=7.615 $ 120 ff, 150 ff on ga with xcya
+xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=7.615 l=7.615 $ as xcca
 
 * the triode pair's gate-drain capacitance and the assistant's finite gain lag the transconductance.
 * against the calibrated gm the gate-drain part grows toward low vtune, as the triode pair's gds does.
@@ -60,8 +60,8 @@ xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ as xcca
 * proportion to gds1 over the assistant's gm, and xcxa into the opposite held drain cancels the fixed
 * rest. neither goes to the outputs, because a capacitor from input to output couples both ways and
 * cancels between the two cells of a leapfrog pair.
-xcya ga inp sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 ff, the share that follows the corners, levels the lag from ss_hot to ff_cold in both ranges
-xcyb gb inn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ as xcya
-xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 88 ff, centres the lag of both ranges with xcya
-xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ as xcxa
+xcya ga inp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 29 ff, the share that follows the corners, levels the drawn cell's lag from ss_hot to ff_cold in both ranges
+xcyb gb inn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ as xcya
+xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58 $ 90 ff, centres the drawn cell's lag in both ranges with xcya
+xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58 $ as xcxa
 .ends gm_cell

@@ -8,9 +8,9 @@ from pathlib import Path
 import gdstk
 
 # mim sizes, retuned after extraction
-COMPENSATION_SIDE = 7.8
-CROSS_SIDE = 6.5
-FEED_SIDE = 3.3
+COMPENSATION_SIDE = 7.615
+CROSS_SIDE = 6.58
+FEED_SIDE = 3.7
 
 GRID = 0.005
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vtune", "vcm", "ibias"]
