@@ -7,8 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-# mim sizes, retuned after extraction
-COMPENSATION_SIDE = 7.615
+# mim sizes, retuned after extraction, in steps of 0.01 um so that each via3 array stays on the grid
+COMPENSATION_SIDE = 7.62
 CROSS_SIDE = 6.58
 FEED_SIDE = 3.7
 
