@@ -51,7 +51,7 @@ xpt0 pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xrb pt ibias vss sky130_fd_pr__res_high_po_0p35 l=140 $ 146 kohm, 0.37 v below pt
 
 * assistant compensation
-xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62 $ 120 ff, 150 ff on ga with xcya
+xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62 $ 120 ff, 150 ff on ga with xcya, 56.4 deg at ff_cold on the extracted cell and 55.1 deg or more in 30 samples
 xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62 $ as xcca
 
 * the triode pair's gate-drain capacitance and the assistant's finite gain lag the transconductance.
