@@ -51,17 +51,14 @@ xpt0 pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xrb pt ibias vss sky130_fd_pr__res_high_po_0p35 l=140 $ 146 kohm, 0.37 v below pt
 
 * assistant compensation
-xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62 $ 120 ff, 150 ff on ga with xcya, 56.4 deg at ff_cold on the extracted cell and 55.1 deg or more in 30 samples
-xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62 $ as xcca
+xcca ga vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 ff, 51 deg at ff_cold on the schematic, margin for mismatch (sigma 1.5 deg) and the drawn xa
+xccb gb vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xcca
 
-* the triode pair's gate-drain capacitance and the assistant's finite gain lag the transconductance.
-* against the calibrated gm the gate-drain part grows toward low vtune, as the triode pair's gds does.
-* xcya feeds each input into its own assistant output, from where its lead reaches the held drain in
-* proportion to gds1 over the assistant's gm, and xcxa into the opposite held drain cancels the fixed
-* rest. neither goes to the outputs, because a capacitor from input to output couples both ways and
-* cancels between the two cells of a leapfrog pair.
-xcya ga inp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 29 ff, the share that follows the corners, levels the drawn cell's lag from ss_hot to ff_cold in both ranges
-xcyb gb inn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ as xcya
-xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58 $ 90 ff, centres the drawn cell's lag in both ranges with xcya
-xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58 $ as xcxa
+* the gate-drain capacitance of the triode pair feeds each input into its held drain, and with
+* the assistant's finite gain this lags the transconductance by about 1 deg at 1 mhz. capacitors
+* from each input to the opposite held drain cancel it. they must not go to the outputs, because a
+* capacitor from input to output couples both ways and cancels out between the two cells of a
+* leapfrog pair, so the ladder would still see the whole lag.
+xcxa inn xa sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 147 ff, centres the phase of the extracted cell over the corners with xcca at 150 ff
+xcxb inp xb sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ as xcxa
 .ends gm_cell

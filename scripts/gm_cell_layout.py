@@ -7,10 +7,9 @@ from pathlib import Path
 
 import gdstk
 
-# mim sizes, retuned after extraction, in steps of 0.01 um so that each via3 array stays on the grid
-COMPENSATION_SIDE = 7.62
-CROSS_SIDE = 6.58
-FEED_SIDE = 3.7
+# mim sizes, retuned after extraction
+COMPENSATION_SIDE = 8.5
+CROSS_SIDE = 8.38
 
 GRID = 0.005
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vtune", "vcm", "ibias"]
@@ -306,11 +305,8 @@ class Builder:
                 d.square("via2.drawing", sx, ty, VIA2)
 
 
-def mim(builder, x, y, side, facing, top_net, top_y, bottom_net, bottom_y, spine=None):
-    """A cap_mim_m3_1 with capm corner at (x, y), its tabs facing +1 (right) or -1 (left).
-
-    With spine, the top plate reaches back over the plate's other side onto that met3 spine instead.
-    """
+def mim(builder, x, y, side, facing, top_net, top_y, bottom_net, bottom_y):
+    """A cap_mim_m3_1 with capm corner at (x, y), its tabs facing +1 (right) or -1 (left)."""
     d = builder.d
     d.box("capm.drawing", x, y, x + side, y + side)
     e = M3_CAPM_ENCLOSURE
@@ -329,20 +325,15 @@ def mim(builder, x, y, side, facing, top_net, top_y, bottom_net, bottom_y, spine
     d.box("met3.drawing", edge, bottom_y - 0.25, bx + facing * 0.3, bottom_y + 0.25)
     d.square("via2.drawing", bx, bottom_y, VIA2)
 
-    # top plate tab in met4, onto the spine or through a met3 pad clear of the bottom plate
+    # top plate tab in met4, through a met3 pad clear of the bottom plate
     assert y + 0.5 < top_y < y + side - 0.5
-    builder.reach.setdefault((bottom_net, bottom_y), []).append(bx)
-    if spine is not None:
-        back = x + inset if facing > 0 else x + side - inset
-        d.box("met4.drawing", back, top_y - 0.4, spine - facing * 0.2, top_y + 0.4)
-        d.square("via3.drawing", spine, top_y, VIA3)
-        return
     px = snap(edge + facing * (BOTTOM_PLATE_SPACE + 0.6))
     d.box("met4.drawing", inner, top_y - 0.4, px + facing * 0.4, top_y + 0.4)
     d.square("via3.drawing", px, top_y, VIA3)
     d.box("met3.drawing", px - 0.35, top_y - 0.35, px + 0.35, top_y + 0.35)
     d.square("via2.drawing", px, top_y, VIA2)
     builder.reach.setdefault((top_net, top_y), []).append(px)
+    builder.reach.setdefault((bottom_net, bottom_y), []).append(bx)
 
 
 def pairs(order, outer, drains, gates):
@@ -512,8 +503,7 @@ def build():
     # mim capacitors beside the triode and cascode rows, a side left and b side right
     tracks = {band.name: band.tracks for band in b.bands}
     rail = min(y for net, y, *_ in plan.taps if net == "vss" and y > tracks["cascode"]["ga"])
-    ys = [tracks["triode"][net] for net in ("inn", "xa", "inp", "xb")]
-    low = snap((min(ys) + max(ys) - CROSS_SIDE) / 2)
+    low = snap(min(tracks["triode"][net] for net in ("inn", "xa", "inp", "xb")) - 1.0)
     high = snap(low + CROSS_SIDE + 1.5)
     for x, facing, cross_top, cross_bottom, comp_top in (
             (-1.5 - CROSS_SIDE, 1, "inn", "xa", "ga"),
@@ -522,15 +512,6 @@ def build():
             cross_bottom, tracks["triode"][cross_bottom])
         cx = x + (CROSS_SIDE - COMPENSATION_SIDE if facing > 0 else 0)
         mim(b, cx, high, COMPENSATION_SIDE, facing, comp_top, tracks["cascode"][comp_top], "vss", rail)
-
-    # feeds from each input to its own assistant output, beside the ga and gb spines and clear of the
-    # triode diffusion. magic wants a plate 1.34 um from unrelated met3 (capm.11), more than the deck.
-    for facing, top, bottom in ((1, "ga", "inp"), (-1, "gb", "inn")):
-        spine = b.spines[top]
-        x = spine + facing * (SPINE / 2 + 1.4) - (FEED_SIDE if facing < 0 else 0)
-        bottom_y = tracks["triode"][bottom]
-        y = snap(bottom_y - 0.55 if facing > 0 else bottom_y - FEED_SIDE + 0.55)
-        mim(b, x, y, FEED_SIDE, facing, top, y + FEED_SIDE / 2, bottom, bottom_y, spine=spine)
 
     for band in b.bands:
         b.wire_band(band)
