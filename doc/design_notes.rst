@@ -492,8 +492,13 @@ missing or garbled file stops the bench.
 
    * - Parameters
      - Simulation
-   * - y11, y12, y21, y22 of gm_cell at 24 Vtune levels from 0.075 to 0.305 V, MIM unit of the ladder and of the master
+   * - y11, y12, y21, y22 of gm_cell at 24 Vtune levels from 0.075 to 0.305 V
      - benches/model_cell.sp, AC with the ports held by ammeters and driven in turn
+   * - one MIM unit of each size (the ladder's, C_m's and those in gm_cell), and every MIM term again at the
+       far end of the kit's MIM
+     - a units deck written by benches/model.py, and a second run of the cell, the master's AC and one
+       range_unit under a copy of the header with the far end's MIM parameters (MIM and transistors in the
+       model, below)
    * - Vtune at each of the 64 codes
      - operating points of bias, tune_dac and dac_buffer, code by pins
    * - plate and cell-side capacitance of the master, precharge residue
@@ -1091,3 +1096,1068 @@ corner. The changes, none of which drops a check:
   calibrations and their tones fit in 70 us.
 
 `.ci/run` on a clean clone of 5b71e79 then took 1644 s on 8 cores (rows 1369 s, faults 208 s).
+
+Margin of the second range, the MIM and noise
+---------------------------------------------
+
+The second range met every row at the five corners with the 124 banks, but left little margin for mismatch
+and for the MIM varying apart from the transistors. Its calibrated edge spanned -2.76 % (ss_hot) to +1.71 %
+(ss_cold) in the .ci/run of 5b71e79, and the cal bench of crossings/achora.toml on 085ed05 (extracted gm_cell,
+other blocks schematic) read, in the first and second range, -2.74 and -4.15 % at ff_hot_low, -1.95 and
+-3.30 % at ss_passive_low_hot (code 39), -1.75 and -1.84 % at ff_passive_high_hot, -0.71 and -1.49 % at
+ss_passive_low_cold and -1.37 and -0.49 % at ff_passive_high_cold. The model now splits its MIM from its
+transistor capacitance and holds the calibrated edge at the far MIM end of every corner. A cell with a levelled
+lag was built, drawn and not kept, and the output noise was taken apart.
+
+Crossings of the landed second range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+gm_loops and startup had not run at the crossings since the banks were added. `signoff sim
+crossings/achora.toml gm_loops startup --corner ss_cold,ff_hot_low,ss_passive_low_cold,ss_passive_low_hot,
+ff_passive_high_cold,ff_passive_high_hot -j 1` on 085ed05 (extracted gm_cell, other blocks schematic) gave,
+first and second range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - assist_pm (deg)
+     - cmfb_pm (deg)
+     - dc_gain (dB)
+     - lag, 1 and 2 MHz (deg)
+     - vdsat margin (mV)
+     - startup settle (us)
+     - ringing (%)
+     - range change (mV)
+   * - ss_cold
+     - 54.3, 52.8
+     - 83.0, 73.9
+     - 65.1
+     - -0.014, -0.253
+     - 60.6
+     - 6.97, 13.19
+     - 0.09, 0.15
+     - -11.3
+   * - ff_hot_low
+     - 58.0, 56.4
+     - 82.4, 74.0
+     - 57.6
+     - -0.135, -0.550
+     - 137.4
+     - 5.81, 13.45
+     - 0.15, 0.31
+     - -9.9
+   * - ss_passive_low_cold
+     - 54.2, 52.3
+     - 82.5, 74.3
+     - 63.5
+     - -0.249, -0.734
+     - 96.6
+     - 6.08, 13.17
+     - 0.19, 2.19
+     - -11.5
+   * - ss_passive_low_hot
+     - 57.3, 55.8
+     - 81.3, 72.4
+     - 59.2
+     - -0.144, -0.595
+     - 100.8
+     - 6.81, 13.36
+     - 0.04, 0.19
+     - -1.6
+   * - ff_passive_high_cold
+     - 55.3, 53.4
+     - 82.5, 73.1
+     - 67.9
+     - +0.002, -0.184
+     - 94.9
+     - 5.63, 13.39
+     - 0.15, 0.21
+     - +9.4
+   * - ff_passive_high_hot
+     - 56.9, 54.9
+     - 81.5, 71.0
+     - 66.9
+     - +0.167, +0.103
+     - 84.3
+     - 6.49, 13.57
+     - 0.03, 0.20
+     - +19.9
+
+Every specification row that these benches hold is met at every crossing in both ranges: the assistant and
+CMFB margins, start-up within 20 us (the second range's settling includes the 12 us bank hold), ringing within
+25 % and the range change within 50 mV. The design review's own rows miss as at the corners: the DC gain of
+node 1 is 57.6 dB at ff_hot_low and 59.2 dB at ss_passive_low_hot, and the lag of a cell in place reaches
+-0.734 deg at 2 MHz at ss_passive_low_cold, where the low MIM calibrates Gm low against the triode pair's
+gate-drain capacitance.
+
+MIM and transistors in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The master calibrates Gm against C_m, which is MIM, while a ladder node also holds transistor capacitance
+(gates, junctions and wiring of the cells). The five corners tie the MIM to the transistors (ss with high MIM,
+ff with low), but the kit varies them apart. The model therefore splits every term that the bench measures
+into a transistor part and a MIM part, T = T_x + m T_mim, with m = 1 at the corner.
+
+The kit's cap_mim_m3_1 takes its area density and edge bias from sw_cap_mim_ca and sw_cap_mim_dw in
+parameters_cap_low, _nom and _high.spice: 1.78, 2.00 and 2.23 fF/um2 with 0.055, 0.15 and 0.245 um added to
+each side, so a 10 um unit is 180.0, 206.0 and 234.1 fF. camimc and cpmimc of the r+c files reach no model in
+the library that signoff includes: a unit read the same with them changed. Because of the edge bias, a unit's
+factor depends on its size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner's MIM
+     - Far end
+     - Ladder and bank unit (9.97 um)
+     - C_m unit (10 um)
+     - The cell's own MIM (8.38 and 8.5 um)
+   * - high (ss corners)
+     - low
+     - 0.7688
+     - 0.7689
+     - 0.7637
+   * - low (ff corners)
+     - high
+     - 1.3007
+     - 1.3006
+     - 1.3095
+   * - typical (tt)
+     - low, high
+     - 0.8734, 1.1360
+     - 0.8734, 1.1360
+     - 0.8704, 1.1398
+
+The bench characterises everything that holds MIM a second time under a copy of $SIGNOFF_HEADER in which the
+far end's two lines follow the corner's parameters_cap include and override it, so the transistors, the
+resistors and the rest of the capacitance stay at the corner. The second run takes the gm_cell on the same 24
+Vtune levels, one unit of each MIM size (the ladder's, C_m's and the sizes found in the simulated gm_cell), the
+master's plate and cell side without the trial transients, and one range_unit. Every term is linear in the
+MIM's density, so the two runs give its MIM part, and the factor of each group's size moves it to any other
+end. At tt the split is taken at the low end and carried to the high end. A third run at tt at the high end
+bears this out: at 0.185 V the forward capacitance reads -3.27 fF at 2 MHz against -3.22 fF carried over, and
+the plates 5.182 pF in both. The bench stops when the far plates differ by more than 1 % from C_m's units
+carried over, so that no other MIM on the plates goes uncounted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Transistor part at tt's code (fF)
+     - MIM part at tt's code (fF)
+   * - input, y11 (cross capacitors xcxa and xcxb)
+     - 60.1
+     - 72.9
+   * - output, y22
+     - 76.4
+     - about 2
+   * - forward, y21 at 1 MHz
+     - -37.5
+     - +33.2
+   * - C_m, plates
+     - 267
+     - 4327
+   * - node 1, 2, 3 without banks (differential)
+     - 10, 7, 257 (wire estimates, the 0.5 pF loads)
+     - 1536, 1229, 1639
+
+The MIM part of the lag is the cross capacitors' cancelling current (+28.8 fF at ff_cold to +44.2 fF at
+ss_hot), so a lower MIM leaves more lag. C_m's own non-MIM part (the comparator's inputs with their Miller capacitance, the
+switches and the wiring) is 5.8 % of the plates at tt, against 9 to 12 % of each node in the first range and 19 to 24 % in the
+second.
+
+The parameter file holds the split in a section mim: the factors of every far end for each group, the MIM
+part of each cell term at 1 and 2 MHz, of each node, of the bank's on and off capacitance and of the master's
+plate and cell side. The model reads it as strictly as the rest, and takes its MIM factor as a number for
+every MIM alike or as a far end, where each group gets its own size's factor. The master's threshold comes
+from the corner's own trial transient and moves with C_eff = 2 (C^2 - c^2)/(2 C + c) as the factor moves the
+plate and the cell side.
+
+The second characterisation adds five short runs (the cell, three MIM units, the master without trials, the
+range_unit), about 6 s of ngspice a corner; the model bench took 99 s at tt with three runs sharing the
+machine. At tt the Monte Carlo of model_residual runs three times in each range, 13 s for all six.
+
+Agreement at the crossings
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Figures are from `signoff sim signoff/achora.toml model --corner X` and `signoff sim crossings/achora.toml
+model --corner X` on commit bec8d66 (model, extracted gm_cell, other blocks on the schematic). The
+transistors' figures are the cal bench's at the crossings on 085ed05 and, at each corner, the filter's AC on
+transistors at the model's code from the same model run.
+
+The model at ss_hot with every MIM at the low end calibrates to code 40 and predicts -0.62 % in the first range
+and -2.48 % in the second. The cal bench at ss_passive_low_hot gives code 39, -1.95 % and -3.30 %. This misses
+the 0.5 point that the split was to meet, by 1.33 and 0.82 points, and the split is not the cause: the crossing
+also moves the resistors from high to low, which ss_hot with low MIM does not. Run alone at the crossing, the
+model gives code 39, -2.05 % and -3.30 %, within 0.10 point of the transistors. Replacing one at a time the
+terms that the resistors move, from runs of the same decks under the ss_hot header with low MIM and low
+resistors, closes the gap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model at ss_hot, low MIM
+     - Code
+     - First range (%)
+     - Second range (%)
+   * - MIM alone
+     - 40
+     - -0.62
+     - -2.48
+   * - with the master's plates and cell side at low resistors (4.054 against 4.166 pF)
+     - 39
+     - -2.47
+     - -4.36
+   * - and the cell at low resistors (output capacitance 85.0 against 92.5 fF at 0.185 V)
+     - 39
+     - -1.87
+     - -3.11
+   * - and the tune DAC's levels at low resistors (from the ss_passive_low_hot run)
+     - 39
+     - -2.04
+     - -3.28
+   * - transistors at ss_passive_low_hot (cal bench, 085ed05)
+     - 39
+     - -1.95
+     - -3.30
+
+Two resistors move the crossing. The comparator's preamplifier has res_high_po loads (xr1 and xr2), and its
+input pair's Miller capacitance sits on C_m's plates: 0.11 pF, 2.7 % of the plates, falls with the resistors'
+sheet resistance, so C_eff and the threshold fall 2.6 % and the code one step. Shortening only xr1 and
+xr2 by the two corners' sheet ratio (300 to 227 squares) under the ss_hot header with low MIM moves the plates
+from 4.166 to 4.054 pF, the crossing's own figure, and leaves the cell side where it was. The gm_cell's bias resistor xrb
+sets the cascode gates, and the cell's output capacitance falls 7.5 fF with it, which raises the edge. With
+the resistors low as well, the cell's terms under the ss_hot header agree with the ss_passive_low_hot run
+within 0.3 % at 0.185 V (the forward capacitance within 0.11 fF), the plates to four digits, and the master's C_eff carried to its trial gives a threshold 0.35 % below that crossing's own
+trial transient. The far-MIM rows below hold the resistors at the corner, so they do not cover the crossings,
+which crossings/achora.toml runs in full.
+
+Supply: the model at ff_hot and ff_hot_low both calibrate to code 36 and predict -1.00 and -1.17 % in the
+first range, -1.89 and -2.25 % in the second. Centred on the code step (Gm at the threshold over sqrt(r)), the
+model moves -0.41 and -0.61 points from 1.98 to 1.62 V. The cell at 1.62 V has 3.6 fF more lag, 10 fF more
+output capacitance and twice the output conductance at the same Vtune. The transistors at the model's code 36
+move +0.56 and +0.35 points (-1.43 to -0.87 % and -2.60 to -2.25 %), where the model's match is +0.44 and
++0.73 % at ff_hot and -0.30 and 0.00 % at ff_hot_low. The cal bench's move from -2.60 to -4.15 % in the second
+range (and to -2.74 % in the first) is therefore one code step: its edge at ff_hot_low lies 1.87 and 1.90
+points below the transistors' at code 36, which is the 2 % of one code, so the cal bench most likely
+calibrated to 35 there (its code is not in the figures of that run that were read for this note). The model's
+threshold lies 0.42 % above code 36's Gm at ff_hot_low and 0.66 % at ff_hot, inside the 0.2 to 0.5 % by
+which the cal transient's threshold lies below the model's own trial (model_code in signoff/pending). The
+supply acts through the code's rounding, not through a term that the master misses.
+
+Rows at the far MIM end
+^^^^^^^^^^^^^^^^^^^^^^^
+
+model_edge_3sigma_far_mim and model_edge_3sigma_far_mim_2mhz hold the model's calibrated edge, the mean of
+2000 mismatch draws plus or minus three sigma, with every MIM at the corner's far end (low at ss, high at ff,
+the one further from zero of both at tt). `signoff sim signoff/achora.toml model_residual --corner X` on
+commit bec8d66 (model, extracted gm_cell, other blocks on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Far end
+     - Code at the far end
+     - First range, far end (%)
+     - Second range, far end (%)
+     - First range, corner (%)
+     - Second range, corner (%)
+   * - tt
+     - low / high
+     - 23 / 36
+     - -3.00 / -3.38
+     - -3.89 / +3.04
+     - -3.07
+     - -3.00
+   * - ss_cold
+     - low
+     - 18
+     - +4.66
+     - +4.38
+     - +3.47
+     - +4.92
+   * - ss_hot
+     - low
+     - 40
+     - +2.16
+     - -4.20
+     - -3.52
+     - -4.80
+   * - ff_cold
+     - high
+     - 26
+     - -3.63
+     - +3.90
+     - -3.41
+     - -4.31
+   * - ff_hot
+     - high
+     - 49
+     - -4.26
+     - -4.31
+     - -3.69
+     - -4.78
+
+Both rows are met at every corner. The widest are +4.66 % at ss_cold's low end in the first range and
+-4.31 % at ff_hot's high end in the second. Without mismatch the model at the far end reads -0.57 and -0.91 %
+(tt, low and high), +1.01 % (ss_cold), -0.62 % (ss_hot), -1.48 % (ff_cold) and -1.67 % (ff_hot) in the first
+range and -1.15 and +0.05 %, +0.23 %, -2.48 %, -0.44 % and -1.53 % in the second (model bench, same commit).
+
+Mends tried in the model
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each trial edits the parameter files of the five model_residual runs above and solves the ten points (five
+corners and six far ends, tt counting both) in both ranges: the edge centred on the code step without
+mismatch, and the mean of 2000 draws (seed 1) plus or minus three sigma. The script is a scratch tool and not
+part of the project. Spread is the centred edge's highest less its lowest over the ten points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Spread, first / second (points)
+     - Means, first range (%)
+     - Means, second range (%)
+     - Worst mean ± 3 sigma, first / second (%)
+   * - as built
+     - 3.91 / 4.41
+     - -1.96 to +1.96
+     - -2.47 to +1.91
+     - +4.66 (ss_cold low) / +4.92 (ss_cold)
+   * - (a) lag and output conductance held at tt's, every corner and MIM end
+     - 2.31 / 4.48
+     - -1.11 to +1.18
+     - -2.11 to +2.32
+     - -4.02 (ff_cold) / +5.41 (ss_cold)
+   * - (a') their transistor parts held at tt's, the cross capacitors' MIM part kept
+     - 3.13 / 3.51
+     - -1.44 to +1.71
+     - -1.62 to +1.85
+     - +4.41 (ss_cold low) / +4.91 (ss_cold)
+   * - (a') half of the spread
+     - 3.52 / 3.82
+     - -1.70 to +1.83
+     - -1.90 to +1.88
+     - +4.53 (ss_cold low) / +4.92 (ss_cold)
+
+Held alone, the lag alone gives 2.24 and 4.64 points, the output conductance alone 3.89 and 4.40, and half of
+the full hold 2.56 and 4.21 (lag) and 3.90 and 4.27 (output conductance). The full hold removes the lag's MIM
+part, and the second range then follows the MIM the other way (-2.04 % at tt's low end, +1.39 % at its high
+end), because its nodes hold 19 to 24 % of transistor capacitance against 5.8 % in C_m. As built, the cross
+capacitors' MIM part offsets this in the second range and overshoots in the first.
+
+(b) C_m carrying cell-like capacitance: a share s of C_m's MIM at tt is replaced by capacitance that follows
+the cells' transistor port capacitance over the corners (133 to 148 fF at the crossing, input and output
+together), and the crossing moves with C_eff. On the cell as built every share widens the spread, because the
+lag's MIM part already makes the low end read high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - s
+     - As built, first / second (points)
+     - With (a), first / second (points)
+   * - 0
+     - 3.91 / 4.41
+     - 2.31 / 4.48
+   * - 0.05
+     - 5.49 / 4.87
+     - 2.58 / 3.22
+   * - 0.10
+     - 7.07 / 6.30
+     - 4.20 / 2.17
+   * - 0.15
+     - 8.67 / 7.91
+     - 5.80 / 2.87
+   * - 0.20
+     - 10.26 / 9.56
+     - 7.43 / 4.55
+
+With (a) the first range wants s near 0.05 (C_m 10.5 % transistor capacitance, its nodes' 9 to 12 %) and the
+second near 0.10 (15 %), and one calibration serves both. s = 0.075 (12.9 % of C_m) is the best compromise:
+0.325 pF differential at tt, which is 0.65 pF from each plate to vss, with C_m's MIM cut to 19.4 of its 21
+units.
+
+(c) Cutting the cells' transistor port capacitance, in proportion at every corner, 10 fF a side (5 fF of
+y11 or y22) at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Spread, first / second (points per fF a side)
+     - Mean, first / second (points per fF a side)
+   * - input
+     - +0.009 / +0.007
+     - +0.028 / +0.058
+   * - output
+     - +0.017 / +0.002
+     - +0.041 / +0.076
+
+The transistor capacitance varies only ±5 % over the corners, against ±13 % for the MIM, so a cut moves both
+ranges up and leaves the spread as it is. Its worth is the centring it buys, which the unit counts give as
+well.
+
+(d) Unit counts: the search takes F + G/2 of each node in half units for the second range (±1.5 units
+around the built counts), and then each bank's N for the first range (±6 units), scored by the worst centred
+edge plus the as-built mean offset and three sigma at each point. The best sets were then solved with the full
+Monte Carlo:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - F, G a side, N a side (nodes 1, 2, 3)
+     - Spread, first / second (points)
+     - Worst mean ± 3 sigma, corners, first / second (%)
+     - Worst mean ± 3 sigma, far ends, first / second (%)
+   * - as built
+     - 5, 3, 5; 5, 6, 6; 26, 15, 21
+     - 3.91 / 4.41
+     - 3.69 / 4.92 (ss_cold)
+     - 4.66 (ss_cold low) / 4.38
+   * - (d) alone
+     - 5, 3, 5; 5, 6, 6; 29, 14, 23
+     - 3.85 / 4.40
+     - 3.84 / 4.91 (ss_cold)
+     - 4.45 (ss_cold low) / 4.36
+   * - (a) + (b) at 0.075, built counts
+     - 5, 3, 5; 5, 6, 6; 26, 15, 21
+     - 3.38 / 2.67
+     - 3.23 / 4.81 (ss_cold)
+     - 4.88 (ss_cold low) / 4.03
+   * - (a) + (b) at 0.05 + (d)
+     - 4, 3, 3; 6, 7, 7; 27, 14, 25
+     - 2.57 / 3.12
+     - 3.86 / 4.82 (ss_cold)
+     - 4.11 (ff_cold high) / 4.45
+   * - (a) + (b) at 0.075 + (d)
+     - 4, 3, 4; 5, 7, 6; 30, 13, 27
+     - 3.38 / 2.61
+     - 3.57 / 4.50 (ff_cold)
+     - 4.43 (ff_cold high) / 4.29
+   * - (a) at half + (b) at 0.05 + (d)
+     - 6, 2, 6; 6, 7, 6; 26, 15, 22
+     - 3.96 / 3.18
+     - 3.69 / 4.45 (ff_cold)
+     - 4.50 (ff_hot high) / 4.04
+   * - (a) + (b) at 0.075 + (d), the master trial's sigma halved
+     - 4, 3, 4; 5, 7, 6; 30, 13, 27
+     - 3.38 / 2.61
+     - 3.04 / 4.15 (ss_cold)
+     - 4.04 (ss_cold low) / 3.91
+
+The search for (d) alone kept the second range's built counts and moved only the banks. With the lag held
+and s = 0.075, the best counts put the second range at 6.5, 6.5 and 7.0 units (F + G/2) against 7.5, 6.0
+and 8.0 as built, and the first at 21.5, 13.0 and 20.5 units against 20.5, 13.5 and 18.5. (a) with (b) at 0.05 and the cross
+capacitors' MIM part kept, (a'), gives 4.81 and 4.38 % by the same search estimate.
+
+The random part sets the floor. At ff_cold the three sigma is 3.05 and 3.33 %. With only the tune DAC's draw
+(which spreads the code and so the rounding) it is 1.73 and 1.79 %, the three sigma of a uniform ±1 % step;
+without the master trial's draw (0.74 % at ff_cold) it falls to 2.14 and 2.42 %. The cells' Gm and lag add
+0.1 to 0.25 each, the tune DAC's offset up to 0.4 at ss_cold, the comparator up to 0.1, and the MIM units and
+the output conductance nothing that shows. Within 4 % at ff_cold's high end, which has 3.07 and 3.37 % of
+three sigma, the means must lie within about ±0.9 and ±0.6 %, which no trial reaches at every point.
+
+No combination brings the model's three-sigma edge within 4 % at every corner and far end in both ranges. The
+best, (a) with (b) at s = 0.075 and new counts, reaches 4.43 and 4.50 %, and 4.04 and 4.15 % with the master
+trial's sigma halved as well. The model asks of the circuit, in this order:
+
+* a cancelling element for the triode pair's gate-drain capacitance that is not MIM and holds the cell's
+  forward capacitance at tt's -4.3 fF (1 MHz) and its rise to 2 MHz at every corner and MIM end, where the
+  built cell reads -8.6 fF (ff_cold) to +9.6 fF (ss_hot), and its output conductance at tt's. Half of that
+  hold gives most of the gain when C_m changes with it;
+* about 0.33 pF of transistor capacitance on C_m (0.65 pF from each plate to vss) that follows the cells' port
+  capacitance over the corners, with C_m cut to about 19.4 units, so that 13 % of the plates is not MIM;
+* new unit counts, from the table above, once the two are built;
+* a smaller master trial sigma, the largest random term after the code step.
+
+A cut of the cells' transistor port capacitance buys centring only, which the unit counts give at no cost.
+None of these was built. The search and the trials were solved in the model alone.
+
+Levelled lag, built and not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lag of a cell in place (row cell_phase, ±0.1 deg) was the fourth attempt on that row, and the plan's
+first mend for the second range's spread.
+
+The lag of a cell in place comes from two parts. The triode pair's gate-drain capacitance feeds each input
+into its held drain, and the assistant loop's finite gain leaves a share of the triode current at the held
+drain, which lags by about gds1/gm3 over the assistant's gain. A scratch deck of one cell (inputs and outputs
+held at 1.0 V, Vtune calibrated against one MIM unit as gm_loops does, ideal capacitors scaled by each
+corner's MIM factor or cap_mim_m3_1 itself where sizes are given, not kept in the project) took both apart on
+the schematic of 085ed05. With no cancelling capacitor and 150 fF on ga, the lag at 1 MHz was -1.38
+(tt), -1.36 (ss_cold), -1.17 (ss_hot), -1.46 (ff_cold) and -1.35 deg (ff_hot), and at 2 MHz -2.95, -2.91,
+-2.57, -3.06 and -2.88 deg, a little more than twice as much. The excess is most likely the assistant's slow mirror,
+whose pole lies a few megahertz up, but it was not taken apart. xm1a's own gate-drain capacitance at its
+operating point was 26.6, 25.5, 20.5, 29.3 and 26.7 fF, which against the calibrated Gm is 0.53, 0.44, 0.36,
+0.67 and 0.61 deg at 1 MHz. It carries most of the spread, because Gm follows the MIM and the gate-drain
+capacitance follows the transistors, Vtune and the temperature. The rest, mostly the assistant loop, stayed
+between 0.74 and 0.92 deg.
+
+A MIM capacitor from the opposite input into the held drain adds the same phase at every corner (0.494 deg per
+50 fF at 1 MHz and 0.99 deg at 2 MHz, within 0.004 deg over the five corners), because Gm is calibrated
+against the same MIM. A fixed cross capacitor can therefore centre the lag but never level it. In the same
+deck the best single value (142 fF) left the lag between -0.245 and +0.237 deg over the five corners and both
+ranges.
+
+The cell now splits the cancellation. xcya and xcyb run from each input into its own assistant output (ga,
+gb). Current into ga reaches the held drain as gds1 over the assistant's gm, through the same mirror as the
+loop's own lag, so the lead of this capacitor grows toward low Vtune (ff_cold), where the gate-drain part
+grows, and with frequency as the lag does. xcxa and xcxb into the opposite held drain stay, smaller, for the
+fixed rest. xcca and xccb shrink so that ga and gb keep 150 fF in all. Neither capacitor goes to the outputs,
+for the reason given in Lag of the gm_cell in the ladder.
+
+.. list-table:: Sizes, from cap_mim_m3_1 at the typical corner
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+   * - xcxa, xcxb (opposite input to held drain)
+     - 8.38 um, 147 fF
+     - 6.5 um, 88 fF
+   * - xcya, xcyb (input to its own ga, gb)
+     - none
+     - 3.3 um, 24 fF
+   * - xcca, xccb (ga, gb to vss)
+     - 8.5 um, 150 fF
+     - 7.8 um, 126 fF
+
+On the schematic (ded7197) the split met cell_phase at every corner in both ranges, -0.062 to +0.075 deg
+against -0.180 to +0.343 deg before (`signoff sim signoff/achora.toml gm_loops --corner C --schematic
+--samples 0`), raised assist_pm by 1.1 to 3.7 deg and left the DC gain, the triode headroom, the supply
+and the offset where they were (offset bench, 30 samples at tt, 17.37 against 17.62 mV). The input
+capacitance fell by about 20 fF at every corner, and the calibrated edge rose by about 1.6 points in the
+first range and 2.7 in the second (model bench, transistor edge at the model's code, schematic of every
+block).
+
+The split was drawn (scripts/gm_cell_layout.py on commit 8c89b77): xcya and xcyb beside the ga and gb met3
+spines over the triode row's tracks, with their bottom plates on the inputs. The drawn wiring added lag
+(-0.117 to -0.168 deg at 1 MHz, -0.277 to -0.369 deg at 2 MHz), so the sizes were centred again on the
+extracted cell: xcxa 6.58 um (90 fF), xcya 3.7 um (29 fF), xcca 7.62 um (120 fF). `signoff run
+signoff/gm_cell.toml` on 8c89b77 ended SIGNOFF PASS (8145.8 um2), and the extracted cell gave (gm_loops at
+the five corners, commit 50e8476, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lag at 1 MHz (deg)
+     - Lag at 2 MHz (deg)
+     - assist_pm (deg)
+     - cmfb_pm (deg)
+     - dc_gain (dB)
+   * - tt
+     - +0.024
+     - -0.049
+     - 57.2
+     - 72.7
+     - 65.7
+   * - ss_cold
+     - +0.018
+     - -0.073
+     - 56.4
+     - 73.8
+     - 65.1
+   * - ss_hot
+     - +0.069
+     - -0.002
+     - 58.1
+     - 72.3
+     - 59.7
+   * - ff_cold
+     - +0.033
+     - +0.004
+     - 56.4
+     - 74.0
+     - 64.1
+   * - ff_hot
+     - +0.036
+     - -0.019
+     - 58.2
+     - 72.0
+     - 62.3
+
+Thirty samples at ff_cold gave assist_pm 55.1 to 57.0 deg. A planted fault that left xcya and xcyb out of
+both files was caught by cell_phase at every corner (-1.376 deg at ff_cold, 2 MHz). At the crossings the lag
+read -0.420 to +0.289 deg at 2 MHz, because xcya follows the transistors while the calibrated Gm and xcxa
+follow the MIM.
+
+The calibrated edge, though, did not gain margin. The model bench's model_residual on the extracted cell
+(`signoff sim signoff/achora.toml model_residual --corner C --samples 0`, commit 07a0fc6, the ladder's
+counts of 085ed05) put the second range's centred edge at -3.19 % (ff_cold) to +1.87 % (ss_cold), a spread
+of 5.06 points against 4.41 for the fixed cross capacitors (model, extracted gm_cell), and its three-sigma
+envelope at -6.43 % (ff_cold). A search over the unit counts (F + G/2 of each node within ±4 units and
+F + G/2 + N/2 within ±3 units, in half units, node 3's bank held at 21) on those five parameter files found no counts better than
+5.32 % in the second range and 4.54 % in the first, and the best pair of both 5.47 and 4.62 %. The same search
+with C_m carrying cell-like capacitance gave 5.31 % (second range) and 5.33 % (first) at a share of 0.05, and 5.62 and 6.16 % at 0.10,
+and with a part of the fixed cell's lag mixed back into the new cell's forward capacitance 5.35 % (0.3 of it)
+and 5.26 % (0.5), so the fixed capacitors' lag, which reads lag at ff_cold and lead at ss_hot, had offset
+most of the cells' own capacitance share, which pushes the edge down at ff and up at ss. On transistors
+(model bench's transistor edge at the model's code, schematic of every block) the second range's spread over
+the corners also widened, from 4.56 to 5.24 points, while ss_cold against ss_hot narrowed from 4.56 to 2.52.
+The specification's figure is the calibrated edge, and the model_edge_3sigma_2mhz row, met with the fixed
+capacitors (+4.92 % at ss_cold, .ci/run of 5b71e79), would miss with the levelled lag, so gm_cell and its
+drawing returned to the fixed cross capacitors (commit 748f2ec). The levelled cell stays in the history
+(ded7197, drawn in 8c89b77) for a later cut that also removes the process share of the spread. cell_phase
+stays in signoff/pending.
+
+Attempts in the scratch deck
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each attempt below was run in the scratch deck, and the kept sizes also on the benches above. The phases are
+in degrees at tt, ss_cold, ss_hot, ff_cold and ff_hot. Where a cross capacitor is said to be centred, its
+share was added from its measured phase per femtofarad (0.494 deg per 50 fF at 1 MHz, 0.99 at 2 MHz), not
+simulated at that value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 1 MHz
+     - 2 MHz
+     - Result
+   * - One cross capacitor, centred (ideal 142 fF), 150 fF on ga
+     - +0.025, +0.043, +0.230, -0.052, +0.057
+     - -0.134, -0.102, +0.237, -0.245, -0.072
+     - a MIM adds the same phase at every corner, so it only centres
+   * - All of the cancellation on ga (70 fF from each input to its own ga, 80 fF to vss, no cross
+       capacitor)
+     - +0.168, +0.056, -0.119, +0.385, +0.193
+     - +0.443, +0.188, -0.186, +0.901, +0.521
+     - its lead grows too fast toward low Vtune
+   * - The split, ideal capacitors, 25 fF on ga, 125 fF to vss, cross capacitor centred (87.5 fF)
+     - +0.037, +0.009, +0.067, +0.065, +0.066
+     - -0.014, -0.083, +0.005, +0.074, +0.052
+     - worst 0.083 deg; 15, 20, 22.5, 27.5, 30 and 50 fF on ga gave 0.119, 0.096, 0.085, 0.096, 0.110
+       and 0.320 deg
+   * - A faster assistant: 130 fF on ga in all (25 fF from the input), cross capacitor centred (76 fF)
+     - +0.027, +0.003, +0.043, +0.054, +0.046
+     - -0.012, -0.070, -0.015, +0.069, +0.032
+     - worst 0.070 deg against 0.083, too little for its cost in assistant margin; 170 fF in all gave
+       0.096 deg
+   * - A MOS capacitor (nfet_01v8, W = 6 um, L = 3 um, gate on the opposite input, source and drain on
+       the held drain) in place of the MIM cross capacitor, 150 fF on ga
+     - -0.072, -0.212, -0.097, +0.075, +0.131
+     - -0.322, -0.608, -0.406, +0.012, +0.083
+     - wider than the MIM, because its oxide capacitance against the MIM-calibrated Gm moves with the
+       process further than the lag does; W = 4, 8 and 10 um were further off
+   * - The MOS capacitor (W = 2 and 4 um) added to the kept split, fitted over the five corners and the
+       five crossings
+     - 
+     - 
+     - predicted from the runs of each change alone, taken as linear: worst 0.18 deg over the ten, with
+       ss_cold at -0.169 deg at 2 MHz, so the crossings cost the corners; over the five corners alone
+       the fit took no MOS capacitor
+   * - The split with MIMs, kept: cross 6.5 um, ga 3.3 um, vss 7.8 um
+     - +0.020, +0.013, +0.074, +0.018, +0.028
+     - -0.048, -0.072, +0.023, -0.021, -0.027
+     - worst 0.074 deg in the deck; drawn as below
+   * - The split with MIMs around it (cross 6.2 to 6.6 um, ga 3.2 to 3.6 um, ga kept at 150 fF)
+     - +0.031, +0.019, +0.065, +0.041, +0.038 (6.3 and 3.5 um)
+     - -0.015, -0.050, +0.016, +0.035, +0.007 (6.3 and 3.5 um)
+     - worst 0.065 deg at best, a flat valley, so the kept sizes stay
+
+Output noise of the filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stretch row noise_stretch asks for at most 150 uVrms of output noise from 10 kHz to 1 MHz, a .noise
+estimate of the model bench. On the schematic the model bench reads 193.8 uVrms at tt (code 30, Vtune 149.8
+mV), 239.0 uVrms at ff_cold (code 14, 108.9 mV) and 157.2 uVrms at ss_hot (code 53, 236.4 mV) (`signoff sim
+signoff/achora.toml model --corner CORNER --schematic`, gm_cell of 085ed05). With the extracted gm_cell it
+reads 241.8 uVrms at ff_cold (the same command without --schematic, 085ed05). The filter's output noise is the
+sum of its eight ladder cells' output noise currents, each through its node's transfer impedance, so the row
+is set by one cell's noise current against its Gm.
+
+Breakdown of one cell
+^^^^^^^^^^^^^^^^^^^^^
+
+benches/noise_breakdown.sp holds one gm_cell at the tune level of the model bench's code, loaded as in the
+model bench by noiseless 1 kOhm resistors, and runs `.noise` with the points-per-summary argument, so that
+ngspice keeps each generator's spectrum. The deck turns each output voltage into the cell's noise current with
+the output admittance that it measures itself, and prints every device's white part (channel thermal,
+resistances, gate and junction shot) and flicker part, at 1 MHz and over 10 kHz to 1 MHz. The current is half
+the difference of the two output currents, as the model bench defines it, and the figures agree with the model
+bench's cell current at 1 MHz (2.2549 pA/rtHz at tt in both). `make noise_breakdown` runs the model bench on
+the schematic at tt and ff_cold, reads the tune level of its code from model_parameters.json and runs the deck
+there (crossings/achora.toml, outside CI). It must run on the schematic, because extraction renames the
+devices. Its row noise_breakdown_complete checks that the shares add up to ngspice's own total, so a device
+left out of the deck's lists is seen. The model bench puts tt on code 30 and ff_cold on code 14, one above the
+cal bench (29 and 13, signoff/pending model_code), and the breakdown follows the model bench, whose noise
+figure it explains.
+
+The table gives the pairs of the two sides together (root sum of squares), in pA/rtHz at 1 MHz and nA rms over
+10 kHz to 1 MHz (make noise_breakdown on commit 0b129d7, schematic, Vtune 149.8 mV at tt and 108.9 mV at
+ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - tt, 1 MHz, white
+     - tt, 1 MHz, flicker
+     - tt, band, white
+     - tt, band, flicker
+     - ff_cold, 1 MHz, white
+     - ff_cold, 1 MHz, flicker
+     - ff_cold, band, white
+     - ff_cold, band, flicker
+   * - triode pair (xm1a, xm1b)
+     - 1.015
+     - 0.457
+     - 1.008
+     - 0.823
+     - 1.017
+     - 0.381
+     - 1.011
+     - 0.686
+   * - assistant inputs (xpia1, xpia2, xpib1, xpib2)
+     - 1.154
+     - 0.119
+     - 1.141
+     - 0.253
+     - 1.415
+     - 0.154
+     - 1.402
+     - 0.329
+   * - assistant mirrors (xnma1, xnma2, xnmb1, xnmb2)
+     - 1.095
+     - 0.198
+     - 1.072
+     - 0.350
+     - 1.312
+     - 0.251
+     - 1.290
+     - 0.445
+   * - assistant tails (xpta, xptb)
+     - 0.187
+     - 0.057
+     - 0.109
+     - 0.039
+     - 0.198
+     - 0.063
+     - 0.115
+     - 0.044
+   * - loads (xp1a, xp1b)
+     - 1.099
+     - 0.112
+     - 1.094
+     - 0.240
+     - 1.041
+     - 0.106
+     - 1.037
+     - 0.227
+   * - load cascodes (xp3a, xp3b)
+     - 0.053
+     - 0.004
+     - 0.031
+     - 0.002
+     - 0.051
+     - 0.003
+     - 0.030
+     - 0.002
+   * - NMOS cascodes (xm3a, xm3b)
+     - 0.028
+     - 0.008
+     - 0.016
+     - 0.006
+     - 0.027
+     - 0.007
+     - 0.015
+     - 0.005
+   * - total
+     - 2.192
+     - 0.527
+     - 2.163
+     - 0.961
+     - 2.426
+     - 0.497
+     - 2.396
+     - 0.911
+
+The replica, its diode load, the CMFB devices and the bias branch (xpt0, xrb) give below 0.001 pA/rtHz,
+because they move both outputs together. In the model bench's terms the total at 1 MHz is 2.255 pA/rtHz at tt
+and 2.477 pA/rtHz at ff_cold.
+
+The assistant amplifiers are the largest share. Their NMOS mirrors (1.64/20 at gm/ID 4, 7.4 uS at tt) make as
+much noise as their input pairs (56/1.43, 30.8 uS), although they have a quarter of the inputs'
+transconductance. The assistant's share grows at ff_cold, where Vtune is lowest and the triode channel
+conductance K(Vov - Vtune) is largest against Gm. Flicker noise is mostly the triode pair's.
+
+Through the ladder the shares of the filter's output power are as follows (the same runs' spectra by group,
+through achora.model.output_noise_density with the model bench's parameters, by a script outside the project).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - tt (%)
+     - ff_cold (%)
+   * - triode pair, white
+     - 18.4
+     - 15.7
+   * - triode pair, flicker
+     - 11.3
+     - 6.7
+   * - assistant inputs, white and flicker
+     - 24.6
+     - 31.7
+   * - assistant mirrors, white and flicker
+     - 22.8
+     - 28.4
+   * - assistant tails
+     - 0.2
+     - 0.2
+   * - loads, white and flicker
+     - 22.5
+     - 17.2
+
+By cell position (achora.model.output_noise_density, model bench on the schematic, gm_cell of 085ed05), every
+cell of a node gives the same share, and node 2 gives the most for each cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Node
+     - tt, each (uVrms)
+     - tt, each (%)
+     - ff_cold, each (uVrms)
+     - ff_cold, each (%)
+   * - g1a, g1b, g1t, g12
+     - 1
+     - 63.4
+     - 10.7
+     - 78.0
+     - 10.7
+   * - g21, g23
+     - 2
+     - 85.3
+     - 19.4
+     - 105.6
+     - 19.5
+   * - g32, g3t
+     - 3
+     - 58.8
+     - 9.2
+     - 72.2
+     - 9.1
+
+Nodes 1, 2 and 3 give 42.8 %, 38.8 % and 18.4 % of the output power at tt. Because every cell contributes
+through the same ratio of noise current to Gm, no single position carries the row.
+
+Attempts
+^^^^^^^^
+
+Each attempt changed the schematic of gm_cell of 085ed05 as listed, on branch noise, and none was committed.
+The figures are from `signoff sim signoff/achora.toml BENCH --corner CORNER --schematic` (gm_loops with
+--samples 0). The reference is the schematic of 085ed05.
+
+1. Assistant tails from 4 to 5 uA (xpta and xptb 8/1 instead of 6.4/1, 3.4 to 4.1 uA at tt on the schematic).
+   Each assistant's input pair gains transconductance for its noise, and each cell draws 1.3 to 1.5 uA more
+   (gm_loops supply_ua, ss_hot and ff_cold). Degenerating the mirrors was tried first, on a copy of the
+   breakdown deck with a scratch cell (8/20 mirrors on 147 kOhm sources). It cut the cell's noise current over
+   the band by 4 % at tt and 6 % at ff_cold and not at all at 1 MHz, because the mirror's source capacitance
+   bypasses the resistors there. Wider inputs (84/1.43) cut it by 1 % at tt and 1.4 % at ff_cold.
+2. Triode pair and replica at L = 3.2 um instead of 3 um (K lower by 6 %), so Vtune is 6 % higher for the same
+   Gm and the channel conductance lower against it. gm_loops' sense copy of xm1a was set to the same length
+   for the run.
+3. Loads with less transconductance for their current: (a) pfet_01v8_lvt 36/3 with about 10 kOhm of source
+   degeneration (res_high_po 0.35 by 10 um) and the cascode bias resistor xrb at 190 um, (b) pfet_01v8_lvt
+   36/6 (gm/ID about 8 against 13) with xrb at 180 um. Lower gm/ID on the pfet_01v8 loads (48/4.5 and 36/6)
+   left the replica cascode xm4a out of saturation at ss_cold (48/4.5: pm 0.34 V against xr at 0.19 V, on the
+   scratch deck at Vtune 0.20 V), so both versions use lvt loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference
+     - 1 (tails)
+     - 2 (triode L)
+     - 3a (loads)
+     - 3b (loads)
+   * - noise, tt (uVrms)
+     - 193.8
+     - 184.1
+     - 184.8
+     - 178.1
+     - 181.8
+   * - noise, ff_cold (uVrms)
+     - 239.0
+     - 223.9
+     - 227.3
+     - 224.7
+     - 227.2
+   * - model code, tt and ff_cold
+     - 30, 14
+     - 30, 14
+     - 33, 17
+     - 30, 14
+     - 30, 14
+   * - input_c_f, tt and ff_cold (fF)
+     - 124.8, 116.2
+     - 124.7, 116.2
+     - 128.0, 119.6
+     - 124.7, 116.2
+     - 124.7, 116.2
+   * - output_c_f, tt and ff_cold (fF)
+     - 61.3, 56.9
+     - 60.7, 56.3
+     - 60.9, 56.6
+     - 62.5, 56.9
+     - 62.1, 56.9
+   * - forward_c_f at 1 MHz, tt and ff_cold (fF)
+     - 3.1, -0.9
+     - 11.9, 7.1
+     - 6.8, 1.7
+     - 3.1, -0.9
+     - 3.1, -0.9
+   * - predicted edge, tt, 1 and 2 MHz (%)
+     - +0.23, +0.07
+     - -0.90, -2.99
+     - -1.20, -2.31
+     - +0.07, -0.18
+     - +0.14, -0.08
+   * - predicted edge, ff_cold, 1 and 2 MHz (%)
+     - +0.81, -0.19
+     - -0.33, -3.06
+     - -0.50, -2.23
+     - +0.73, -0.27
+     - +0.76, -0.24
+   * - assist_pm, ff_cold and ss_hot (deg)
+     - 51.7, 55.1
+     - 49.9, 55.7
+     - 51.3, 54.8
+     - 51.3, 54.4
+     - 49.7, 53.7
+   * - cmfb_pm, ff_cold and ss_hot (deg)
+     - 72.7, 72.5
+     - 72.6, 72.5
+     - 72.2, 71.9
+     - 73.2, 77.4
+     - 69.8, 71.5
+   * - dc_gain, ff_cold and ss_hot (dB)
+     - 64.2, 59.9
+     - 64.3, 59.9
+     - 64.7, 60.3
+     - 51.8, 31.3
+     - 55.0, 41.6
+   * - vdsat_margin, ss_hot (mV)
+     - 44.8
+     - 44.9
+     - 30.0
+     - 43.9
+     - 43.2
+   * - phase_error, ff_cold and ss_hot (deg)
+     - -0.18, +0.34
+     - +0.23, +0.67
+     - -0.05, +0.57
+     - -0.30, +0.28
+     - -0.31, +0.24
+
+The faster assistant of attempt 1 lags less, so the cross capacitors xcxa and xcxb over-cancel and forward_c_f
+rises by 8 fF, which takes the second range's predicted edge to -3.06 % at ff_cold. Attempt 2 moves every code
+up by three (gm_loops calibrates ss_hot to 254 mV against 237 mV, about three and a half codes), which takes a
+third of the ten codes left above ss_hot, and 15 mV of the triode headroom there. Both versions of attempt 3
+lose the cell's DC gain, by 18 to 29 dB at ss_hot, because the degeneration or the larger saturation voltage
+of the load takes the headroom that the cascode needs within the 0.52 V at 1.62 V, and lvt loads have a larger
+output conductance.
+
+Attempts 1 and 2 together, with the cross capacitors cut from 147 to about 135 fF (8.02 um a side) to
+re-centre the lag, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference
+     - Tails, triode L, cross capacitors
+   * - noise, tt, ff_cold and ss_hot (uVrms)
+     - 193.8, 239.0, 157.2
+     - 176.5, 213.9, 144.7
+   * - model code, tt, ff_cold and ss_hot
+     - 30, 14, 53
+     - 33, 17, 57
+   * - input_c_f, tt, ff_cold and ss_hot (fF)
+     - 124.8, 116.2, 132.7
+     - 122.0, 114.3, 128.6
+   * - output_c_f, tt, ff_cold and ss_hot (fF)
+     - 61.3, 56.9, 76.3
+     - 60.4, 56.0, 75.3
+   * - forward_c_f at 1 MHz, tt, ff_cold and ss_hot (fF)
+     - 3.1, -0.9, 15.5
+     - 8.8, 3.7, 21.5
+   * - forward_c_f at 2 MHz, tt, ff_cold and ss_hot (fF)
+     - -1.4, -4.1, 9.5
+     - 6.1, 1.9, 18.1
+   * - predicted edge, 1 MHz, tt, ff_cold and ss_hot (%)
+     - +0.23, +0.81, -1.47
+     - -1.03, -0.37, -0.83
+   * - predicted edge, 2 MHz, tt, ff_cold and ss_hot (%)
+     - +0.07, -0.19, -3.24
+     - -2.57, -2.50, -4.27
+   * - assist_pm, ff_cold and ss_hot (deg)
+     - 51.7, 55.1
+     - 49.9, 55.4
+   * - cmfb_pm, ff_cold and ss_hot (deg)
+     - 72.7, 72.5
+     - 72.0, 71.8
+   * - dc_gain, ff_cold and ss_hot (dB)
+     - 64.2, 59.9
+     - 64.7, 60.4
+   * - vdsat_margin, ff_cold and ss_hot (mV)
+     - 128.1, 44.8
+     - 122.4, 30.0
+   * - phase_error, ff_cold and ss_hot (deg)
+     - -0.18, +0.34
+     - +0.09, +0.62
+   * - offset, tt, \|mean\| + 3 sigma of 30 samples (mV)
+     - 17.6
+     - 17.6
+   * - idle supply, tt (uA)
+     - 501.8 (code 30)
+     - 510.7 (code 33)
+
+The idle bench enters code 30 by pins, where the longer triode pair draws less, so the candidate's supply was
+read with the bench's pins set to its own typical code 33 on a scratch copy (493.8 uA at code 30). The supply
+with the master and the preamplifier biased was not run; the master cell would add about another 1.5 uA (one
+cell's supply_ua in gm_loops), which is an estimate. THD and the calibrated edges (cal bench) were not run,
+because the candidate was not kept. It lowers the noise by 9 to 10 % and still misses the row by 26 uVrms at
+tt and 64 uVrms at ff_cold, while it takes 9 of the 18 uA left under the 520 uA cap, half of the triode
+headroom at ss_hot and four codes of the range above ss_hot, and moves the cell's lag, on which the calibrated
+edge is centred, by 5 to 6 fF at every corner (the second range's predicted edge reads -4.27 % at ss_hot).
+Drawing it would lengthen the eight gates of the triode row (dummies included) in scripts/gm_cell_layout.py
+from 3.0 to 3.2 um, widen the tails from 6.4 to 8 um, cut CROSS_SIDE from 8.38 to 8.02 um, and set gm_loops'
+sense copy of xm1a to the same length.
+
+What the floor would need
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The row stays unmet. The best figure is 176.5 uVrms at tt and 213.9 uVrms at ff_cold (the candidate above,
+schematic, not kept). On the present design, 239.0 uVrms at ff_cold must fall to 150, which is 39 % of the
+output noise power. With the breakdown's spectra through the model, removing the assistant amplifiers' whole
+share still leaves 150.4 uVrms at ff_cold (148.5 on the candidate). On the candidate the assistant's noise
+power would have to fall to about a fiftieth, which would take tens of times its tail current, far beyond the
+supply caps. Scaling the whole filter's impedance level (every cell's currents and widths and every ladder
+capacitor by the same factor) lowers the output noise power in proportion, and the factor needed is 2.54 on
+the present design and 2.03 on the candidate, which would add about 680 uA (about 450 uA on the candidate,
+taking the eight ladder cells' 440 uA of the budget's estimate) to a circuit held within 520 uA with
+calibration idle, and multiply the ladder's capacitor area by the same factor.
+
+Supply with the master biased
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply is held to two figures of the project's own at tt: the whole circuit with calibration idle (the
+idle bench, row supply_idle_budget) within 520 uA, so that the master cell and the preamplifier can stay
+biased within the specification's 600 uA, and the whole circuit with them biased (row supply_biased). The
+supply_biased bench (benches/supply_biased.sp) enters code 30 by pins, holds en_cal high through 1 Ohm
+against the pin-mode stub's 50 Ohm to vss, runs the 200 kHz tone, and averages the supply from 10 to 15 us,
+as the idle bench does, with the comparator not clocked. A scratch run of the same deck at tt (`signoff sim`
+of a scratch configuration, 085ed05, extracted gm_cell) gave 563.7 uA with en_cal high and 497.0 uA with it
+low. The idle bench, which runs the logic, reads about 5 uA more (502 uA). None of the changes above adds
+current, so both rows keep these figures; a change that adds current to each cell adds it to the master too.
+

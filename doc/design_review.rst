@@ -351,3 +351,66 @@ to vss; the unequal C1 and C3 of the second range, which leave the ripple at 0.5
 switch's phase, noise and static current; the common-mode kick per volt on the plates; the hold and the logic's
 sequences; calibration's independence of range2; the cal bench's timeline apart from R4.3; the 9.955 um step;
 the first range's rows, which the change does not move.
+
+Review of the noise and range-change plan
+-----------------------------------------
+
+The plan for the noise floor and its supply cap, the range change under a signal, what moves the second
+range over the corners and CI time was reviewed by a reviewer with no part in it, given only the
+specification and the changed plan, by hand and in Python, with no circuit simulated. N1 was then checked
+on transistors at the crossing ss_passive_low_hot (cal bench of crossings/achora.toml on 085ed05, extracted
+gm_cell: code 39, -1.95 % in the first range and -3.30 % in the second).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - N1
+     - The kit's MIM varies apart from its transistors, the master calibrates against MIM, and a second-range
+       node holds a larger share of transistor capacitance than C_m. At ss_passive_low_hot the second range
+       reads -3.30 % on transistors, and with the corners' spread and mismatch it passes 5 % at three sigma
+       (8 samples at ff_cold: -6.27 %). The model counted the cells' MIM cancelling capacitors as transistor
+       capacitance and overstated the crossing (-7.4 %).
+     - serious
+     - The model splits every term into its transistor and MIM parts from a second characterisation at the
+       far end of the kit's MIM, and holds the three-sigma edge at each corner's far end in both ranges. The
+       plan's mends were tried in the model (a lag held over the corners, C_m carrying cell-like
+       capacitance, the cells' port capacitance cut, new unit counts), and the levelled lag was built and
+       drawn.
+     - model_residual model_edge_3sigma_far_mim and model_edge_3sigma_far_mim_2mhz at every corner. Met in
+       the model runs of bec8d66 (extracted gm_cell): +4.66 % (ss_cold, first range) and -4.31 % (ff_hot,
+       second) at worst. Open: the model with the MIM alone at ss_hot's low end misses the crossing by 1.33
+       and 0.82 points, because the crossing also moves the resistors (within 0.10 point when the model runs
+       at the crossing itself); no mend reaches 4 % at three sigma; the levelled lag met cell_phase but widened
+       the second range and was not kept; mismatch_envelope stays listed (signoff/pending).
+   * - N2
+     - A slow gate line at power-up leaves the plates floating while the supply ramps and brings back the
+       0.65 V common-mode dip of R3.2.
+     - serious
+     - The gate line driven hard through reset and the hold, the slow path only for a change to the first range
+       after the hold.
+     - not built (range_change_under_signal in signoff/pending)
+   * - N3
+     - A tracking check's noise is not kT/C: one trial steps falsely about once in a hundred and dithers.
+     - serious
+     - A step only after n agreeing checks, the trial noise from .noise.
+     - not built (the tracking mode is not built)
+   * - N4
+     - At 30 minutes the longest job binds: the cal transient holds 70 us of the whole circuit.
+     - minor
+     - The cal bench's two calibrations as two jobs.
+     - not built; CI's wall time is recorded in the README
+   * - N5
+     - The supply cap named the filter, and the master is a ninth cell, so a change that adds current to each
+       cell adds it twice over to the tracking mode.
+     - minor
+     - The cap is on the whole circuit: 520 uA with calibration idle and 600 uA with the master and the
+       preamplifier biased, both at tt.
+     - idle supply_idle_budget and supply_biased supply_biased at tt (own rows). Met: 502 uA idle (.ci/run of
+       5b71e79) and 563.7 uA biased (scratch run of the supply_biased deck on 085ed05); none of the noise
+       attempts was kept, so no cell draws more.
