@@ -1191,6 +1191,70 @@ node 1 is 57.6 dB at ff_hot_low and 59.2 dB at ss_passive_low_hot, and the lag o
 -0.734 deg at 2 MHz at ss_passive_low_cold, where the low MIM calibrates Gm low against the triode pair's
 gate-drain capacitance.
 
+The cal bench in both ranges at the same crossings (`signoff sim crossings/achora.toml cal --corner
+ss_cold,ff_hot_low,ss_passive_low_cold,ss_passive_low_hot,ff_passive_high_cold,ff_passive_high_hot -j 6` on
+748f2ec, whose circuit is 085ed05's, extracted gm_cell, other blocks schematic, 10 minutes on 8 cores) gave, first
+and second range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code
+     - edge (%)
+     - ripple (dB)
+     - attenuation, 3 and 6 MHz (dB)
+     - THD, 200 and 400 kHz (dBc)
+     - enable (cycles)
+   * - ss_cold
+     - 31
+     - +0.89, +1.71
+     - 0.50, 0.58
+     - 29.8, 29.7
+     - -60.8, -58.5
+     - 14.1
+   * - ff_hot_low
+     - 35
+     - -2.74, -4.15
+     - 0.54, 0.68
+     - 31.1, 32.3
+     - -65.9, -59.6
+     - 10.8
+   * - ss_passive_low_cold
+     - 17
+     - -0.71, -1.49
+     - 0.59, 0.77
+     - 30.6, 31.2
+     - -65.1, -63.7
+     - 11.6
+   * - ss_passive_low_hot
+     - 39
+     - -1.95, -3.30
+     - 0.54, 0.69
+     - 30.8, 32.1
+     - -67.8, -62.6
+     - 11.6
+   * - ff_passive_high_cold
+     - 26
+     - -1.37, -0.49
+     - 0.50, 0.56
+     - 30.5, 30.0
+     - -67.3, -67.4
+     - 12.7
+   * - ff_passive_high_hot
+     - 49
+     - -1.75, -1.84
+     - 0.51, 0.50
+     - 30.3, 30.3
+     - -76.3, -76.0
+     - 12.3
+
+Every row of the specification holds at every crossing in both ranges, with the same codes in both
+calibrations and 95 cycles each. The project's own row edge_centred_2mhz (within 3 % without mismatch) misses at
+ff_hot_low (-4.15 %, code 35) and at ss_passive_low_hot (-3.30 %, code 39). At ff_hot_low the code lies one
+step below ff_hot's 36, and the first range reads -2.74 %: the supply moves the crossing through the code's
+rounding (Agreement at the crossings, below). These figures equal those of the same bench on 085ed05.
+
 MIM and transistors in the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2156,8 +2220,9 @@ idle bench, row supply_idle_budget) within 520 uA, so that the master cell and t
 biased within the specification's 600 uA, and the whole circuit with them biased (row supply_biased). The
 supply_biased bench (benches/supply_biased.sp) enters code 30 by pins, holds en_cal high through 1 Ohm
 against the pin-mode stub's 50 Ohm to vss, runs the 200 kHz tone, and averages the supply from 10 to 15 us,
-as the idle bench does, with the comparator not clocked. A scratch run of the same deck at tt (`signoff sim`
-of a scratch configuration, 085ed05, extracted gm_cell) gave 563.7 uA with en_cal high and 497.0 uA with it
-low. The idle bench, which runs the logic, reads about 5 uA more (502 uA). None of the changes above adds
+as the idle bench does, with the comparator not clocked. `signoff sim signoff/achora.toml supply_biased idle
+--corner tt` on 80b3bb9 (extracted gm_cell, other blocks schematic) gave 563.7 uA biased and 502.1 uA idle.
+A scratch run of the same deck with en_cal low read 497.0 uA, so the logic, which the idle bench runs and this
+deck does not, accounts for about 5 uA. None of the changes above adds
 current, so both rows keep these figures; a change that adds current to each cell adds it to the master too.
 

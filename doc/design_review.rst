@@ -412,5 +412,5 @@ gm_cell: code 39, -1.95 % in the first range and -3.30 % in the second).
      - The cap is on the whole circuit: 520 uA with calibration idle and 600 uA with the master and the
        preamplifier biased, both at tt.
      - idle supply_idle_budget and supply_biased supply_biased at tt (own rows). Met: 502 uA idle (.ci/run of
-       5b71e79) and 563.7 uA biased (scratch run of the supply_biased deck on 085ed05); none of the noise
+       5b71e79) and 563.7 uA biased (signoff sim of supply_biased on 80b3bb9, extracted gm_cell); none of the noise
        attempts was kept, so no cell draws more.
