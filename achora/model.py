@@ -41,6 +41,9 @@ HIGH_HZ = 2e6
 MIM_GROUPS = ("ladder", "master", "cell")
 MIM_ENDS = ("low", "high")
 
+# terms that the kit's resistors or MIM move, which the bench measures again at each far end of the passives
+FAR_TERMS = {"ladder": ("node_c_f", "bank"), "master": ("plate_c_f", "cell_side_c_f", "residue_v", "crossing_vtune_v")}
+
 
 class ParameterError(ValueError):
     pass
@@ -227,7 +230,7 @@ def _section(table, key):
     return table[key]
 
 
-def load_parameters(path, mim=None):
+def load_parameters(path, mim=None, far=None):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path}: no parameter file")
@@ -238,7 +241,7 @@ def load_parameters(path, mim=None):
     if not isinstance(table, dict):
         raise ParameterError(f"{path}: not a parameter file")
     try:
-        return FilterModel(table, mim)
+        return FilterModel(table, mim, far)
     except ParameterError as error:
         raise ParameterError(f"{path}: {error}") from None
 
@@ -254,16 +257,47 @@ def _mim_split(table):
     return split, far
 
 
+def _far_table(table, end):
+    """The corner's table with the terms measured at a far end of the kit's passives in place of its own."""
+    far = _section(_section(table, "far"), end)
+    if "tune_levels_v" not in far:
+        raise ParameterError(f"the {end} end's tune_levels_v is missing")
+    merged = dict(table) | {"cell": _section(far, "cell"), "tune_levels_v": far["tune_levels_v"]}
+    for section, keys in FAR_TERMS.items():
+        terms = _section(far, section)
+        missing = [key for key in keys if key not in terms]
+        if missing:
+            raise ParameterError(f"the {end} end's {section} lacks {', '.join(missing)}")
+        merged[section] = _section(table, section) | {key: terms[key] for key in keys}
+    return merged
+
+
 class FilterModel:
     """The calibrated filter at one corner, from the parameters that the model bench measures.
 
     Every measured term is a transistor part and a MIM part, T = T_x + m T_mim, with m = 1 at the corner.
     mim sets m: a number scales every MIM alike, and "low" or "high" takes the kit's far end, where each
     group (ladder and bank units, C_m, the cells' own capacitors) has the factor of its own size.
+
+    far takes the terms that the bench measured at a far end of the kit's passives, where the resistors move
+    with the MIM, in place of the corner's: the model of the crossing with the corner's transistors.
     """
 
-    def __init__(self, table, mim=None):
+    def __init__(self, table, mim=None, far=None):
         split, self.far_factors = _mim_split(table)
+        far_terms = _section(table, "far")
+        if set(far_terms) != set(self.far_factors):
+            raise ParameterError("section far must hold exactly the ends of the MIM split")
+        self.far_ends = tuple(end for end in MIM_ENDS if end in far_terms)
+        far_tables = {end: _far_table(table, end) for end in self.far_ends}
+        corner_node_c = _array(_section(table, "ladder"), "node_c_f", 3)
+        self.far = far
+        if far is not None:
+            if mim is not None:
+                raise ParameterError("a far end of the passives takes its own terms and no MIM factor")
+            if far not in far_tables:
+                raise ParameterError(f"the parameter file holds no terms at the {far} end")
+            table = far_tables[far]
         if mim is None:
             mim = 1.0
         if isinstance(mim, str):
@@ -299,10 +333,9 @@ class FilterModel:
 
         ladder = _section(table, "ladder")
         node_mim = _array(split, "node_c_f", 3)
-        fixed = _array(ladder, "node_c_f", 3) - node_mim
-        if np.any(node_mim < 0) or np.any(fixed < 0):
+        if np.any(node_mim < 0) or np.any(node_mim > corner_node_c):
             raise ParameterError("a ladder node's MIM part lies outside its capacitance")
-        self.capacitance = tuple(fixed + self.mim["ladder"] * node_mim)
+        self.capacitance = tuple(_array(ladder, "node_c_f", 3) + (self.mim["ladder"] - 1) * node_mim)
         self.floating_units = _array(ladder, "units", 3)
         self.grounded_units = _array(ladder, "grounded_units", 3)
         self.bank_units = _array(ladder, "bank_units", 3)

@@ -36,6 +36,8 @@ BOLTZMANN = 1.380649e-23
 
 # differential node of each ladder net, and its side
 LADDER_NETS = {"n1p": (1, "p"), "n1n": (1, "n"), "n2p": (2, "p"), "n2n": (2, "n"), "outp": (3, "p"), "outn": (3, "n")}
+# names of each end in the kit's rescap files
+RESCAP_ENDS = {"low": "low", "nom": "typical", "high": "high"}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -297,6 +299,45 @@ def mim_ends():
     return ends[0], {"high": ("low",), "low": ("high",), "nom": ("low", "high")}[ends[0]]
 
 
+def passive_ends():
+    """The corner's end and the far ends of the kit's passives. The kit's corners take the resistors and the
+    capacitors to the same end, and the far end moves both, as the crossings do."""
+    corner_end, far_ends = mim_ends()
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    resistors = re.findall(r"(?im)^\.include\s+\S*parameters_res_(low|nom|high)\.spice\s*$", text)
+    rescap = re.findall(r"(?im)^\.include\s+\S*/res_(low|typical|high)__cap_(low|typical|high)(?:__lin)?\.spice\s*$",
+                        text)
+    if resistors != [corner_end] or rescap != [(RESCAP_ENDS[corner_end],) * 2] * 2:
+        raise BenchError(f"the header does not take the kit's resistors and capacitors both to the {corner_end} end")
+    return corner_end, far_ends
+
+
+def passives_header(folder, end):
+    """The corner's header with the kit's resistor and capacitor files of another end in place of its own."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    rescap = RESCAP_ENDS[end]
+    swaps = ((r"parameters_res_(?:low|nom|high)", f"parameters_res_{end}", 1),
+             (r"parameters_cap_(?:low|nom|high)", f"parameters_cap_{end}", 1),
+             (r"res_(?:low|typical|high)__cap_(?:low|typical|high)", f"res_{rescap}__cap_{rescap}", 2))
+    for pattern, name, count in swaps:
+        kits = []
+
+        def swap(match):
+            kits.append(Path(f"{match['path']}{name}{match['lin'] or ''}.spice"))
+            return f"{match['include']}{kits[-1]}"
+
+        text, found = re.subn(rf"(?im)^(?P<include>\.include\s+)(?P<path>\S*?){pattern}(?P<lin>__lin)?\.spice\s*$",
+                              swap, text)
+        if found != count:
+            raise BenchError(f"the header has {found} includes of the kit's {name} files, expected {count}")
+        for kit in kits:
+            if not kit.is_file():
+                raise BenchError(f"the kit has no {kit}")
+    path = folder / f"passives_{end}_header.spice"
+    path.write_text(text)
+    return path
+
+
 def mim_header(folder, end):
     """The corner's header with the MIM's area density and edge bias of the kit's other capacitance end.
 
@@ -376,75 +417,100 @@ def mim_part(corner, far, factor):
     return ((np.asarray(corner) - np.asarray(far)) / (1 - factor)).tolist()
 
 
-def characterise(folder, vdd):
-    cell, rows = cell_parameters(simulate("model_cell", expand(ROOT / "benches/model_cell.sp"), folder))
-    units = mim_groups(folder, "model_units", None)
-    ladder_unit, master_unit = units["ladder"], units["master"]
-
-    levels = tagged(simulate("model_tuning", tuning_deck(vdd), folder), "level", 2)
+def tune_levels(folder, name, vdd, header=None):
+    levels = tagged(simulate(name, tuning_deck(vdd), folder, header=header), "level", 2)
     if levels.shape[0] != model.CODES or not np.array_equal(levels[:, 0], np.arange(model.CODES)):
-        raise BenchError("the tune dac run did not give one level a code")
+        raise BenchError(f"{name}: the tune dac run did not give one level a code")
+    return levels[:, 1].tolist()
 
-    # the trial runs either side of the vtune at which Gm T/2 meets C_m with its wiring, about 5 % over
-    # its units, and the crossing is interpolated between them
+
+def master_terms(folder, name, rows, master_unit, header=None):
+    """Plates, cell side, residue and the trial's crossing, from two trials either side of the vtune at which
+    Gm T/2 meets C_m with its wiring, about 5 % over its units."""
     master_count, _ = master_units()
     estimate = float(np.interp(2 * MASTER_WIRING * master_count * master_unit / PERIOD_S, rows[:, 1], rows[:, 0]))
-    log = simulate("model_master", expand(ROOT / "benches/model_master.sp"), folder,
-                   f".param vt={estimate:.6g} trials=2\n")
-    plate_c = tagged(log, "plate", 1)[0, 0]
-    side_c = tagged(log, "cell_side", 1)[0, 0]
-    residue = tagged(log, "residue", 1)[0, 0]
+    log = simulate(name, expand(ROOT / "benches/model_master.sp"), folder, f".param vt={estimate:.6g} trials=2\n",
+                   header=header)
     trials = tagged(log, "trial", 2)
     if trials.shape[0] != 2 or trials[0, 1] == trials[1, 1]:
-        raise BenchError("the master's two trials did not run")
+        raise BenchError(f"{name}: the master's two trials did not run")
     crossing = trials[0, 0] - trials[0, 1] * (trials[1, 0] - trials[0, 0]) / (trials[1, 1] - trials[0, 1])
     trial_gm = np.interp(trials[:, 0], rows[:, 0], rows[:, 1])
     slope = (trials[1, 1] - trials[0, 1]) / math.log(trial_gm[1] / trial_gm[0])
     if not 0.97 * estimate < crossing < 1.03 * estimate:
-        raise BenchError(f"the trial crosses at {crossing:.4g} V, too far from the estimate {estimate:.4g} V")
+        raise BenchError(f"{name}: the trial crosses at {crossing:.4g} V, too far from the estimate {estimate:.4g} V")
+    terms = {"plate_c_f": tagged(log, "plate", 1)[0, 0], "cell_side_c_f": tagged(log, "cell_side", 1)[0, 0],
+             "residue_v": tagged(log, "residue", 1)[0, 0], "crossing_vtune_v": crossing, "trial_slope_v": slope}
+    return terms, estimate
 
-    log = simulate("model_bank", bank_deck(), folder)
+
+def bank_terms(folder, name, header=None):
+    log = simulate(name, bank_deck(), folder, header=header)
     on_c, on_r = tagged(log, "bank_on", 2)[0]
     off_c = tagged(log, "bank_off", 1)[0, 0]
     if not (0 < off_c < 0.2 * on_c and on_r > 0):
-        raise BenchError(f"range_unit gives {on_c:.4g} F on and {off_c:.4g} F off, not a switched unit")
+        raise BenchError(f"{name}: range_unit gives {on_c:.4g} F on and {off_c:.4g} F off, not a switched unit")
+    return {"on_c_f": on_c, "on_r_ohm": on_r, "off_c_f": off_c}
 
-    node_c, floating, grounded, bank, _ = ladder_capacitance(ladder_unit)
+
+def characterise(folder, vdd):
+    cell, rows = cell_parameters(simulate("model_cell", expand(ROOT / "benches/model_cell.sp"), folder))
+    units = mim_groups(folder, "model_units", None)
+    ladder_unit, master_unit = units["ladder"], units["master"]
+    levels = tune_levels(folder, "model_tuning", vdd)
+    master, estimate = master_terms(folder, "model_master", rows, master_unit)
+    bank = bank_terms(folder, "model_bank")
+
+    node_c, floating, grounded, bank_units, _ = ladder_capacitance(ladder_unit)
     table = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "cell": cell,
-        "tune_levels_v": levels[:, 1].tolist(),
-        "ladder": {"node_c_f": node_c, "units": floating, "grounded_units": grounded, "bank_units": bank,
-                   "source_g_s": 1 / (2 * SOURCE_OHM), "unit_c_f": ladder_unit,
-                   "bank": {"on_c_f": on_c, "on_r_ohm": on_r, "off_c_f": off_c}},
-        "master": {"period_s": PERIOD_S, "step_v": STEP_V, "plate_c_f": plate_c, "cell_side_c_f": side_c,
-                   "units": master_count, "unit_c_f": master_unit, "residue_v": residue, "code_ratio": CODE_RATIO,
-                   "crossing_vtune_v": crossing, "trial_slope_v": slope},
+        "tune_levels_v": levels,
+        "ladder": {"node_c_f": node_c, "units": floating, "grounded_units": grounded, "bank_units": bank_units,
+                   "source_g_s": 1 / (2 * SOURCE_OHM), "unit_c_f": ladder_unit, "bank": bank},
+        "master": {"period_s": PERIOD_S, "step_v": STEP_V, "units": master_units()[0], "unit_c_f": master_unit,
+                   "code_ratio": CODE_RATIO} | master,
     }
-    table["mim"] = mim_split(folder, table, units, estimate)
+    far_units = {}
+    table["far"] = {end: far_end(folder, end, vdd, rows, far_units) for end in passive_ends()[1]}
+    table["mim"] = mim_split(folder, table, units, far_units, estimate)
     return table
 
 
-def mim_split(folder, table, units, estimate):
-    """Every MIM term measured again at the far end of the kit's MIM, the cell on the same vtune levels and
-    the master without its trials. Each term is linear in the MIM's density, so the two give its MIM part,
-    and the factor of each group's own size moves it to the other end as well."""
+def far_end(folder, end, vdd, rows, far_units):
+    """Every term that a resistor or a MIM moves, measured again with the kit's passives at the far end and
+    the transistors, supply and temperature at the corner, as the crossing of both would run."""
+    header = passives_header(folder, end)
+    cell, far_rows = cell_parameters(simulate(f"model_cell_{end}", expand(ROOT / "benches/model_cell.sp"), folder,
+                                              header=header))
+    if not np.array_equal(far_rows[:, 0], rows[:, 0]):
+        raise BenchError(f"the cell at the {end} end does not share the corner's vtune levels")
+    units = far_units[end] = mim_groups(folder, f"model_units_{end}", header)
+    master, _ = master_terms(folder, f"model_master_{end}", far_rows, units["master"], header)
+    return {"cell": cell, "tune_levels_v": tune_levels(folder, f"model_tuning_{end}", vdd, header),
+            "ladder": {"node_c_f": ladder_capacitance(units["ladder"])[0], "unit_c_f": units["ladder"],
+                       "bank": bank_terms(folder, f"model_bank_{end}", header)},
+            "master": master | {"unit_c_f": units["master"]}}
+
+
+def mim_split(folder, table, units, far_units, estimate):
+    """Every MIM term measured again with only the MIM's density and edge bias at the far end, the cell on the
+    same vtune levels and the master without its trials. Each term is linear in the MIM's density, so the two
+    give its MIM part, and the factor of each group's own size moves it to the other end as well. The units
+    at the far end of the passives read the same as with the MIM alone moved."""
     corner_end, far_ends = mim_ends()
-    headers = {end: mim_header(folder, end) for end in far_ends}
+    headers = {end: mim_header(folder, end) for end in far_ends[:1]}
     # a cell without MIM of its own keeps a factor of one and no MIM part
     has_cell_mim = units["cell"] > 0
-    factors = {}
-    for end, header in headers.items():
-        far_units = mim_groups(folder, f"model_units_{end}", header)
-        factors[end] = {group: far_units[group] / units[group] if units[group] > 0 else 1.0
-                        for group in model.MIM_GROUPS}
+    factors = {end: {group: far_units[end][group] / units[group] if units[group] > 0 else 1.0
+                     for group in model.MIM_GROUPS} for end in far_ends}
     end = far_ends[0]
     factor = factors[end]
     if any(abs(factor[group] - 1) < 0.02 for group in model.MIM_GROUPS if group != "cell" or has_cell_mim):
         raise BenchError(f"the {end} MIM end moves a unit by under 2 %, too little to split the terms")
 
-    far_cell, rows = cell_parameters(simulate(f"model_cell_{end}", expand(ROOT / "benches/model_cell.sp"), folder,
-                                              header=headers[end]))
+    log = simulate(f"model_cell_mim_{end}", expand(ROOT / "benches/model_cell.sp"), folder, header=headers[end])
+    far_cell, rows = cell_parameters(log)
     if not np.array_equal(rows[:, 0], table["cell"]["vtune_v"]):
         raise BenchError("the far cell run does not share the cell's vtune levels")
     cell = table["cell"]
@@ -455,20 +521,20 @@ def mim_split(folder, table, units, estimate):
     else:
         cell_mim = high_mim = {field: [0.0] * len(rows) for field in model.CELL_FIELDS}
 
-    log = simulate(f"model_master_{end}", expand(ROOT / "benches/model_master.sp"), folder,
+    log = simulate(f"model_master_mim_{end}", expand(ROOT / "benches/model_master.sp"), folder,
                    f".param vt={estimate:.6g} trials=0\n", header=headers[end])
     master = table["master"]
     side_far = tagged(log, "cell_side", 1)[0, 0]
     master_mim = {"plate_c_f": master["units"] * master["unit_c_f"],
                   "cell_side_c_f": mim_part(master["cell_side_c_f"], side_far, factor["cell"]) if has_cell_mim else 0.0}
-    # the plates hold C_m's units and no other MIM, which the far run must bear out within 1 %
+    # with only the MIM moved, the plates must move as C_m's units alone within 1 %, so no other MIM sits on them
     plate_far = tagged(log, "plate", 1)[0, 0]
     plate_expected = master["plate_c_f"] + (factor["master"] - 1) * master_mim["plate_c_f"]
     if abs(plate_far / plate_expected - 1) > 0.01:
         raise BenchError(f"the plates read {plate_far:.4g} F at the {end} MIM end against {plate_expected:.4g} F "
                          "from C_m's units, so they hold MIM that the model does not count")
 
-    log = simulate(f"model_bank_{end}", bank_deck(), folder, header=headers[end])
+    log = simulate(f"model_bank_mim_{end}", bank_deck(), folder, header=headers[end])
     on_c, _ = tagged(log, "bank_on", 2)[0]
     off_c = tagged(log, "bank_off", 1)[0, 0]
     bank = table["ladder"]["bank"]
@@ -591,26 +657,26 @@ def edge_figures(folder, filter_model, code, vtune):
     figures["crossing_vtune_mv"] = 1e3 * filter_model.crossing_vtune
     figures["threshold_analytic_pct"] = 100 * (filter_model.analytic_threshold() / filter_model.threshold() - 1)
     figures["analytic_code"] = model.sar_code(filter_model.gm(filter_model.tune_levels), filter_model.analytic_threshold())
-    return figures | far_mim_figures(folder, filter_model.far_factors)
+    return figures | far_figures(folder, filter_model.far_ends)
 
 
-def far_mim_figures(folder, ends):
-    """The calibrated edge in both ranges at each far end of the kit's MIM, no mismatch."""
+def far_figures(folder, ends):
+    """The calibrated edge in both ranges at each far end of the kit's passives, no mismatch."""
     figures = {}
     for end in ends:
-        far = model.load_parameters(folder / "model_parameters.json", mim=end)
+        far = model.load_parameters(folder / "model_parameters.json", far=end)
         code = far.code()
-        figures[f"model_code_{end}_mim"] = code
+        figures[f"model_code_{end}_passives"] = code
         for second_range, suffix in ((False, ""), (True, "_2mhz")):
             freq = np.logspace(math.log10(5e3), math.log10(3 * far.nominal_edge_hz(second_range)), 600)
             edge = far.edge_hz(far.tune_levels[code], freq, second_range=second_range)
-            figures[f"predicted_edge_{end}_mim{suffix}_pct"] = far.edge_error_pct(edge, second_range)
+            figures[f"predicted_edge_{end}_passives{suffix}_pct"] = far.edge_error_pct(edge, second_range)
     return figures
 
 
 def residual_figures(filter_model, code, vtune, seed, far_models):
     """The calibrated edge over mismatch draws in both ranges, each draw rounding to its own code, at the
-    corner and at each far end of the kit's MIM. The row's figure at the far end is the end further from
+    corner and at each far end of the kit's passives. The row's figure at the far end is the end further from
     zero where the corner has two."""
     figures = {}
     for second_range, suffix in ((False, ""), (True, "_2mhz")):
@@ -628,10 +694,10 @@ def residual_figures(filter_model, code, vtune, seed, far_models):
             _, far_edges = far.monte_carlo(freq, MONTE_CARLO_SAMPLES, seed, second_range=second_range)
             far_envelopes.append(envelope(far_edges))
             figures |= {
-                f"predicted_3sigma_{end}_mim{suffix}_pct": far_envelopes[-1],
-                f"residual_mean_{end}_mim{suffix}_pct": float(np.mean(far_edges)),
+                f"predicted_3sigma_{end}_passives{suffix}_pct": far_envelopes[-1],
+                f"residual_mean_{end}_passives{suffix}_pct": float(np.mean(far_edges)),
             }
-        figures[f"predicted_3sigma_far_mim{suffix}_pct"] = max(far_envelopes, key=abs)
+        figures[f"predicted_3sigma_far_passives{suffix}_pct"] = max(far_envelopes, key=abs)
     slope = np.gradient(filter_model.cell_table["gm_s"], filter_model.vtune_grid)
     gm = float(filter_model.gm(vtune))
     figures |= {
@@ -668,8 +734,8 @@ def main(argv=None):
         if filter_model.code() != code:
             raise BenchError("the parameter file gives another code than the bench found")
         if residuals:
-            far_models = {end: model.load_parameters(folder / "model_parameters.json", mim=end)
-                          for end in filter_model.far_factors}
+            far_models = {end: model.load_parameters(folder / "model_parameters.json", far=end)
+                          for end in filter_model.far_ends}
             figures = residual_figures(filter_model, code, vtune, seed, far_models)
         else:
             figures = edge_figures(folder, filter_model, code, vtune) | {"dac_noise_ratio": dac_noise_ratio}

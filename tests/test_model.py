@@ -54,7 +54,19 @@ def parameters(gm_per_volt=240e-6, levels=None):
                     "node_c_f": list(table["ladder"]["node_c_f"]),
                     "bank": {"on_c_f": 0.2e-12, "off_c_f": 0.0},
                     "master": {"plate_c_f": table["master"]["plate_c_f"], "cell_side_c_f": 0.0}}
+    table["far"] = {"low": far_terms(table, 0.8)}
     return table
+
+
+def far_terms(table, factor):
+    """Terms at a far end where only the MIM moves by factor, as the split carries them: the ladder and C_m are
+    all MIM, and the threshold's vtune moves with C_m because Gm is linear in vtune."""
+    ladder, master = table["ladder"], table["master"]
+    return {"cell": json.loads(json.dumps(table["cell"])), "tune_levels_v": list(table["tune_levels_v"]),
+            "ladder": {"node_c_f": [factor * c for c in ladder["node_c_f"]],
+                       "bank": ladder["bank"] | {"on_c_f": factor * ladder["bank"]["on_c_f"]}},
+            "master": {"plate_c_f": factor * master["plate_c_f"], "cell_side_c_f": master["cell_side_c_f"],
+                       "residue_v": master["residue_v"], "crossing_vtune_v": factor * master["crossing_vtune_v"]}}
 
 
 def test_ideal_ladder_is_the_chebyshev_prototype():
@@ -412,6 +424,76 @@ def test_damaged_mim_split_fails(tmp_path, damage):
         model.load_parameters(path, mim="low")
 
 
+# the far end of the kit's passives, measured again
+
+def test_far_end_of_the_passives_meets_the_split_where_only_the_mim_moves():
+    table = parameters()
+    measured, carried = model.FilterModel(table, far="low"), model.FilterModel(table, mim="low")
+    assert measured.threshold() == pytest.approx(carried.threshold(), rel=1e-3)
+    assert measured.code() == carried.code()
+    assert measured.capacitance == pytest.approx(carried.capacitance)
+    assert threshold_edge(measured) == pytest.approx(threshold_edge(carried), rel=1e-3)
+    with pytest.raises(ParameterError, match="MIM factor"):
+        model.FilterModel(table, mim="low", far="low")
+    with pytest.raises(ParameterError, match="high"):
+        model.FilterModel(table, far="high")
+
+
+def test_a_resistor_held_term_at_the_far_end_moves_the_prediction():
+    """The comparator's Miller capacitance on C_m and the cell's output capacitance follow the resistors,
+    which the MIM split does not see: the far end's own terms must carry them."""
+    table = parameters()
+    base = model.FilterModel(table, far="low")
+    far = table["far"]["low"]
+    far["master"]["plate_c_f"] *= 0.973
+    far["master"]["crossing_vtune_v"] *= 0.973
+    lower = model.FilterModel(table, far="low")
+    assert lower.threshold() == pytest.approx(0.973 * base.threshold(), rel=1e-3)
+    assert lower.code() < base.code()
+    assert model.FilterModel(table, mim="low").code() == base.code()
+
+    count = len(far["cell"]["vtune_v"])
+    for terms in (far["cell"], far["cell"]["at_2mhz"]):
+        terms["output_c_f"] = [-7.5e-15] * count
+    vtune = base.tune_levels[base.code()]
+    assert model.FilterModel(table, far="low").edge_hz(vtune, EDGE_FREQ) > 1.005 * base.edge_hz(vtune, EDGE_FREQ)
+
+
+@pytest.mark.parametrize("damage", ["no_section", "lost_end", "extra_end", "no_cell", "cell_text", "short_cell",
+                                    "no_levels", "short_levels", "no_crossing", "no_bank", "bank_text", "no_plate"])
+def test_damaged_far_end_table_fails(tmp_path, damage):
+    table = parameters()
+    far = table["far"]["low"]
+    if damage == "no_section":
+        del table["far"]
+    elif damage == "lost_end":
+        del table["far"]["low"]
+    elif damage == "extra_end":
+        table["far"]["high"] = far
+    elif damage == "no_cell":
+        del far["cell"]["at_2mhz"]["forward_c_f"]
+    elif damage == "cell_text":
+        far["cell"]["gm_s"][3] = "fast"
+    elif damage == "short_cell":
+        far["cell"]["output_c_f"] = far["cell"]["output_c_f"][:4]
+    elif damage == "no_levels":
+        del far["tune_levels_v"]
+    elif damage == "short_levels":
+        far["tune_levels_v"] = far["tune_levels_v"][:32]
+    elif damage == "no_crossing":
+        del far["master"]["crossing_vtune_v"]
+    elif damage == "no_bank":
+        del far["ladder"]["bank"]
+    elif damage == "bank_text":
+        far["ladder"]["bank"]["off_c_f"] = "3f"
+    else:
+        del far["master"]["plate_c_f"]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(ParameterError):
+        model.load_parameters(path, far="low")
+
+
 def test_mim_part_of_a_term():
     # 100 fF of transistors and 200 fF of MIM, the far end at 0.77 of the MIM
     assert model_bench.mim_part(300e-15, 100e-15 + 0.77 * 200e-15, 0.77) == pytest.approx(200e-15)
@@ -443,6 +525,63 @@ def test_far_mim_header_overrides_the_mim_alone(tmp_path, monkeypatch, end, far)
     assert text[include + 2].startswith(".param sw_cap_mim_dw")
     assert "sw_fox_cap" not in "\n".join(text)
     assert text[include + 3] == f".include {tmp_path}/models_capacitors.spice"
+
+
+PASSIVES_HEADER = """* ss_hot
+.include {kit}/parameters_fet_ss.spice
+.include {kit}/parameters_res_{end}.spice
+.include {kit}/parameters_cap_{end}.spice
+.include {kit}/models_resistors.spice
+.include {kit}/rescap/res_{rescap}__cap_{rescap}.spice
+.include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice
+.temp 85
+"""
+
+
+def passives_kit(path):
+    (path / "rescap").mkdir()
+    for end, rescap in model_bench.RESCAP_ENDS.items():
+        for name in (f"parameters_res_{end}.spice", f"parameters_cap_{end}.spice",
+                     f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"):
+            (path / name).write_text("* kit\n")
+
+
+@pytest.mark.parametrize("end, far", [("high", ("low",)), ("low", ("high",)), ("nom", ("low", "high"))])
+def test_far_passives_header_swaps_the_resistors_and_capacitors(tmp_path, monkeypatch, end, far):
+    passives_kit(tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(PASSIVES_HEADER.format(kit=tmp_path, end=end, rescap=model_bench.RESCAP_ENDS[end]))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert model_bench.passive_ends() == (end, far)
+    for other in far:
+        rescap = model_bench.RESCAP_ENDS[other]
+        expected = PASSIVES_HEADER.format(kit=tmp_path, end=other, rescap=rescap)
+        assert model_bench.passives_header(tmp_path, other).read_text() == expected
+
+
+@pytest.mark.parametrize("damage", ["resistors_apart", "no_rescap", "no_resistors", "no_kit_file"])
+def test_header_without_one_passive_corner_fails(tmp_path, monkeypatch, damage):
+    passives_kit(tmp_path)
+    text = PASSIVES_HEADER.format(kit=tmp_path, end="high", rescap="high")
+    if damage == "resistors_apart":
+        text = text.replace("parameters_res_high", "parameters_res_low")
+    elif damage == "no_rescap":
+        text = text.replace(f".include {tmp_path}/rescap/res_high__cap_high__lin.spice\n", "")
+    elif damage == "no_resistors":
+        text = text.replace(f".include {tmp_path}/parameters_res_high.spice\n", "")
+    else:
+        (tmp_path / "rescap/res_low__cap_low__lin.spice").unlink()
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(model_bench.BenchError):
+        if damage == "no_kit_file":
+            model_bench.passives_header(tmp_path, "low")
+        else:
+            model_bench.passive_ends()
+    if damage in ("no_rescap", "no_resistors"):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.passives_header(tmp_path, "low")
 
 
 def test_header_without_a_capacitance_corner_fails(tmp_path, monkeypatch):
