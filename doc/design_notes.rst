@@ -1106,7 +1106,8 @@ and for the MIM varying apart from the transistors. Its calibrated edge spanned 
 other blocks schematic) read, in the first and second range, -2.74 and -4.15 % at ff_hot_low, -1.95 and
 -3.30 % at ss_passive_low_hot (code 39), -1.75 and -1.84 % at ff_passive_high_hot, -0.71 and -1.49 % at
 ss_passive_low_cold and -1.37 and -0.49 % at ff_passive_high_cold. The model now splits its MIM from its
-transistor capacitance and holds the calibrated edge at the far MIM end of every corner. A cell with a levelled
+transistor capacitance and predicts the calibrated edge at the far end of the kit's passives for every
+corner, where it meets the crossings on transistors. A cell with a levelled
 lag was built, drawn and not kept, and the output noise was taken apart.
 
 Crossings of the landed second range
@@ -1338,9 +1339,9 @@ every MIM alike or as a far end, where each group gets its own size's factor. Th
 from the corner's own trial transient and moves with C_eff = 2 (C^2 - c^2)/(2 C + c) as the factor moves the
 plate and the cell side.
 
-The second characterisation adds five short runs (the cell, three MIM units, the master without trials, the
-range_unit), about 6 s of ngspice a corner; the model bench took 99 s at tt with three runs sharing the
-machine. At tt the Monte Carlo of model_residual runs three times in each range, 13 s for all six.
+The MIM-only characterisation adds five short runs (the cell, three MIM units, the master without trials, the
+range_unit), about 6 s of ngspice a corner. At tt the Monte Carlo of model_residual runs three times in each
+range, 13 s for all six.
 
 Agreement at the crossings
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1394,8 +1395,8 @@ from 4.166 to 4.054 pF, the crossing's own figure, and leaves the cell side wher
 sets the cascode gates, and the cell's output capacitance falls 7.5 fF with it, which raises the edge. With
 the resistors low as well, the cell's terms under the ss_hot header agree with the ss_passive_low_hot run
 within 0.3 % at 0.185 V (the forward capacitance within 0.11 fF), the plates to four digits, and the master's C_eff carried to its trial gives a threshold 0.35 % below that crossing's own
-trial transient. The far-MIM rows below hold the resistors at the corner, so they do not cover the crossings,
-which crossings/achora.toml runs in full.
+trial transient. The model's far end therefore moves the resistors with the MIM (Far end of the passives,
+below).
 
 Supply: the model at ff_hot and ff_hot_low both calibrate to code 36 and predict -1.00 and -1.17 % in the
 first range, -1.89 and -2.25 % in the second. Centred on the code step (Gm at the threshold over sqrt(r)), the
@@ -1410,64 +1411,131 @@ threshold lies 0.42 % above code 36's Gm at ff_hot_low and 0.66 % at ff_hot, ins
 which the cal transient's threshold lies below the model's own trial (model_code in signoff/pending). The
 supply acts through the code's rounding, not through a term that the master misses.
 
-Rows at the far MIM end
+Far end of the passives
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-model_edge_3sigma_far_mim and model_edge_3sigma_far_mim_2mhz hold the model's calibrated edge, the mean of
-2000 mismatch draws plus or minus three sigma, with every MIM at the corner's far end (low at ss, high at ff,
-the one further from zero of both at tt). `signoff sim signoff/achora.toml model_residual --corner X` on
-commit bec8d66 (model, extracted gm_cell, other blocks on the schematic):
+The kit's corners take the resistors and the capacitors to the same end, and so do the crossings. The far
+end of the model therefore moves both. Its copy of $SIGNOFF_HEADER takes the kit's parameters_res,
+parameters_cap and rescap files of the far end in place of the corner's, and keeps the transistors, the
+supply and the temperature. Under it the bench measures again every term that a resistor or a MIM moves: the
+cell on the same 24 Vtune levels, the tune DAC's levels, one unit of each MIM size, the master's plates and
+cell side with its two trial transients, and one range_unit. The far-end predictions and the rows
+model_edge_3sigma_far_mim and model_edge_3sigma_far_mim_2mhz take these terms in place of the corner's, so
+the model at a corner's far end is the model of the crossing with that corner's transistors, supply and
+temperature. The mismatch sigmas stay the corner's.
+
+The MIM split stays in the parameter file as the model's own description and is still measured with only
+the MIM's two lines moved (the cell, the master without trials and the range_unit). The MIM units read the
+same under both headers. With the MIM alone moved, the plates must follow C_m's units within 1 %, so no other
+MIM on the plates goes uncounted. At the far end of the passives they do not, because the comparator's
+preamplifier loads (xr1 and xr2) move its Miller capacitance on the plates: at ss_hot's low end the plates
+read 4.054 pF against 4.166 pF with the MIM alone, and the cell's output capacitance at 0.185 V reads
+85.0 fF against 92.5 fF (model_residual at ss_hot, commit 4b1f1cb).
+
+The far end adds five runs an end to the model bench (the cell, the MIM units, the tune DAC, the master with
+its trials and the range_unit), about 35 s of ngspice, most of it the two trial transients. At tt, which has
+both ends, the model bench took 91 s before the change and 167 s after, both run at once on the same
+machine.
+
+Figures are from `signoff sim signoff/achora.toml model --corner X --samples 0` on commit 4b1f1cb (model,
+extracted gm_cell, other blocks on the schematic). The transistors' figures are from `signoff sim
+crossings/achora.toml cal` on the design of 80b3bb9, which 4b1f1cb leaves unchanged (extracted gm_cell,
+other blocks on the schematic). Without mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, far end
+     - Crossing
+     - Code, model / transistors
+     - First range, model / transistors (%)
+     - Second range, model / transistors (%)
+     - Model less transistors, first / second (points)
+   * - ss_hot, low
+     - ss_passive_low_hot
+     - 39 / 39
+     - -2.05 / -1.95
+     - -3.31 / -3.30
+     - -0.10 / -0.01
+   * - ss_cold, low
+     - ss_passive_low_cold
+     - 17 / 17
+     - -1.03 / -0.71
+     - -1.65 / -1.49
+     - -0.32 / -0.16
+   * - ff_hot, high
+     - ff_passive_high_hot
+     - 49 / 49
+     - -1.50 / -1.75
+     - -1.38 / -1.84
+     - +0.25 / +0.46
+   * - ff_cold, high
+     - ff_passive_high_cold
+     - 26 / 26
+     - -1.25 / -1.37
+     - -0.20 / -0.49
+     - +0.12 / +0.29
+
+The model meets the transistors within 0.5 point in both ranges at all four crossings, the closest to the
+limit being +0.46 point at ff_hot's high end in the second range. Before the change the model at ss_hot's
+low end, with the MIM alone moved, gave code 40, -0.62 % and -2.48 %. At tt the model gives code 23,
+-0.70 % and -1.26 % at the low end and code 36, -0.86 % and +0.07 % at the high end, against code 23,
+-0.57 % and -1.15 %, and code 36, -0.91 % and +0.05 %, with the MIM alone moved (same bench, same machine,
+80b3bb9 and 4b1f1cb).
+
+The rows hold the model's calibrated edge, the mean of 2000 mismatch draws (seed 1) plus or minus three
+sigma, the end further from zero. `signoff sim signoff/achora.toml model_residual --corner X --samples 0`
+on commit 4b1f1cb (model, extracted gm_cell, other blocks on the schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Far end
-     - Code at the far end
-     - First range, far end (%)
-     - Second range, far end (%)
-     - First range, corner (%)
-     - Second range, corner (%)
+     - model_edge_3sigma (%)
+     - model_edge_3sigma_2mhz (%)
+     - model_edge_3sigma_far_mim (%)
+     - model_edge_3sigma_far_mim_2mhz (%)
+     - Means at the far end, first / second (%)
    * - tt
      - low / high
-     - 23 / 36
-     - -3.00 / -3.38
-     - -3.89 / +3.04
      - -3.07
      - -3.00
+     - -3.09 (-3.09 / -3.03)
+     - -3.95 (-3.95 / +3.23)
+     - -0.45 / -1.01 (low), -0.54 / +0.41 (high)
    * - ss_cold
      - low
-     - 18
-     - +4.66
-     - +4.38
      - +3.47
      - +4.92
+     - -2.86
+     - -3.87
+     - -0.19 / -0.76
    * - ss_hot
      - low
-     - 40
-     - +2.16
-     - -4.20
      - -3.52
      - -4.80
+     - -3.70
+     - -5.22, missed
+     - -1.64 / -2.87
    * - ff_cold
      - high
-     - 26
-     - -3.63
-     - +3.90
      - -3.41
      - -4.31
+     - -3.56
+     - +4.02
+     - -0.46 / +0.63
    * - ff_hot
      - high
-     - 49
-     - -4.26
-     - -4.31
      - -3.69
      - -4.78
+     - -4.12
+     - -4.18
+     - -1.83 / -1.71
 
-Both rows are met at every corner. The widest are +4.66 % at ss_cold's low end in the first range and
--4.31 % at ff_hot's high end in the second. Without mismatch the model at the far end reads -0.57 and -0.91 %
-(tt, low and high), +1.01 % (ss_cold), -0.62 % (ss_hot), -1.48 % (ff_cold) and -1.67 % (ff_hot) in the first
-range and -1.15 and +0.05 %, +0.23 %, -2.48 %, -0.44 % and -1.53 % in the second (model bench, same commit).
+model_edge_3sigma_far_mim_2mhz misses at ss_hot, -5.22 % against ±5 %, and is listed in signoff/pending. Its
+mean there, -2.87 %, follows the second range's -3.30 % on transistors at ss_passive_low_hot, so the margin
+is short in the design and not in the model. The other rows are met at every corner.
 
 Mends tried in the model
 ^^^^^^^^^^^^^^^^^^^^^^^^

@@ -382,12 +382,13 @@ gm_cell: code 39, -1.95 % in the first range and -3.30 % in the second).
        plan's mends were tried in the model (a lag held over the corners, C_m carrying cell-like
        capacitance, the cells' port capacitance cut, new unit counts), and the levelled lag was built and
        drawn.
-     - model_residual model_edge_3sigma_far_mim and model_edge_3sigma_far_mim_2mhz at every corner. Met in
-       the model runs of bec8d66 (extracted gm_cell): +4.66 % (ss_cold, first range) and -4.31 % (ff_hot,
-       second) at worst. Open: the model with the MIM alone at ss_hot's low end misses the crossing by 1.33
-       and 0.82 points, because the crossing also moves the resistors (within 0.10 point when the model runs
-       at the crossing itself); no mend reaches 4 % at three sigma; the levelled lag met cell_phase but widened
-       the second range and was not kept; mismatch_envelope stays listed (signoff/pending).
+     - model_residual model_edge_3sigma_far_mim and model_edge_3sigma_far_mim_2mhz at every corner, with the
+       model's far end moving the kit's resistors with its MIM as the crossings do; make crossings and make
+       mismatch_cal on transistors. The model meets the cal bench at the four passive crossings within 0.5
+       point (-0.10 and -0.01 at ss_passive_low_hot, model of 4b1f1cb against cal of 748f2ec). Open:
+       model_edge_3sigma_far_mim_2mhz reads -5.22 % at ss_hot's low end (model_residual, 4b1f1cb), no mend
+       reaches 4 % at three sigma, the levelled lag met cell_phase but widened the second range and was not
+       kept, and mismatch_envelope stays listed (signoff/pending).
    * - N2
      - A slow gate line at power-up leaves the plates floating while the supply ramps and brings back the
        0.65 V common-mode dip of R3.2.
