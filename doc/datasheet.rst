@@ -405,6 +405,13 @@ Specification rows
      - tt (only)
      - layout and schematic
      - 5b71e79, idle
+   * - Supply current, master and preamplifier biased, comparator not clocked, code 30 by pins
+     - ≤ 600 uA (project's own)
+     - 563.7 uA
+     - 563.7 uA
+     - tt (only)
+     - layout and schematic
+     - 61ce21f, supply_biased
    * - **Output noise, 10 kHz to 1 MHz, .noise estimate (stretch, unmet)**
      - ≤ 150 uVrms
      - 195 uVrms
@@ -1107,6 +1114,12 @@ and its buffer, moves the cells' Gm together and adds 26 to 48 uVrms of sideband
 zero-input figure leaves out. The bench checks that the DAC's poly resistors make their thermal noise (0.96 to
 0.98 of 4kT Re(Z)). The run gives no noise estimate for the second range.
 
+A gm_cell's output noise current at 1 MHz is about 2.3 pA/√Hz at tt and 2.5 pA/√Hz at ff_cold, from its
+assistant amplifiers' input pairs and mirrors (about 56 to 60 % of the output noise power together), its PMOS
+loads (17 to 23 %) and its triode pair (22 to 30 %, most of the flicker) (`make noise_breakdown`, schematic).
+The stretch limit would need the filter's impedance level lowered by about 2.5, with about 680 uA more supply
+and 2.5 times the ladder's capacitor area.
+
 .. figure:: datasheet_noise.png
    :width: 100 %
 
@@ -1126,9 +1139,12 @@ code pins following the supply, every node reaches its operating point before th
 crossing. The master trial's crossing against k = 1 reads +0.02 to +0.20 % at five crossings and +0.32 % at
 ss_passive_low_cold, 0.02 % outside the design review's 0.3 %.
 
-The second range has not run at the crossings. Its cal, startup and gm_loops benches were not repeated there
-after the banks were added, and only the range_unit bench has run at the six crossings (0.43 to 0.65 mrad and
-4.6 to 5.0 fF open, schematic).
+Both ranges ran at the crossings on the present design (Design notes, Crossings of the landed second range;
+cal on 748f2ec, gm_loops and startup on 085ed05, layout and schematic). Every row of the specification holds
+there in both ranges, and each calibration ends in 95 cycles with the same code in both. The calibrated edge of
+the second range reads -4.15 % at ff_hot_low (code 35, one step below ff_hot's) and -3.30 % at
+ss_passive_low_hot, outside the 3 % that the corners keep without mismatch, and +1.71 % at ss_cold. The lag of a
+cell at 2 MHz reaches -0.734 deg at ss_passive_low_cold.
 
 Layout
 ------
@@ -1186,7 +1202,12 @@ The items below are not met, not run or not built yet. Each stands in the pendin
      - +0.321 % at ss_passive_low_cold against the design review's ±0.3 % (make crossings on f0711f7, layout and
        schematic). The calibrated edge there is -0.27 %.
    * - Second range at the crossings
-     - Not run (see Crossings and corners outside the signoff run).
+     - Every row of the specification holds. The project's 3 % row for the calibrated edge without mismatch
+       misses at ff_hot_low (-4.15 %) and ss_passive_low_hot (-3.30 %) (see Crossings and corners outside the
+       signoff run).
+   * - Second range at three sigma
+     - The model's calibrated edge with its three-sigma residual reads -5.22 % at ss_hot with the passives at
+       their low end, the crossing ss_passive_low_hot, against 5 %, and +4.92 % at ss_cold (model bench).
 
 The plots of this datasheet, except the layout, are written by scripts/datasheet_plots.py (`make datasheet`)
 from a signoff run folder, build/signoff/achora unless DATASHEET_RUN names another. The committed plots come

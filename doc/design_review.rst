@@ -386,7 +386,7 @@ gm_cell: code 39, -1.95 % in the first range and -3.30 % in the second).
        model's far end moving the kit's resistors with its MIM as the crossings do; make crossings and make
        mismatch_cal on transistors. The model meets the cal bench at the four passive crossings within 0.5
        point (-0.10 and -0.01 at ss_passive_low_hot, model of 4b1f1cb against cal of 748f2ec). Open:
-       model_edge_3sigma_far_mim_2mhz reads -5.22 % at ss_hot's low end (model_residual, 4b1f1cb), no mend
+       model_edge_3sigma_far_mim_2mhz reads -5.22 % at ss_hot's low end (model_residual, .ci/run of 61ce21f), no mend
        reaches 4 % at three sigma, the levelled lag met cell_phase but widened the second range and was not
        kept, and mismatch_envelope stays listed (signoff/pending).
    * - N2
@@ -413,5 +413,5 @@ gm_cell: code 39, -1.95 % in the first range and -3.30 % in the second).
      - The cap is on the whole circuit: 520 uA with calibration idle and 600 uA with the master and the
        preamplifier biased, both at tt.
      - idle supply_idle_budget and supply_biased supply_biased at tt (own rows). Met: 502 uA idle (.ci/run of
-       5b71e79) and 563.7 uA biased (signoff sim of supply_biased on 80b3bb9, extracted gm_cell); none of the noise
+       61ce21f) and 563.7 uA biased (.ci/run of 61ce21f, extracted gm_cell); none of the noise
        attempts was kept, so no cell draws more.

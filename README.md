@@ -48,8 +48,8 @@ floating in the second. Calibration sets Gm/C_m and does not involve the ladder,
 
 | Model, bench or flow | File | Contents |
 |---|---|---|
-| model | achora/model.py | the ladder's transfer from each cell's two-port, the master's trial, the residuals of the calibrated edge and the output noise |
-| model bench | benches/model.py | cell, DAC, master, range_unit and .noise runs at the corner, then the filter's AC in both ranges at the model's code; with --residuals (bench model_residual), the mismatch runs and the Monte Carlo of both ranges |
+| model | achora/model.py | the ladder's transfer from each cell's two-port, split into its transistor and MIM parts, the master's trial, the residuals of the calibrated edge and the output noise |
+| model bench | benches/model.py | cell, DAC, master, range_unit and .noise runs at the corner and again with the kit's passives (MIM and resistors) at the corner's far end, then the filter's AC in both ranges at the model's code; with --residuals (bench model_residual), the mismatch runs and the Monte Carlo of both ranges at the corner and at its far end |
 | logic testbench | rtl/sar_tb.sv, scripts/sar_bench.py | self-checking bench and reset test in Icarus around a behavioural master and comparator, with the SAR log |
 | logic flow | scripts/sar_flow.py, flow/ | the stock OpenROAD flow for sky130hd at 4 MHz, slow and fast Liberty, 5 % derate |
 
@@ -63,8 +63,8 @@ pins straight into the kit buffers, as the pin-mode multiplexer does with cal_en
 Every figure below comes from transistors, with gm_cell extracted from its drawn layout in all nine places
 (eight ladder cells and the master) and the other blocks, range_unit included, on the schematic. Attenuation,
 which the specification states on extracted cells, comes from the same runs. The figures are from `.ci/run`
-(`make test`) on a clean clone of commit 5b71e79, which ran `signoff run` on signoff/achora.toml and
-signoff/gm_cell.toml. The worst corner is named, with the range over the corners that the row covers. The
+(`make test`) on a clean clone of commit 61ce21f, which ran `signoff run` on signoff/achora.toml and
+signoff/gm_cell.toml. Its circuit is that of 5b71e79, and every figure that both runs give is equal. The worst corner is named, with the range over the corners that the row covers. The
 model's rows come from the model and model_residual benches of the same run, and the logic's rows from its
 sar_bench and sar_flow benches. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) adds the typical figure,
 the source and the run of every row, and gives the pins, the operating conditions, the calibration sequence, the
@@ -124,6 +124,10 @@ The project's own rows hold the design review's cases:
 | Model's edge against the transistors', second range | within ±3 % | +0.73 % (ff_hot) | all five | model |
 | Model's calibrated edge, mean of 2000 mismatch draws ± 3 sigma | within ±5 % | -3.69 % (ff_hot) | all five | model_residual |
 | The same, second range | within ±5 % | +4.92 % (ss_cold) | all five | model_residual |
+| Model's calibrated edge ± 3 sigma with the kit's passives (MIM and resistors) at the corner's far end | within ±5 % | -4.12 % (ff_hot) | all five | model_residual |
+| The same, second range | within ±5 % | -5.22 % (ss_hot, the crossing ss_passive_low_hot), unmet | all five | model_residual |
+| Supply current, calibration idle, code 30 | ≤ 520 uA | 502 uA | tt | idle |
+| Supply current, master and preamplifier biased, comparator not clocked, code 30 | ≤ 600 uA | 564 uA | tt | supply_biased |
 
 The calibrated codes are 29 (tt), 31 (ss_cold), 53 (ss_hot), 13 (ff_cold) and 36 (ff_hot) in both calibrations
 (the second runs in the second range), on a tune DAC of 0.083 to 0.29 V at 2.0 % a code. `make mismatch_cal` and
@@ -132,11 +136,12 @@ open, with reasons.
 
 ### CI time
 
-`.ci/run` on that clean clone took 1644 s (27.4 minutes) on 8 cores: the Python tests 29 s, signoff/achora.toml's
-rows (spec) 1369 s and its faults 208 s, signoff/gm_cell.toml under a minute, the rest building the logic image
-and the layout. The cal bench, about 11 minutes a corner with every core busy, is the long pole. A last `.ci/run` on a clean clone of 7f017d1, whose changes after
-5b71e79 touch only the documents and the reasons in signoff/pending, took 1497 s (rows 1219 s, faults 204 s)
-and gave every figure of spec/values.csv equal to the run above.
+`.ci/run` on that clean clone took 1844 s (30.7 minutes) on 8 cores, with shared/ beside it and an empty
+HOME: the Python tests 26 s, signoff/achora.toml's rows (spec) 1473 s and its faults 306 s as signoff reports
+them, and signoff/gm_cell.toml under a minute. Against the 1577 s of
+rows and faults in the run of 5b71e79, the model benches' far end of the passives (about 35 s of ngspice an end,
+two ends at tt, and again in the planted fault that reruns the model bench at every corner) and the supply_biased
+bench add about 200 s. The cal bench, about 11 minutes a corner with every core busy, is the long pole.
 
 ## Layout
 
@@ -164,6 +169,8 @@ A fresh machine needs the first two commands below, from the project's root.
 | `make sar_bench` | builds and runs the logic's testbench and reset test in Icarus (build/sar_bench) |
 | `make sar_flow` | takes rtl/sar.sv through the stock OpenROAD flow for sky130hd (build/sar_flow, about 2 minutes) |
 | `make mismatch_cal` | the cal bench, both ranges, on 8 fixed-seed mismatch samples at ss_hot and ff_cold (outside CI, about 25 minutes on 8 cores) |
+| `make crossings` | each block's shortest bench at the six crossings of crossings/achora.toml, both ranges (outside CI) |
+| `make noise_breakdown` | one gm_cell's output noise by device, white and flicker apart, at tt and ff_cold on the schematic (outside CI) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -175,7 +182,9 @@ pending list, signoff/pending, which CI prints.
 
 signoff/gm_cell.toml (the drawn cell alone, kind analog) ends SIGNOFF PASS. signoff/achora.toml ends SIGNOFF
 OPEN: the rows that miss (the lag of a cell in place and the DC gain of node 1, both the design review's own
-rows, each after three recorded attempts) stand in signoff/pending, beside the stretch row on output noise, two
-design faults not mended yet (a range change after long use in the second range, and the model's code at two
-corners) and two cases of the crossings. Five planted faults (three in circuits, one in the layout and one in
+rows, each after three recorded attempts or more, and the model's three-sigma edge of the second range at
+ss_hot's far end of the passives, after three recorded mends) stand in signoff/pending, beside the stretch row
+on output noise, with its breakdown by device and three attempts, two design faults not mended yet (a range
+change after long use in the second range, and the model's code at two corners), the mismatch samples'
+envelope and two cases of the crossings. Five planted faults (three in circuits, one in the layout and one in
 the logic) are each caught by their row.
