@@ -1737,7 +1737,7 @@ ranges.
 
 The cell now splits the cancellation. xcya and xcyb run from each input into its own assistant output (ga,
 gb). Current into ga reaches the held drain as gds1 over the assistant's gm, through the same mirror as the
-loop's own lag, so the lead of this capacitor grows toward low Vtune (ff_cold), where the gate-drain part
+loop's own lag, so the phase advance of this capacitor grows toward low Vtune (ff_cold), where the gate-drain part
 grows, and with frequency as the lag does. xcxa and xcxb into the opposite held drain stay, smaller, for the
 fixed rest. xcca and xccb shrink so that ga and gb keep 150 fF in all. Neither capacitor goes to the outputs,
 for the reason given in Lag of the gm_cell in the ladder.
