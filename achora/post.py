@@ -106,6 +106,37 @@ def two_range_figures(first, second, first_step, second_step, change_time, ramp_
     return figures
 
 
+def plate_discharge(table, change_time, period, vdd):
+    """The plate's mean over each period of the tone, from 90 % to 10 % of its level at the change.
+
+    The gate line's level at each end shows where in the switches' turn-on the discharge ran.
+    """
+    time, gate, plate = table[:, 0], table[:, 1], table[:, 3]
+    if time[0] > change_time - period or time[-1] < change_time + 4 * period:
+        raise measure.MeasureError("the record does not span the range change")
+    uniform = np.arange(time[0], time[-1], period / 200)
+    mean = np.convolve(np.interp(uniform, time, plate), np.ones(200) / 200, mode="valid")
+    centre = uniform[100:100 + len(mean)]
+    start = np.interp(change_time - period / 2, centre, mean)
+    if start < 5e-3:
+        raise measure.MeasureError(f"the plate holds {1e3 * start:.3g} mV at the change, too little to judge")
+    after = centre > change_time
+    crossings = []
+    for share in (0.9, 0.1):
+        below = after & (mean < share * start)
+        if not below.any():
+            raise measure.MeasureError(f"the plate does not fall below {100 * share:g} % of its level")
+        crossings.append(centre[below][0])
+    return {
+        "plate_start_mv": 1e3 * start,
+        "discharge_us": 1e6 * (crossings[1] - crossings[0]),
+        "discharge_delay_us": 1e6 * (crossings[0] - change_time),
+        "gate_at_90pct_v": float(np.interp(crossings[0], time, gate)),
+        "gate_at_10pct_v": float(np.interp(crossings[1], time, gate)),
+        "gate_end_share": float(gate[-1] / vdd),
+    }
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -113,20 +144,26 @@ def print_figures(figures):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m achora.post")
-    parser.add_argument("kind", choices=["ac", "startup"])
+    parser.add_argument("kind", choices=["ac", "startup", "bank_driver"])
     parser.add_argument("file")
     parser.add_argument("--second", help="the second range's response (ac) or power-up record (startup)")
     parser.add_argument("--step-us", type=float, default=30.0, help="time of the common-mode step (startup)")
     parser.add_argument("--ramp-us", type=float, default=0.0, help="end of the supply ramp (startup)")
     parser.add_argument("--second-step-us", type=float, help="time of its common-mode step (startup)")
-    parser.add_argument("--change-us", type=float, help="time of its change to the first range (startup)")
+    parser.add_argument("--change-us", type=float, help="time of its change to the first range (startup, bank_driver)")
+    parser.add_argument("--tone-hz", type=float, default=400e3, help="the tone on the banks' node (bank_driver)")
     arguments = parser.parse_args(argv)
     second_range = (arguments.second, arguments.second_step_us, arguments.change_us)
     if arguments.kind == "startup" and any(value is not None for value in second_range) and None in second_range:
         parser.error("--second, --second-step-us and --change-us go together (startup)")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if arguments.kind == "ac":
+        if arguments.kind == "bank_driver":
+            if arguments.change_us is None:
+                parser.error("bank_driver needs --change-us")
+            figures = plate_discharge(measure.load_table(folder / arguments.file, 4), 1e-6 * arguments.change_us,
+                                      1 / arguments.tone_hz, float(os.environ["SIGNOFF_VDD"]))
+        elif arguments.kind == "ac":
             figures = filter_figures(measure.load_table(folder / arguments.file, 2))
             if arguments.second:
                 figures |= second_range_figures(measure.load_table(folder / arguments.second, 2))

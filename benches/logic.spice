@@ -12,4 +12,4 @@ rcode5 code_in5_s code_in5 50
 rrange2 range2_s range2 50
 
 xlogic vdd 0 clk rst_n cal_en_pin comp code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 range2
-+ b0 b1 b2 b3 b4 b5 done en_cal sel_pos sel_neg pre park win_s win_c strobe bank_on sar_logic
++ b0 b1 b2 b3 b4 b5 done en_cal sel_pos sel_neg pre park win_s win_c strobe bank_on bank_slow sar_logic

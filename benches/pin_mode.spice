@@ -19,9 +19,11 @@ rb4 b4_s b4 50
 rb5 b5_s b5 50
 vpark park_s 0 {vdd}
 rpark park_s park 50
-* banks on, the first range; a deck alters vbank to 0 for the second
+* banks on, the first range, on the hard path; a deck alters vbank to 0 for the second
 vbank bank_s 0 {vdd}
 rbank bank_s bank_on 50
+vslow slow_s 0 0
+rslow slow_s bank_slow 50
 rlow_en en_cal 0 50
 rlow_sp sel_pos 0 50
 rlow_sn sel_neg 0 50

@@ -21,7 +21,7 @@ rinp inp_s inp 1k
 rinn inn_s inn 1k
 
 xtop vdd 0 inp inn outp outn vcm vrefh vstepp vstepn iref
-+ b0 b1 b2 b3 b4 b5 en_cal sel_pos sel_neg pre park win_s win_c strobe bank_on comp achora
++ b0 b1 b2 b3 b4 b5 en_cal sel_pos sel_neg pre park win_s win_c strobe bank_on bank_slow comp achora
 
 * upconverter input
 cloadp outp 0 0.5p

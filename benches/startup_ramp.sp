@@ -35,6 +35,7 @@ epark park_s 0 vdd 0 1
 rpark park_s park 50
 ebank bank_s 0 vdd 0 1
 rbank bank_s bank_on 50
+rslow bank_slow 0 50
 
 * calibration controls idle
 rlow_en en_cal 0 50

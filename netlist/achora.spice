@@ -1,5 +1,5 @@
 .subckt achora vdd vss inp inn outp outn vcm vrefh vstepp vstepn iref
-+ b0 b1 b2 b3 b4 b5 en_cal sel_pos sel_neg pre park win_s win_c strobe bank_on comp
++ b0 b1 b2 b3 b4 b5 en_cal sel_pos sel_neg pre park win_s win_c strobe bank_on bank_slow comp
 
 * logic drivers
 xdrv_b0 b0 vss vss vdd vdd b0_d sky130_fd_sc_hd__buf_2
@@ -17,8 +17,8 @@ xdrv_ws win_s vss vss vdd vdd win_s_d sky130_fd_sc_hd__buf_2
 xdrv_wc win_c vss vss vdd vdd win_c_d sky130_fd_sc_hd__buf_2
 xdrv_st strobe vss vss vdd vdd strobe_d sky130_fd_sc_hd__buf_2
 
-* bank switch gates, 126 of 2/0.15 and their wiring, about 0.6 pF; static, so a few ns of edge is fine
-xdrv_bank bank_on vss vss vdd vdd bank_on_d sky130_fd_sc_hd__buf_2
+* gate line of the banks' switches
+xbank vdd vss iref bank_on bank_slow bank_on_d bank_driver
 
 * bias and tuning
 xbias vdd vss iref en_cal_d ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib_master ib_buffer ib_preamp bias

@@ -17,7 +17,8 @@ module sar (
   output logic       win_s,
   output logic       win_c,
   output logic       strobe,
-  output logic       bank_on
+  output logic       bank_on,
+  output logic       bank_slow
 );
 
   localparam int WAKE_CYCLES = 16;
@@ -103,12 +104,38 @@ module sar (
   localparam int BANK_HOLD_CYCLES = 48;
 
   logic [5:0] hold;
+  logic       held;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       hold <= '0;
     else if (hold != 6'(BANK_HOLD_CYCLES))
       hold <= hold + 6'd1;
+  end
+
+  assign held = rst_n && hold == 6'(BANK_HOLD_CYCLES);
+
+  // Slow path: in the second range after the hold the driver is told in advance, so that a change to the
+  // first range, which raises bank_on at once, closes the switches on the slow path. The slow path ends
+  // 2048 cycles (512 us) after range2 falls, when the gate line is near the supply at every corner.
+  localparam int SLOW_CYCLES = 2048;
+
+  logic [1:0]  range2_sync;
+  logic [11:0] slow;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      range2_sync <= '0;
+      slow        <= '0;
+    end else begin
+      range2_sync <= {range2_sync[0], range2};
+      if (!held)
+        slow <= '0;
+      else if (range2_sync[1])
+        slow <= 12'(SLOW_CYCLES);
+      else if (slow != '0)
+        slow <= slow - 12'd1;
+    end
   end
 
   // outputs
@@ -122,6 +149,7 @@ module sar (
   assign win_c   = !clk && en_c_q;
   assign park    = !(win_s || win_c);
   assign strobe  = clk && en_strobe_q;
-  assign bank_on = !range2 || !rst_n || hold != 6'(BANK_HOLD_CYCLES);
+  assign bank_on   = !range2 || !held;
+  assign bank_slow = held && (range2_sync[1] || slow != '0);
 
 endmodule

@@ -3,7 +3,7 @@
 // one input and one output vector for d_cosim
 module sar_cosim (
   input  logic [10:0] in,
-  output logic [15:0] out
+  output logic [16:0] out
 );
 
   sar core (
@@ -23,7 +23,8 @@ module sar_cosim (
     .win_s   (out[12]),
     .win_c   (out[13]),
     .strobe  (out[14]),
-    .bank_on (out[15])
+    .bank_on (out[15]),
+    .bank_slow (out[16])
   );
 
 
