@@ -106,7 +106,7 @@ def two_range_figures(first, second, first_step, second_step, change_time, ramp_
     return figures
 
 
-def plate_discharge(table, change_time, period, vdd):
+def plate_discharge(table, change_time, period):
     """The plate's mean over each period of the tone, from 90 % to 10 % of its level at the change.
 
     The gate line's level at each end shows where in the switches' turn-on the discharge ran.
@@ -133,7 +133,6 @@ def plate_discharge(table, change_time, period, vdd):
         "discharge_delay_us": 1e6 * (crossings[0] - change_time),
         "gate_at_90pct_v": float(np.interp(crossings[0], time, gate)),
         "gate_at_10pct_v": float(np.interp(crossings[1], time, gate)),
-        "gate_end_share": float(gate[-1] / vdd),
     }
 
 
@@ -162,7 +161,7 @@ def main(argv):
             if arguments.change_us is None:
                 parser.error("bank_driver needs --change-us")
             figures = plate_discharge(measure.load_table(folder / arguments.file, 4), 1e-6 * arguments.change_us,
-                                      1 / arguments.tone_hz, float(os.environ["SIGNOFF_VDD"]))
+                                      1 / arguments.tone_hz)
         elif arguments.kind == "ac":
             figures = filter_figures(measure.load_table(folder / arguments.file, 2))
             if arguments.second:

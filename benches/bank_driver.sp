@@ -59,9 +59,12 @@ xu31 node gate vss range_unit
 .ends banks
 
 .control
-save v(gate) v(xb1.xu1.plate)
+save v(gate) v(xb1.xu1.plate) v(vdd)
 tran 10n 554u 0 20n
 meas tran gate_slow_end_v find v(gate) at=517u
+meas tran supply_v find v(vdd) at=517u
+let gate_end_share = gate_slow_end_v/supply_v
+echo "gate_end_share = $&gate_end_share"
 meas tran fall_s trig v(gate) val=1.3 td=530u fall=1 targ v(gate) val=0.3 td=530u fall=1
 meas tran rise_s trig v(gate) val=0.3 td=540u rise=1 targ v(gate) val=1.3 td=540u rise=1
 let fall_ns = 1e9*fall_s
