@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIM := signoff sim signoff/achora.toml
 RTL := rtl/sar.sv rtl/sar_cosim.sv
 
-.PHONY: all deps rtl gds layout_plot datasheet gmid cal test pytest signoff pending sar_bench sar_flow crossings noise_breakdown mismatch_ff_cold mismatch_cal master_trial switch_ron comparator clean
+.PHONY: all deps rtl gds layout_plot datasheet gmid cal test pytest signoff pending sar_bench sar_flow crossings noise_breakdown plate_charge mismatch_ff_cold mismatch_cal master_trial switch_ron comparator clean
 
 all: deps rtl gds gmid cal
 
@@ -87,6 +87,11 @@ crossings: rtl gds
 	-$(CROSS) startup_ramp --corner tt,$(CROSSING_CORNERS) -j 2 --out build/crossings/ramp > build/crossings/ramp.log 2>&1
 	@grep -hE '^row ' build/crossings/blocks.log build/crossings/ramp.log
 	@! grep -qhE '^row .*(missed|not measured)|SIGNOFF ERROR' build/crossings/blocks.log build/crossings/ramp.log
+
+# one range_unit open under the 400 khz tone for 10 ms at the five corners, outside CI; its worst plate
+# voltage is the initial condition of the range_change bench
+plate_charge:
+	$(CROSS) plate_charge --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/plate_charge
 
 # one gm_cell's output noise by device, on the schematic because extraction renames the devices, at the
 # tune level of the code that the model bench finds at each corner; figures go to build/noise_breakdown/*.log

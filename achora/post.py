@@ -84,17 +84,19 @@ def range_change_mv(table, change_time, vcm=1.0, lead=0.1e-6):
     return 1e3 * float(excursion[largest])
 
 
-def two_range_figures(first, second, first_step, second_step, change_time, ramp_time=0.0):
-    """Both power-ups, each with its common-mode step, and the change from the second range to the first.
+def two_range_figures(first, second, first_step, second_step, change_time=None, ramp_time=0.0):
+    """Both power-ups, each with its common-mode step, and the change from the second range to the first if
+    the second record holds one.
 
-    The second record powers up in the second range, takes its common-mode step and then changes range,
-    so its step is read up to the change. Each shared figure is the worse of the two ranges.
+    A second record that changes range after its common-mode step has the step read up to the change. Each
+    shared figure is the worse of the two ranges.
     """
-    if not second_step < change_time:
+    if change_time is not None and not second_step < change_time:
         raise measure.MeasureError("the second range's common-mode step must come before the range change")
+    second_end = None if change_time is None else change_time - 0.1e-6
     ranges = {
         "1mhz": startup_figures(first, first_step, ramp_time),
-        "2mhz": startup_figures(second, second_step, ramp_time, end_time=change_time - 0.1e-6),
+        "2mhz": startup_figures(second, second_step, ramp_time, end_time=second_end),
     }
     figures = {}
     for name in ("settle_us", "cm_overshoot_pct", "cm_peak_mv"):
@@ -102,7 +104,8 @@ def two_range_figures(first, second, first_step, second_step, change_time, ramp_
         for edge, values in ranges.items():
             stem, unit = name.rsplit("_", 1)
             figures[f"{stem}_{edge}_{unit}"] = values[name]
-    figures["range_change_cm_mv"] = range_change_mv(second, change_time)
+    if change_time is not None:
+        figures["range_change_cm_mv"] = range_change_mv(second, change_time)
     return figures
 
 
@@ -136,6 +139,20 @@ def plate_discharge(table, change_time, period):
     }
 
 
+def range_change_figures(table, change_time, period):
+    """A change to the first range under a tone: the output common mode's excursion from vcm, and how far
+    the plates had discharged by the end of the record (one unit's plate, its mean over the last period)."""
+    time, gate, plate = table[:, 0], table[:, 1], table[:, 11]
+    last = time >= time[-1] - period
+    if time[-1] - change_time < period:
+        raise measure.MeasureError("the record ends too soon after the range change")
+    return {
+        "cm_mv": range_change_mv(table, change_time),
+        "plate_end_mv": 1e3 * float(np.mean(np.interp(np.linspace(time[-1] - period, time[-1], 200), time, plate))),
+        "gate_end_v": float(gate[-1]),
+    }
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -143,21 +160,28 @@ def print_figures(figures):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m achora.post")
-    parser.add_argument("kind", choices=["ac", "startup", "bank_driver"])
+    parser.add_argument("kind", choices=["ac", "startup", "bank_driver", "range_change"])
     parser.add_argument("file")
     parser.add_argument("--second", help="the second range's response (ac) or power-up record (startup)")
     parser.add_argument("--step-us", type=float, default=30.0, help="time of the common-mode step (startup)")
     parser.add_argument("--ramp-us", type=float, default=0.0, help="end of the supply ramp (startup)")
     parser.add_argument("--second-step-us", type=float, help="time of its common-mode step (startup)")
-    parser.add_argument("--change-us", type=float, help="time of its change to the first range (startup, bank_driver)")
-    parser.add_argument("--tone-hz", type=float, default=400e3, help="the tone on the banks' node (bank_driver)")
+    parser.add_argument("--change-us", type=float, help="time of the change to the first range (startup, bank_driver, range_change)")
+    parser.add_argument("--tone-hz", type=float, default=400e3, help="the tone through the change (bank_driver, range_change)")
     arguments = parser.parse_args(argv)
-    second_range = (arguments.second, arguments.second_step_us, arguments.change_us)
+    second_range = (arguments.second, arguments.second_step_us)
     if arguments.kind == "startup" and any(value is not None for value in second_range) and None in second_range:
-        parser.error("--second, --second-step-us and --change-us go together (startup)")
+        parser.error("--second and --second-step-us go together (startup)")
+    if arguments.kind == "startup" and arguments.change_us is not None and arguments.second is None:
+        parser.error("--change-us needs --second (startup)")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if arguments.kind == "bank_driver":
+        if arguments.kind == "range_change":
+            if arguments.change_us is None:
+                parser.error("range_change needs --change-us")
+            figures = range_change_figures(measure.load_table(folder / arguments.file, 12), 1e-6 * arguments.change_us,
+                                           1 / arguments.tone_hz)
+        elif arguments.kind == "bank_driver":
             if arguments.change_us is None:
                 parser.error("bank_driver needs --change-us")
             figures = plate_discharge(measure.load_table(folder / arguments.file, 4), 1e-6 * arguments.change_us,
@@ -172,9 +196,10 @@ def main(argv):
                 figures = startup_figures(table, 1e-6 * arguments.step_us, 1e-6 * arguments.ramp_us)
             else:
                 second = measure.load_table(folder / arguments.second, 14)
+                change = None if arguments.change_us is None else 1e-6 * arguments.change_us
                 figures = two_range_figures(
                     table, second, 1e-6 * arguments.step_us, 1e-6 * arguments.second_step_us,
-                    1e-6 * arguments.change_us, 1e-6 * arguments.ramp_us)
+                    change, 1e-6 * arguments.ramp_us)
         print_figures(figures)
     except measure.MeasureError as error:
         sys.exit(f"post: {error}")

@@ -1,4 +1,4 @@
-achora start-up from a 100 us supply ramp in pin mode with the pins following the supply, then an input common-mode step
+achora start-up from a 100 us supply ramp in pin mode in each range with the pins following the supply, then an input common-mode step
 .include netlist/achora.spice
 .include netlist/filter.spice
 .include netlist/master.spice
@@ -18,7 +18,7 @@ vdd vdd 0 pwl(0 0 100u {vdd})
 vinp inp_s 0 pwl(0 1.0 130u 1.0 130.01u 1.1)
 vinn inn_s 0 pwl(0 1.0 130u 1.0 130.01u 1.1)
 
-* code, park and bank pins tied to the supply, so they rise with it, 50 ohm; the banks are on, the first range
+* code and park pins tied to the supply, so they rise with it, 50 ohm
 eb0 b0_s 0 vdd 0 {bit0}
 eb1 b1_s 0 vdd 0 {bit1}
 eb2 b2_s 0 vdd 0 {bit2}
@@ -33,9 +33,15 @@ rb4 b4_s b4 50
 rb5 b5_s b5 50
 epark park_s 0 vdd 0 1
 rpark park_s park 50
-ebank bank_s 0 vdd 0 1
 rbank bank_s bank_on 50
-rslow bank_slow 0 50
+rslow slow_s bank_slow 50
+
+* banks: in the first range bank_on follows the supply and bank_slow stays low; in the second, as the
+* logic drives them after a reset released at the end of the ramp, bank_on follows the supply through
+* the 48 cycles of bank hold and then falls, and bank_slow rises
+.param second=0
+bbank bank_s 0 v = (second > 0.5 && time > 112u) ? 0 : v(vdd)
+bslow slow_s 0 v = (second > 0.5 && time > 112u) ? v(vdd) : 0
 
 * calibration controls idle
 rlow_en en_cal 0 50
@@ -48,7 +54,15 @@ rlow_st strobe 0 50
 
 .control
 save v(outp) v(outn) v(xtop.vtune) v(xtop.xfilter.n1p) v(xtop.xfilter.n1n) v(xtop.xfilter.n2p) v(xtop.xfilter.n2n)
+
+* first range
 tran 5n 145u uic
 wrdata startup.txt v(xtop.vtune) v(outp) v(outn) v(xtop.xfilter.n1p) v(xtop.xfilter.n1n) v(xtop.xfilter.n2p) v(xtop.xfilter.n2n)
+
+* second range
+alterparam second=1
+reset
+tran 5n 145u uic
+wrdata startup_2mhz.txt v(xtop.vtune) v(outp) v(outn) v(xtop.xfilter.n1p) v(xtop.xfilter.n1n) v(xtop.xfilter.n2p) v(xtop.xfilter.n2n)
 .endc
 .end
