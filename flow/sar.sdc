@@ -21,7 +21,7 @@ set_input_delay -clock clk -min 0.0 [get_ports {rst_n cal_en code_in[*] range2}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 
 # outputs to the kit buffers of the analog blocks
-set data_outputs [get_ports {code[*] done en_cal sel_pos sel_neg pre bank_on}]
+set data_outputs [get_ports {code[*] done en_cal sel_pos sel_neg pre bank_on bank_slow}]
 set_output_delay -clock clk -max 50.0 $data_outputs
 set_output_delay -clock clk -min 0.0 $data_outputs
 set_load 0.02 [all_outputs]

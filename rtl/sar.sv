@@ -122,19 +122,23 @@ module sar (
 
   logic [1:0]  range2_sync;
   logic [11:0] slow;
+  logic        bank_slow_q;
 
+  // Only samples taken after the hold pass the second flop: range2 falling in the hold's last cycle
+  // would otherwise still look high when the hold ends, although the banks never opened. bank_slow
+  // leaves a flop, since a glitch low while the line ramps would fire the driver's hard pull-up.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       range2_sync <= '0;
       slow        <= '0;
+      bank_slow_q <= 1'b0;
     end else begin
-      range2_sync <= {range2_sync[0], range2};
-      if (!held)
-        slow <= '0;
-      else if (range2_sync[1])
+      range2_sync <= {range2_sync[0] && held, range2};
+      if (range2_sync[1])
         slow <= 12'(SLOW_CYCLES);
       else if (slow != '0)
         slow <= slow - 12'd1;
+      bank_slow_q <= (range2_sync[0] && held) || range2_sync[1] || slow > 12'd1;
     end
   end
 
@@ -150,6 +154,6 @@ module sar (
   assign park    = !(win_s || win_c);
   assign strobe  = clk && en_strobe_q;
   assign bank_on   = !range2 || !held;
-  assign bank_slow = held && (range2_sync[1] || slow != '0);
+  assign bank_slow = bank_slow_q;
 
 endmodule

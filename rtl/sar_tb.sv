@@ -10,6 +10,8 @@ module sar_tb;
   localparam int  WAKE      = 16;
   localparam int  BANK_HOLD = 48;
   localparam int  BIT_STEPS = 13;
+  localparam int  SYNC      = 2;
+  localparam int  SLOW      = 2048;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
@@ -19,7 +21,7 @@ module sar_tb;
   logic       range2 = 1'b1;
 
   logic [5:0] code;
-  logic       done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe, bank_on;
+  logic       done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe, bank_on, bank_slow;
 
   sar dut (.*);
 
@@ -38,11 +40,11 @@ module sar_tb;
   endtask
 
   // reset test: every output known from the first assertion of reset on
-  logic [15:0] outputs;
-  logic [15:0] unknown_mask = '0;
+  logic [16:0] outputs;
+  logic [16:0] unknown_mask = '0;
   bit          reset_seen = 0;
 
-  assign outputs = {bank_on, code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe};
+  assign outputs = {bank_slow, bank_on, code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe};
 
   always @(negedge rst_n) reset_seen = 1;
 
@@ -51,10 +53,10 @@ module sar_tb;
       fork
         begin
           #0.01;
-          for (int i = 0; i < 16; i++)
+          for (int i = 0; i < 17; i++)
             if ($isunknown(outputs[i]) && !unknown_mask[i]) begin
               unknown_mask[i] = 1'b1;
-              fail($sformatf("output bit %0d of {bank_on, code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe} is %b",
+              fail($sformatf("output bit %0d of {bank_slow, bank_on, code, done, en_cal, sel_pos, sel_neg, pre, park, win_s, win_c, strobe} is %b",
                              i, outputs[i]));
             end
         end
@@ -76,9 +78,16 @@ module sar_tb;
   int  hold_falls_expected = 0;
   int  hold_falls = 0;
 
+  // last rising edge from the hold's end on that found range2 high, before and after the current edge
+  int  high_edge = -1;
+  int  slow_from = -1;
+
   always @(posedge clk)
     if (rst_n === 1'b1) begin
       run_edges++;
+      slow_from = high_edge;
+      if (run_edges >= BANK_HOLD && range2 === 1'b1)
+        high_edge = run_edges;
       if (run_edges == BANK_HOLD) begin
         hold_end_time = $realtime;
         if (range2 === 1'b1)
@@ -86,14 +95,25 @@ module sar_tb;
       end
     end
 
-  always @(negedge rst_n) run_edges = 0;
+  always @(negedge rst_n) begin
+    run_edges = 0;
+    high_edge = -1;
+    slow_from = -1;
+  end
 
   function automatic logic bank_expected();
     return !range2 || rst_n !== 1'b1 || run_edges < BANK_HOLD;
   endfunction
 
-  // bank_on against its rule after every change of its inputs and every clock edge
-  always @(bank_on or range2 or rst_n or posedge clk)
+  // The slow path is armed on the rising edge after one that finds range2 high with the hold over, and
+  // lasts SLOW edges past the synchroniser's two. A pulse of range2 too short for the synchroniser to
+  // pass before it ends takes the hard path back: the plates charge over milliseconds, not cycles.
+  function automatic logic slow_expected();
+    return rst_n === 1'b1 && slow_from >= 0 && run_edges - slow_from < SYNC + SLOW;
+  endfunction
+
+  // bank_on and bank_slow against their rules after every change of their inputs and every clock edge
+  always @(bank_on or bank_slow or range2 or rst_n or posedge clk)
     if (reset_seen)
       fork
         begin
@@ -101,26 +121,58 @@ module sar_tb;
           if (bank_on !== bank_expected())
             fail($sformatf("bank_on is %b with range2 %b, rst_n %b, %0d rising edges after release",
                            bank_on, range2, rst_n, run_edges));
+          if (bank_slow !== slow_expected())
+            fail($sformatf("bank_slow is %b with range2 %b, rst_n %b, %0d rising edges after release, range2 last seen high at edge %0d",
+                           bank_slow, range2, rst_n, run_edges, slow_from));
         end
       join_none
 
-  // range2 may change at any time, and only bank_on may follow it
+  // every close of the banks after the hold by its path, and every end of the slow path
+  int slow_closes = 0;
+  int hard_closes = 0;
+  int slow_ends = 0;
+  int slow_end_edge = -1;
+
+  always @(posedge bank_on)
+    if (rst_n === 1'b1 && run_edges >= BANK_HOLD) begin
+      if (bank_slow === 1'b1)
+        slow_closes++;
+      else
+        hard_closes++;
+    end
+
+  always @(negedge bank_slow)
+    if (rst_n === 1'b1) begin
+      slow_ends++;
+      slow_end_edge = run_edges;
+    end
+
+  task automatic expect_banks(input string when, input logic on, input logic slow_path);
+    if (bank_on !== on || bank_slow !== slow_path)
+      fail($sformatf("bank_on %b and bank_slow %b %s, expected %b and %b", bank_on, bank_slow, when, on, slow_path));
+  endtask
+
+  // range2 may change at any time, and only bank_on may follow it at once
   int  range_changes = 0;
   real range_change_time = -1.0;
   int  range_edges[$];
 
   task automatic change_range();
-    logic [14:0] others;
-    others = outputs[14:0];
+    logic [15:0] others;
+    others = {outputs[16], outputs[14:0]};
     range2 = !range2;
     range_change_time = $realtime;
     range_changes++;
     #0.001;
-    if (outputs[14:0] !== others)
-      fail($sformatf("range2 going %b moved another output from %b to %b", range2, others, outputs[14:0]));
+    if ({outputs[16], outputs[14:0]} !== others)
+      fail($sformatf("range2 going %b moved another output from %b to %b", range2, others,
+                     {outputs[16], outputs[14:0]}));
     if (bank_on !== bank_expected())
       fail($sformatf("bank_on is %b right after range2 went %b, %0d rising edges after release",
                      bank_on, range2, run_edges));
+    if (bank_slow !== slow_expected())
+      fail($sformatf("bank_slow is %b right after range2 went %b, %0d rising edges after release",
+                     bank_slow, range2, run_edges));
   endtask
 
   task automatic set_range(input logic value);
@@ -264,8 +316,10 @@ module sar_tb;
       check_idle(code_in);
     else if (rst_n === 1'b1 && cal_en === 1'b1)
       check_search(high);
-    if (rst_n === 1'b0 || rst_n === 1'b1)
+    if (rst_n === 1'b0 || rst_n === 1'b1) begin
       expect_bit("bank_on", bank_on, bank_expected());
+      expect_bit("bank_slow", bank_slow, slow_expected());
+    end
   end
 
   // window order within a bit, counted from the pulses themselves
@@ -316,7 +370,7 @@ module sar_tb;
     rst_n = 1'b0;
     #1;
     if (code !== (cal_en ? 6'b100000 : code_in) || {done, en_cal, pre, win_s, win_c, strobe, sel_pos, sel_neg} !== '0 ||
-        park !== 1'b1 || bank_on !== 1'b1)
+        park !== 1'b1 || bank_on !== 1'b1 || bank_slow !== 1'b0)
       fail("outputs not at their reset values right after reset");
   endtask
 
@@ -340,8 +394,54 @@ module sar_tb;
     repeat (2) @(negedge clk);
   endtask
 
+  // power-up in one range: hard through the reset and the hold, then the range's banks
+  task automatic power_up(input logic range_value);
+    set_range(range_value);
+    @(negedge clk);
+    expect_banks("in reset", 1'b1, 1'b0);
+    release_reset();
+    repeat (BANK_HOLD - 1) begin
+      @(negedge clk);
+      expect_banks($sformatf("%0d rising edges into the hold", run_edges), 1'b1, 1'b0);
+    end
+    @(negedge clk);
+    expect_banks("half a cycle after the hold", !range_value, 1'b0);
+    @(negedge clk);
+    expect_banks("a cycle and a half after the hold", !range_value, range_value);
+    repeat (20) @(negedge clk);
+    expect_banks("after the hold", !range_value, range_value);
+    assert_reset();
+    repeat (2) @(negedge clk);
+  endtask
+
+  // a change of range2 a delay after rising edge n since release, and the banks right after it
+  task automatic change_after(input int n, input real delay, input logic on, input logic slow_path);
+    if (run_edges > n)
+      fail($sformatf("rising edge %0d passed before its planned change of range2", n));
+    wait (run_edges == n);
+    #(delay);
+    change_range();
+    expect_banks($sformatf("right after range2 went %b, %0d rising edges after release", range2, run_edges),
+                 on, slow_path);
+  endtask
+
+  // the slow path's end for range2 falling after rising edge n, ends being the count of ends before it
+  task automatic expect_slow_end(input int n, input int ends);
+    wait (run_edges == n + SYNC + SLOW - 1);
+    @(negedge clk);
+    expect_banks("in the slow count's last cycle", 1'b1, 1'b1);
+    @(negedge clk);
+    expect_banks("after the slow count", 1'b1, 1'b0);
+    if (slow_ends != ends + 1 || slow_end_edge != n + SYNC + SLOW)
+      fail($sformatf("the slow path ended %0d times, the last at rising edge %0d, for range2 falling after edge %0d",
+                     slow_ends - ends, slow_end_edge, n));
+  endtask
+
   initial begin
     string log_name;
+    int    ends;
+    int    reset_offsets[] = '{1, 2, 3, 4, 740, 2048, 2049, 2050};
+    int    hold_fall_edges[] = '{0, 24, 46, 47};
     if (!$value$plusargs("log=%s", log_name))
       log_name = "sar.log";
     log_file = $fopen(log_name, "w");
@@ -419,10 +519,151 @@ module sar_tb;
       fail("first window of bit 2 not open when reset is asserted");
     rst_n = 1'b0;
     #1;
-    if (win_s !== 1'b0 || park !== 1'b1 || bank_on !== 1'b1)
-      fail("reset leaves the first window open or the banks released");
+    if (win_s !== 1'b0 || park !== 1'b1 || bank_on !== 1'b1 || bank_slow !== 1'b0)
+      fail("reset leaves the first window open or the banks released or on the slow path");
     repeat (3) @(negedge clk);
     search(58.0, 1'b1, 58, 1'b0);
+
+    // banks: power-up in each range
+    power_up(1'b0);
+    power_up(1'b1);
+
+    // a change to the first range after the hold, on the slow path for the whole count, with a search running
+    target = 37.0;
+    tie_high = 1'b1;
+    set_range(1'b1);
+    release_reset();
+    change_after(60, 90, 1'b1, 1'b1);
+    ends = slow_ends;
+    expect_slow_end(60, ends);
+    if (code !== 6'd37)
+      fail($sformatf("target 37 ended at code %0d with the slow path running", code));
+    repeat (10) @(negedge clk);
+    expect_banks("long after the slow count", 1'b1, 1'b0);
+    assert_reset();
+    repeat (2) @(negedge clk);
+
+    // a change to the second range during the slow count, and back: the count starts again
+    set_range(1'b1);
+    release_reset();
+    change_after(60, 90, 1'b1, 1'b1);
+    change_after(1000, 90, 1'b0, 1'b1);
+    change_after(1010, 90, 1'b1, 1'b1);
+    ends = slow_ends;
+    expect_slow_end(1010, ends);
+    assert_reset();
+    repeat (2) @(negedge clk);
+
+    // a change to the second range in the slow count's last cycle, back to the first, then a reset
+    set_range(1'b1);
+    release_reset();
+    change_after(60, 90, 1'b1, 1'b1);
+    change_after(60 + SYNC + SLOW - 1, 90, 1'b0, 1'b1);
+    change_after(60 + SYNC + SLOW + 10, 90, 1'b1, 1'b1);
+    wait (run_edges == 60 + SYNC + SLOW + 40);
+    assert_reset();
+    repeat (2) @(negedge clk);
+
+    // reset at several cycles of the slow count, then a power-up in the first range
+    foreach (reset_offsets[i]) begin
+      set_range(1'b1);
+      release_reset();
+      change_after(60, 90, 1'b1, 1'b1);
+      wait (run_edges == 60 + reset_offsets[i]);
+      assert_reset();
+      repeat (2) @(negedge clk);
+      power_up(1'b0);
+    end
+
+    // range2 falling during the hold, up to its last cycle: hard at the hold's end and after
+    foreach (hold_fall_edges[i]) begin
+      set_range(1'b1);
+      release_reset();
+      change_after(hold_fall_edges[i], 90, 1'b1, 1'b0);
+      while (run_edges < BANK_HOLD + SYNC + 10) begin
+        @(negedge clk);
+        expect_banks($sformatf("%0d rising edges after release, range2 low since edge %0d", run_edges,
+                               hold_fall_edges[i]), 1'b1, 1'b0);
+      end
+      assert_reset();
+      repeat (2) @(negedge clk);
+    end
+
+    // range2 rising in the hold's last cycle: the banks open at the hold's end, the slow path follows
+    set_range(1'b0);
+    release_reset();
+    change_after(BANK_HOLD - 1, 90, 1'b1, 1'b0);
+    @(negedge clk);
+    expect_banks("in the hold's last cycle", 1'b1, 1'b0);
+    @(negedge clk);
+    expect_banks("half a cycle after the hold", 1'b0, 1'b0);
+    @(negedge clk);
+    expect_banks("a cycle and a half after the hold", 1'b0, 1'b1);
+    change_after(BANK_HOLD + 5, 90, 1'b1, 1'b1);
+    assert_reset();
+    repeat (2) @(negedge clk);
+
+    // short pulses of range2 in the first range: between two edges, hard both ways and never armed;
+    // over one edge, hard back and armed an edge later
+    set_range(1'b0);
+    release_reset();
+    change_after(60, 90, 1'b0, 1'b0);
+    #20;
+    change_range();
+    expect_banks("after a 20 ns pulse of range2", 1'b1, 1'b0);
+    repeat (5) begin
+      @(negedge clk);
+      expect_banks("after a 20 ns pulse of range2", 1'b1, 1'b0);
+    end
+    change_after(70, 90, 1'b0, 1'b0);
+    change_after(71, 90, 1'b1, 1'b0);
+    @(negedge clk);
+    expect_banks("after a one-cycle pulse of range2", 1'b1, 1'b0);
+    @(negedge clk);
+    expect_banks("a cycle after a one-cycle pulse of range2", 1'b1, 1'b1);
+    assert_reset();
+    repeat (2) @(negedge clk);
+
+    // a pulse over two edges: slow back
+    set_range(1'b0);
+    release_reset();
+    change_after(60, 90, 1'b0, 1'b0);
+    change_after(62, 90, 1'b1, 1'b1);
+    wait (run_edges == 100);
+    assert_reset();
+    repeat (2) @(negedge clk);
+
+    // a short low pulse in the second range: slow there, open again at once
+    set_range(1'b1);
+    release_reset();
+    change_after(60, 90, 1'b1, 1'b1);
+    #20;
+    change_range();
+    expect_banks("after a 20 ns low pulse of range2", 1'b0, 1'b1);
+    wait (run_edges == 70);
+    assert_reset();
+    repeat (2) @(negedge clk);
+
+    // pin mode: a change to the first range after the hold, with code_in moving through the slow count
+    cal_en = 1'b0;
+    @(negedge clk);
+    set_range(1'b1);
+    release_reset();
+    change_after(60, 90, 1'b1, 1'b1);
+    ends = slow_ends;
+    for (int i = 0; i < 8; i++) begin
+      code_in = 6'(7 * i + 5);
+      repeat (200) @(negedge clk);
+    end
+    expect_slow_end(60, ends);
+    assert_reset();
+    cal_en = 1'b1;
+    repeat (2) @(negedge clk);
+
+    // every path was taken
+    if (slow_closes == 0 || hard_closes == 0 || slow_ends == 0)
+      fail($sformatf("%0d slow closes, %0d hard closes and %0d ends of the slow path", slow_closes, hard_closes,
+                     slow_ends));
 
     // every fall of bank_on at the end of a hold time was seen
     if (hold_falls != hold_falls_expected || hold_falls == 0)
@@ -433,6 +674,9 @@ module sar_tb;
     $display("logged_bits = %0d", logged_bits);
     $display("range_changes = %0d", range_changes);
     $display("bank_hold_falls = %0d", hold_falls);
+    $display("slow_closes = %0d", slow_closes);
+    $display("hard_closes = %0d", hard_closes);
+    $display("slow_ends = %0d", slow_ends);
     $display("unknown_outputs = %0d", $countones(unknown_mask));
     $display("failures = %0d", failures);
     $finish;

@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 from achora import sarlog  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / "sar.sv", ROOT / "rtl" / "sar_tb.sv"]
-FIGURES = ("failures", "unknown_outputs", "searches", "logged_bits", "range_changes", "bank_hold_falls")
+FIGURES = ("failures", "unknown_outputs", "searches", "logged_bits", "range_changes", "bank_hold_falls",
+           "slow_closes", "hard_closes", "slow_ends")
 
 
 def run(command, **options):
@@ -73,6 +74,9 @@ def main():
     print(f"searches = {values['searches']}")
     print(f"range_changes = {values['range_changes']}")
     print(f"bank_hold_falls = {values['bank_hold_falls']}")
+    print(f"slow_closes = {values['slow_closes']}")
+    print(f"hard_closes = {values['hard_closes']}")
+    print(f"slow_ends = {values['slow_ends']}")
     print(f"log_contradictions = {len(wrong)}")
     print(f"unknown_outputs = {values['unknown_outputs']}")
     print(f"failures = {values['failures'] + len(wrong)}")
