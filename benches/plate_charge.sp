@@ -8,14 +8,14 @@ xunit node 0 0 range_unit
 .control
 save v(xunit.plate)
 tran 20n 10m 0 20n
-meas tran plate_0p1ms_mv avg v(xunit.plate) from=97.5u to=100u
-meas tran plate_0p5ms_mv avg v(xunit.plate) from=497.5u to=500u
-meas tran plate_2ms_mv avg v(xunit.plate) from=1997.5u to=2000u
-meas tran plate_10ms_mv avg v(xunit.plate) from=9997.5u to=10000u
-let p01 = 1e3*plate_0p1ms_mv
-let p05 = 1e3*plate_0p5ms_mv
-let p2 = 1e3*plate_2ms_mv
-let p10 = 1e3*plate_10ms_mv
+meas tran plate_0p1ms avg v(xunit.plate) from=97.5u to=100u
+meas tran plate_0p5ms avg v(xunit.plate) from=497.5u to=500u
+meas tran plate_2ms avg v(xunit.plate) from=1997.5u to=2000u
+meas tran plate_10ms avg v(xunit.plate) from=9997.5u to=10000u
+let p01 = 1e3*plate_0p1ms
+let p05 = 1e3*plate_0p5ms
+let p2 = 1e3*plate_2ms
+let p10 = 1e3*plate_10ms
 echo "plate_0p1ms_mv = $&p01"
 echo "plate_0p5ms_mv = $&p05"
 echo "plate_2ms_mv = $&p2"

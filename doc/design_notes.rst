@@ -704,6 +704,26 @@ low, while rst_n is low, and through a bank hold of 48 rising clock edges after 
 by a 6-bit counter of its own, and otherwise follows range2 combinationally. With range2 high it falls one
 clock-to-output delay after the 48th rising edge. The bench found no fault in it.
 
+For the bank driver the logic gained bank_slow, which tells the driver to close the switches on its slow
+path. range2 passes two flops, and the second flop takes its sample only once the hold is over, so that a fall
+of range2 during the hold (even in its last cycle) leaves the banks on the hard path. After the hold, bank_slow
+is high while the synchronised range2 is high and for 2048 cycles (512 us) after it falls; bank_on still follows
+range2 at once, so a change to the first range finds bank_slow already high. bank_slow leaves a flop of its own,
+because a decode of the 12-bit counter could glitch low in gates while the line ramps and fire the hard
+pull-up. A reset clears it at once. At a power-up in the second range bank_slow rises one edge after bank_on
+falls, which changes nothing at the driver, whose pull-down wins while bank_on is low.
+
+The first cut of this logic failed two ways, both shown by the extended bench (648 failures on it): a fall of
+range2 in the hold's last cycle still reached the synchroniser and held bank_slow high for 2049 cycles without
+a change of range, and bank_slow was decoded from the counter. Both were mended as above. The bench now checks
+bank_on and bank_slow against a model written from the rule at every edge and mid-period: power-up in each
+range, a change to the first range during a search (the slow path ends exactly 2050 edges after it), changes
+to the second range during the count and in its last cycle, resets at eight points of the count, falls of
+range2 during the hold, short pulses of range2, and pin mode. sar_bench: 263 searches, 271 range changes, 23
+slow closes, 3 hard closes, 5 slow ends, 0 failures and 0 unknown outputs; the flow on the same RTL: setup slack
+71.543 ns, hold slack 0.094 ns, no route violations (sar_bench and sar_flow of commit 246e8a8). The planted
+fault bank_slow_held_low (bank_slow never rises) gave 69781 failures.
+
 Testbench
 ~~~~~~~~~
 
