@@ -67,8 +67,11 @@ Block diagram
      - NMOS preamplifier, StrongARM latch, SR latch
    * - bias
      - mirrors of the 10 uA reference, with enables for the master and the preamplifier
+   * - bank_driver
+     - drives the gate line of the bank switches: hard both ways, or a slow ramp of a few nA for a change to
+       the first range
    * - sar
-     - sequencer, SAR register, pin-mode multiplexer and bank_on with its bank hold (SystemVerilog)
+     - sequencer, SAR register, pin-mode multiplexer, bank_on with its bank hold and bank_slow (SystemVerilog)
 
 Each ladder node is built from F floating units between its two sides, G units from each side to vss and a
 bank of N range_unit cells on each side. The capacitance of a node is given below in units of differential
@@ -218,8 +221,12 @@ decision reaches the logic through its SR latch.
      - clocks the StrongARM
    * - bank_on
      - sar
-     - gates of the 124 bank switches (about 0.6 pF with their wiring), high to ground the banks (first range);
-       see Bank hold and range changes
+     - to bank_driver, which drives the gates of the 124 bank switches (about 0.6 pF with their wiring), high
+       to ground the banks (first range); see Bank hold and range changes
+   * - bank_slow
+     - sar
+     - to bank_driver, high to close the switches on the slow path when bank_on rises; see Bank hold and range
+       changes
    * - comp
      - comparator
      - high when the master's Gm is too high for the trial code
@@ -948,29 +955,49 @@ are therefore released at 0 V once the ladder's common mode has settled after th
      - second
 
 With range2 high, bank_on falls one clock-to-output delay after the 48th rising edge. Outside reset and the
-hold it follows range2 combinationally, so a change of range2 takes effect through the logic and the kit
-buffer alone.
+hold it follows range2 combinationally, so a change of range2 takes effect through the logic and the driver
+alone.
 
-The startup bench powers up from a 1 us supply ramp in each range. It drives bank_on from a source, through
-the same kit buffer, as the logic would drive it after a release of rst_n at the end of the ramp, so in the
-second range bank_on falls at 13 us. Every node then settles within 1 mV of its operating point 13.12 to
-13.53 us after the start of the ramp, that is 0.12 to 0.53 us after the banks open (startup bench at the five
-corners, layout and schematic, `.ci/run` of 5b71e79). The release kicks the nodes by the switches' own
-charge.
+bank_on and bank_slow reach the switches through the bank driver, which has three states.
 
-A change of range moves only the switches' charge when the plates were released at a settled level. Through a
-change from the second range to the first at 26 us, after the power-up in the second range, the output common
-mode stayed within -11.3 mV (ss_cold) to +20.9 mV (ff_hot) of vcm against ±50 mV (same bench and run). The
-filter need not be recalibrated after a change of range.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
 
-A change to the first range after long use in the second can move the common mode further, which is a known
-limitation and is open. Under a signal an open unit's floating plate rectifies through its switch's channel
-and junction and charges up over milliseconds, to about +55 mV under a 0.4 Vpp tone at the hot corners. One
-range_unit, open under 0.1 V a side at 400 kHz, charged its plate to +40.5 mV after 2 ms at ff_hot and +20.6 mV
-at ss_hot (schematic, a bench outside the signoff run). A change to the first range then grounds the plates
-and dips the common mode by about 0.7 to 0.8 times their voltage (Design review, Review of the built second
-range, R4.2). The startup bench applies no tone before the change and cannot show it. The planned mend, a slow
-rising edge of bank_on, is not built.
+   * - bank_on
+     - bank_slow
+     - Gate line
+   * - low
+     - either
+     - pulled down within 5 ns (switches open, second range)
+   * - high
+     - low
+     - pulled up within 12 ns (reset, bank hold, first range after the slow path)
+   * - high
+     - high
+     - ramps from a few nA: fast to near the switches' turn-on, then slowly through it
+
+The logic holds bank_slow high in the second range after the hold, through a two-flop synchroniser of range2
+that starts only once the hold is over, and for 2048 cycles (512 us) after range2 falls. A change to the first
+range therefore closes the switches slowly: one unit's plate, charged under a 400 kHz tone, falls from 90 % to
+10 % of its level in 12.4 us (ss_cold) to 39.4 us (ss_hot), and the gate line reaches the supply before the
+hard pull-up takes over (bank_driver bench at the five corners, schematic). A reset, the bank hold and every
+change to the second range use the hard path.
+
+The startup bench powers up from a 1 us supply ramp in each range, with bank_on and bank_slow driven from
+sources as the logic would drive them after a release of rst_n at the end of the ramp, through the bank
+driver, so in the second range bank_on falls at 13 us. The release kicks the nodes by the switches' own charge.
+startup_ramp, outside CI, does the same from a 100 us ramp.
+
+Under a signal an open unit's floating plate rectifies through its switch's channel and junction and charges
+up over milliseconds. One range_unit open under 0.1 V a side at 400 kHz charged its plate to +44.0 mV after 2
+ms and +44.5 mV after 10 ms at ff_hot, +37.4 mV after 10 ms at ss_hot and -24.4 mV at ss_cold (``make
+plate_charge``, schematic). On the slow path the change to the first range lets the plates go as the switches
+turn on. The range_change bench starts every open plate at +45 mV with a 0.4 Vpp tone at 400 kHz running, and
+changes to the first range: the output common mode stayed within -18.3 mV (ss_cold) to +19.4 mV (ff_hot) of
+vcm up to 55 us after the change, against ±50 mV, with the common mode's own offset included (signoff sim
+range_change at the five corners, extracted gm_cell, other blocks schematic; Design notes, Bank driver and the
+range change under a signal). The filter need not be recalibrated after a change of range.
 
 Tuning range and model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1187,10 +1214,6 @@ The items below are not met, not run or not built yet. Each stands in the pendin
    * - DC gain of node 1
      - Unmet at 59.70 dB (ss_hot) against 60 dB (`.ci/run` of 5b71e79, gm_loops, layout), and 57.6 dB at the
        crossing ff_hot_low.
-   * - Range change under a signal
-     - Open. After long use in the second range, a change to the first dips the common mode by the charge that
-       the open plates have rectified (see Bank hold and range changes). The slow rising edge of bank_on that
-       would mend it is not built.
    * - Model's code
      - Open. The model's code is one above the cal bench's at tt (30 against 29) and ff_cold (14 against 13),
        and the cause, which lies in the cal transient, was not separated (Design notes, Both ranges and the two

@@ -4,6 +4,70 @@ Design notes
 Each failure met while building Achora is kept here with its cause and its fix. Figures name the run that
 made them and their source (schematic, model or extracted layout).
 
+Bank driver and the range change under a signal
+-----------------------------------------------
+
+An open range_unit's bottom plate is held only by its switch's subthreshold channel and drain junction to vss.
+Under a tone both conduct more when the plate swings below vss than above it, so the plate rectifies and
+charges up over milliseconds. One unit open under 0.1 V a side at 400 kHz (``make plate_charge``, schematic
+range_unit, on the tree of this section) reached +44.0 mV after 2 ms and +44.5 mV after 10 ms at ff_hot, +22.8
+and +37.4 mV at ss_hot, -0.41 and -1.69 mV at tt, -1.97 and -7.07 mV at ff_cold, and -4.97 and -24.4 mV at
+ss_cold, where the junction's leakage wins. A gate line that rises in nanoseconds grounds every plate at once.
+
+The bank driver (cells/bank_driver.spice) sits between the logic and the gate line. bank_on low pulls the line
+down hard; bank_on high with bank_slow low pulls it up hard, as while rst_n is low and through the bank hold in
+either range, so that the plates stay grounded as the supply ramps. With bank_slow high the line ramps from a
+few nA that the bias block's reference line sets, so the switches pass from weak to strong inversion over tens
+of microseconds. A detector (a replica of four switches against a few nA) gives the line about fifteen times
+that current until it nears the switches' turn-on, so the ramp does not spend its first tens of microseconds
+below it.
+
+The first cuts failed in four ways.
+
+- A 1/50 mirror drawn 1.2 by 60 um had no model: the kit's nfet_01v8 models end at 20 um, so the long devices
+  are stacks of 8 um ones.
+- With mirrors of different lengths the ramp's current moved by four times between corners, because the pairs
+  run in weak inversion, where a difference of threshold between lengths sets the ratio. Every mirror pfet is
+  now 8 um long and the ratios come from width and series count.
+- The hard pull-up and pull-down were 0.15 um long; their leakage at ff_hot was comparable with the ramp's
+  current and sped the line up. They are 0.5 um long now, and still switch the line within 12 ns.
+- A plate under a tone does not discharge while its switch is in weak inversion, whatever the gate voltage:
+  there the channel's current is exponential in the plate voltage, so the rectified level holds (about +40 mV
+  with 0.1 V a side) and only its time constant changes. It discharges as the switch enters moderate and strong
+  inversion, where the channel is nearly linear, so the slow path is judged by the plate's mean over each period
+  of the tone, not by the gate's rise. The first ramp (15 nA, about 66 mV/us) took the plate from 90 % to 10 %
+  of its level in about 1.3 us at tt; the ramp was cut to a few nA and the detector added.
+
+The bank_driver bench drives 124 range_units on a node carrying the tone, one plate starting at 50 mV, through
+a change to the first range on the slow path, the end of the slow count at 512 us, a change to the second
+range and a change on the hard path. With six 0.42/8 pfets in series as the ramp's source, the plate fell from
+90 % to 10 % of its level in 16.8 us (tt), 12.4 (ss_cold), 39.4 (ss_hot), 12.8 (ff_cold) and 17.2 us (ff_hot),
+against 10 us or more (row bank_discharge); the gate line then reached the supply before the end of the count
+(0.9999 of it at ss_hot), and the hard edges took 2.3 to 5.0 ns falling and 4.2 to 11.6 ns rising (signoff sim
+bank_driver at the five corners, schematic, on commit 3201eee's circuit).
+
+The range_change bench powers the whole circuit up in the second range in pin mode at code 30, with every open
+unit's plate held at +45 mV at the operating point (the ff_hot figure above, the worst corner, rounded up) and
+a 0.4 Vpp tone at 400 kHz running from the start, and changes to the first range at 5 us on the slow path. The
+output common mode stayed within -7.0 mV (tt), -18.3 (ss_cold), -7.2 (ss_hot), +7.3 (ff_cold) and +19.4 mV
+(ff_hot) of vcm up to 55 us after the change, against ±50 mV (row range_change; signoff sim range_change at
+the five corners on 7b7c865, extracted gm_cell, other blocks schematic). By then the plate had fallen to 0.01
+mV or less, except at ss_hot, where it held 2.4 mV (5 % of its start) with the gate line at 0.52 V. These
+figures include the common mode's own offset before the change (+15.4 mV at ff_hot).
+
+With the slow path left out (the planted fault bank_slow_path_left_out, the hard pull-up gated by bank_on
+alone) the common mode at ff_hot fell from +11.0 mV before the change to -13.6 mV, a dip of 24.6 mV, against
+6.4 mV on the slow path (its mean over a period moved by 4.6 mV against 1.1 mV). That is about 0.55 of the
+plates' 45 mV, less than the 0.7 to 0.8 that the plan estimated, and it stays within ±50 mV of vcm, so the
+range_change row alone does not catch the fault; bank_discharge does (0.78 us at ff_cold). At ss_cold, where
+one unit's plate goes to -24 mV after 10 ms, the change moves the common mode the other way; the bench holds
+the larger, positive level at every corner.
+
+The startup bench now powers up through the real driver in both ranges at the 1 us ramp, with bank_on rising
+with the supply, and no longer changes range: a change on the slow path lasts tens of microseconds, and its
+case with a tone and charged plates is the range_change bench. The change without a tone is not simulated any
+more. startup_ramp of crossings/achora.toml powers up in both ranges at the 100 us ramp.
+
 Logic outputs at an operating point
 -----------------------------------
 

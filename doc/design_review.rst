@@ -308,7 +308,9 @@ plan, with small numeric models and no circuit simulation.
        after 0.1, 0.5 and 2 ms at ff_hot, +2.1, +8.3 and +20.6 mV at ss_hot and -0.1 to -2.6 mV at ff_cold
        (one range_unit, schematic, a bench outside the signoff run); the whole filter with 13 us of tone
        before the change at ss_hot dipped 0.3 mV, because the plates had not charged yet.
-     - open, listed in signoff/pending (range_change_under_signal)
+     - range_change at every corner (the whole circuit through a change on the slow path, plates at +45 mV,
+       the tone on) and bank_discharge (bank_driver bench). Met: -18.3 to +19.4 mV against ±50 mV, and 12.4 to
+       39.4 us against 10 us or more (Design notes, Bank driver and the range change under a signal).
    * - R4.3
      - The 400 kHz tone started at 55 us, before the second calibration's done at 59.6 us, and the second reset
        fell at the end of the first THD record.
@@ -395,7 +397,10 @@ gm_cell: code 39, -1.95 % in the first range and -3.30 % in the second).
      - serious
      - The gate line driven hard through reset and the hold, the slow path only for a change to the first range
        after the hold.
-     - not built (range_change_under_signal in signoff/pending)
+     - startup in both ranges with the real driver at the 1 us ramp (every corner) and startup_ramp at 100 us
+       (crossings, outside CI); bank_rise_hard and bank_fall on the driver alone; sar_bench's cases of the
+       hold, resets and changes during the slow count. Built; the figures are in Design notes, Bank driver
+       and the range change under a signal.
    * - N3
      - A tracking check's noise is not kT/C: one trial steps falsely about once in a hundred and dithers.
      - serious

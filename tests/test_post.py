@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from achora import measure
-from achora.post import filter_figures, main, range_change_mv, startup_figures, two_range_figures
+from achora.post import (filter_figures, main, plate_discharge, range_change_figures, range_change_mv,
+                         startup_figures, two_range_figures)
 
 
 def startup_table(settle_time, ringing_tau, step_time=30e-6, end_time=None, change_time=None, change_mv=0.0):
@@ -154,3 +155,44 @@ def test_second_range_from_the_command_line(tmp_path, monkeypatch, capsys):
     (tmp_path / "startup_2mhz.txt").unlink()
     with pytest.raises(SystemExit):
         main(arguments)
+
+
+def plate_table(change_time, start_mv, tau, period=2.5e-6, end_time=60e-6):
+    """A gate ramp and a plate that rides a tone and decays with time constant tau after the change."""
+    time = np.linspace(0, end_time, int(round(end_time / 10e-9)) + 1)
+    gate = np.where(time > change_time, 0.02e6 * (time - change_time), 0.0)
+    level = 1e-3 * start_mv * np.exp(-np.maximum(time - change_time, 0.0) / tau)
+    plate = level + 0.09 * np.sin(2 * np.pi * time / period)
+    table = np.zeros((len(time), 4))
+    table[:, 0] = table[:, 2] = time
+    table[:, 1], table[:, 3] = gate, plate
+    return table
+
+
+def test_plate_discharge_reads_the_mean_over_each_period():
+    # from 90 % to 10 % of an exponential takes tau ln 9
+    figures = plate_discharge(plate_table(6e-6, 45.0, 8e-6), 6e-6, 2.5e-6)
+    assert figures["plate_start_mv"] == pytest.approx(45.0, abs=0.5)
+    assert figures["discharge_us"] == pytest.approx(8.0 * np.log(9), abs=0.6)
+    assert figures["discharge_delay_us"] == pytest.approx(8.0 * np.log(1 / 0.9), abs=0.6)
+
+
+def test_plate_that_never_discharges_or_holds_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        plate_discharge(plate_table(6e-6, 45.0, 1.0), 6e-6, 2.5e-6)
+    with pytest.raises(measure.MeasureError):
+        plate_discharge(plate_table(6e-6, 1.0, 8e-6), 6e-6, 2.5e-6)
+
+
+def test_range_change_figures_read_the_plate_at_the_end():
+    plate = plate_table(5e-6, 45.0, 8e-6)
+    time = plate[:, 0]
+    table = np.zeros((len(time), 12))
+    for k in range(6):
+        table[:, 2 * k] = time
+    table[:, 1] = plate[:, 1]
+    table[:, 3] = table[:, 5] = 1.0 + 0.01 * (time > 5e-6)
+    table[:, 11] = plate[:, 3]
+    figures = range_change_figures(table, 5e-6, 2.5e-6)
+    assert figures["cm_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["plate_end_mv"] == pytest.approx(45.0 * np.exp(-(60 - 5 - 1.25) / 8), abs=0.05)

@@ -11,8 +11,10 @@ input common mode forward into the loads, and each cell has its own CMFB. Eight 
 capacitors make a leapfrog ladder. At power-up a successive-approximation search sets Vtune so that a master
 integrator, built from the same cell, integrates a reference step by exactly its own size in one clock period.
 The second range switches part of each ladder node's capacitance out: a bank of range_unit cells on each side of
-each node (one MIM unit to vss through a bottom-plate switch) is grounded by bank_on in the first range and left
-floating in the second. Calibration sets Gm/C_m and does not involve the ladder, so the code serves both ranges.
+each node (one MIM unit to vss through a bottom-plate switch) is grounded in the first range and left floating
+in the second. A bank driver closes the switches slowly on a change to the first range, so that the charge that
+open plates rectify from a signal leaves them without a step of the common mode. Calibration sets Gm/C_m and does
+not involve the ladder, so the code serves both ranges.
 
 ```
                  vtune (one line to all nine cells)
@@ -27,7 +29,7 @@ floating in the second. Calibration sets Gm/C_m and does not involve the ladder,
    |   range2            +-----------------+      | range_unit banks|
    |                                              +--------^--------+
    +-> sel, pre, park, windows, strobe                     |  inp,inn -> outp,outn
-   +-> bank_on ---------------------------------------------+
+   +-> bank_on, bank_slow -> bank_driver --------------------+
 ```
 
 ## Blocks
@@ -41,10 +43,11 @@ floating in the second. Calibration sets Gm/C_m and does not involve the ladder,
 | cal_switch | cells/cal_switch.spice | master's input selector, output chopper, precharge and park switches |
 | range_unit | cells/range_unit.spice | one 9.97 um cap_mim_m3_1 unit from a ladder node to a bottom plate that a 2/0.15 nfet_01v8 grounds |
 | bias | cells/bias.spice | mirrors of the 10 uA reference, with enables for the master and the preamplifier |
+| bank_driver | cells/bank_driver.spice | the banks' gate line: hard pull-down and pull-up, and a slow ramp of a few nA with a fast start for a change to the first range |
 | filter | netlist/filter.spice | eight gm_cell instances, the ladder capacitors and 124 range_unit cells in six banks |
 | master | netlist/master.spice | one gm_cell, cal_switch and the integrating capacitor |
 | achora | netlist/achora.spice | the top without the logic, with the kit buffers that carry the logic's outputs |
-| sar | rtl/sar.sv | sequencer, SAR register, pin-mode multiplexer, bank_on with its bank hold |
+| sar | rtl/sar.sv | sequencer, SAR register, pin-mode multiplexer, bank_on with its bank hold, bank_slow |
 
 | Model, bench or flow | File | Contents |
 |---|---|---|
@@ -170,6 +173,7 @@ A fresh machine needs the first two commands below, from the project's root.
 | `make sar_flow` | takes rtl/sar.sv through the stock OpenROAD flow for sky130hd (build/sar_flow, about 2 minutes) |
 | `make mismatch_cal` | the cal bench, both ranges, on 8 fixed-seed mismatch samples at ss_hot and ff_cold (outside CI, about 25 minutes on 8 cores) |
 | `make crossings` | each block's shortest bench at the six crossings of crossings/achora.toml, both ranges (outside CI) |
+| `make plate_charge` | one range_unit open under the 400 kHz tone for 10 ms at the five corners, the plate voltage that the range_change bench starts from (outside CI, about 4 minutes) |
 | `make noise_breakdown` | one gm_cell's output noise by device, white and flicker apart, at tt and ff_cold on the schematic (outside CI) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
