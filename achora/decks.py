@@ -27,10 +27,31 @@ def expand(path, seen=()):
 
 def simulate(bench, name, body, folder, parameters=""):
     """Runs one deck on the cells that signoff supplies, and stops the bench when ngspice fails."""
-    deck = folder / f"{name}.sp"
-    title, rest = body.split("\n", 1)
-    deck.write_text(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{parameters}{rest}")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    sys.stdout.write(done.stdout + done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"{bench}: ngspice failed on {deck.name} (exit {done.returncode})")
+    simulate_together(bench, [(name, body, folder, parameters)])
+
+
+def simulate_together(bench, runs):
+    """Runs decks given as (name, body, folder, parameters) at once, one ngspice process each, and stops the bench
+    when any fails once all have ended."""
+    started = []
+    for name, body, folder, parameters in runs:
+        deck = folder / f"{name}.sp"
+        title, rest = body.split("\n", 1)
+        deck.write_text(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+                        f"{parameters}{rest}")
+
+        # each run logs to a file, because a full pipe would stall a run while another is awaited
+        log = deck.with_suffix(".log").open("w")
+        started.append((deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                                     stderr=subprocess.STDOUT)))
+
+    failed = []
+    for deck, log, process in started:
+        process.wait()
+        log.close()
+        sys.stdout.write(deck.with_suffix(".log").read_text(errors="replace"))
+        if process.returncode != 0:
+            failed.append(f"{deck.name} (exit {process.returncode})")
+    sys.stdout.flush()
+    if failed:
+        sys.exit(f"{bench}: ngspice failed on {', '.join(failed)}")

@@ -1,4 +1,4 @@
-achora calibration with the logic running, then a tone after done
+achora calibration in the first range with the logic running, then a tone after done
 .include netlist/achora.spice
 .include netlist/filter.spice
 .include netlist/master.spice
@@ -14,23 +14,19 @@ vcode2 code_in2_s 0 0
 vcode3 code_in3_s 0 0
 vcode4 code_in4_s 0 0
 vcode5 code_in5_s 0 0
+vrst rst_s 0 pwl(0 0 1u 0 1.001u {vdd})
+vrange2 range2_s 0 0
 
-* reset released at 1 us and pulsed again at 35.5 us, where range2 rises, so that the second
-* calibration runs in the second range
-vrst rst_s 0 pwl(0 0 1u 0 1.001u {vdd} 35.5u {vdd} 35.501u 0 36.5u 0 36.501u {vdd})
-vrange2 range2_s 0 pwl(0 0 35.5u 0 35.501u {vdd})
-
-* 0.4 vpp differential, 200 khz for two periods after the first done and 400 khz after the second;
-* each tone starts and stops at a zero crossing
+* 0.4 vpp differential at 200 khz for two periods after done, from a zero crossing
 binp inp_s 0 v = 1.0 + 0.1*tone(time)
 binn inn_s 0 v = 1.0 - 0.1*tone(time)
-.func tone(t) {(t > 25u && t < 35u ? sin(2*pi*200k*(t - 25u)) : 0) + (t > 61u ? sin(2*pi*400k*(t - 61u)) : 0)}
+.func tone(t) {t > 25u ? sin(2*pi*200k*(t - 25u)) : 0}
 
 .control
-save v(clk) v(rst_n) v(done) v(outp) v(outn) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(bank_on)
+save v(clk) v(rst_n) v(done) v(outp) v(outn) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(bank_on) v(bank_slow)
 + v(xtop.xmaster.moutp) v(xtop.xmaster.moutn) v(xtop.ib_master) v(xtop.ib_preamp)
-tran 2n 70u 0 5n
-wrdata logic.txt v(clk) v(rst_n) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bank_on)
+tran 2n 35u 0 5n
+wrdata logic.txt v(clk) v(rst_n) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bank_on) v(bank_slow)
 wrdata enable.txt v(xtop.xmaster.moutp) v(xtop.xmaster.moutn) v(xtop.ib_master) v(xtop.ib_preamp)
 wrdata tone.txt v(outp) v(outn)
 .endc

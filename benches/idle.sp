@@ -23,8 +23,11 @@ vinn inn_s 0 sin(1.0 -0.1 200k 0)
 
 .control
 save i(vdd) v(outp) v(outn)
-tran 5n 15u
-meas tran idd_avg avg i(vdd) from=10u to=15u
+
+* the supply current drifts by up to 1 ua for 10 us after power-up; an average from 9.25 us is within
+* 0.2 ua of one from 10 us
+tran 5n 14.25u
+meas tran idd_avg avg i(vdd) from=9.25u to=14.25u
 let idd_ua = -1e6*idd_avg
 echo "idd_ua = $&idd_ua"
 .endc

@@ -106,7 +106,7 @@ RANGES = {
 
 def range_response(run, corner, second):
     """The calibrated response of one range; the cal bench runs the second range's AC in its own folder when
-    the second calibration ends at another code."""
+    the second range's calibration ends at another code than the first range's."""
     folder = run / "spec/cal" / corner
     if second and (folder / "second_range").is_dir():
         folder = folder / "second_range"
@@ -175,7 +175,7 @@ def code_plot(run, out):
     figure, axes = new_figure(3.2)
     places = np.arange(len(names))
     for offset, key, label, alpha in ((-0.18, "code", "first calibration, 1.0 MHz range", 0.9),
-                                      (0.18, "recal_code", "after the second reset, 2.0 MHz range", 0.45)):
+                                      (0.18, "recal_code", "second calibration, 2.0 MHz range", 0.45)):
         codes = [int(values[key]) for values in figures]
         axes.bar(places + offset, codes, width=0.34, color=[colour(corner) for corner in names], alpha=alpha,
                  edgecolor="black", lw=0.4, label=label)
