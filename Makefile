@@ -75,7 +75,8 @@ mismatch_ff_cold: gds
 mismatch_cal: rtl gds
 	$(SIM) cal --corner ss_hot,ff_cold --samples 8 --out build/signoff/mismatch_cal
 
-# each block's shortest bench once at the crossings, outside CI, two runs at a time; figures and rows go to
+# each block's shortest bench once at the crossings, outside CI, two jobs at a time (the cal bench's job runs
+# two transients at once); figures and rows go to
 # build/crossings/*.log, and the target fails if a row is missed or a run gives no value
 CROSS := signoff sim crossings/achora.toml
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_passive_low_cold,ss_passive_low_hot,ff_passive_high_cold,ff_passive_high_hot

@@ -737,30 +737,34 @@ The common-mode ringing row is set by the second range at every corner. In the f
 Calibrated figures by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cal bench runs one transient with the logic in Icarus through d_cosim, then AC decks at the calibrated
-codes entered by pins. Its timeline is:
+The cal bench runs two transients at once with the logic in Icarus through d_cosim, one for each range, each
+from its own power-up, then AC decks at the calibrated codes entered by pins. Their timeline is:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 22 39 39
 
    * - Time
-     - Event
+     - First range
+     - Second range
+   * - 0 to 1 us
+     - rst_n low, range2 low
+     - rst_n low, range2 high
    * - 1 us
-     - rst_n is released with range2 low, and the first calibration runs in the first range.
-   * - 25 to 35 us
-     - 0.4 Vpp differential tone at 200 kHz, THD read from 30 to 35 us.
-   * - 35.5 us
-     - rst_n is pulsed low for 1 us and range2 rises, so the second calibration runs with the banks open after
-       the bank hold.
-   * - from 61 us
-     - 0.4 Vpp differential tone at 400 kHz, after the second done, THD read from 65 to 70 us.
-   * - after the transient
-     - AC of the first range at the code of the first done, and of the second range at the code of the second
-       done, each entered by pins with bank_on set by a bench source through the same kit buffer.
+     - rst_n is released and the calibration runs
+     - rst_n is released, the calibration runs and the banks open after the bank hold
+   * - 25 us
+     - 0.4 Vpp differential tone at 200 kHz, THD read from 30 to 35 us
+     - 0.4 Vpp differential tone at 400 kHz, THD read from 29 to 34 us
+   * - after the transients
+     - AC at the code of done, entered by pins
+     - AC of the second range at the code of its own done, entered by pins
 
-The bench also checks from the transient that the banks are closed at the first done and open at the second,
-and the check held at every corner. The figures below are the ones that the cal bench printed (layout and
+The bench also checks from each transient that the banks are closed (bank_on high, bank_slow low) from done to
+the end of the first range's record and open (bank_on low, bank_slow high) through the second range's, and
+that done comes before the tone. The tables below come from the run named with them, which still ran both
+calibrations in one transient, the second after a reset pulse with range2 high; at tt the split bench gives the
+same figures (THD at 400 kHz within 0.002 dB). The figures below are the ones that the cal bench printed (layout and
 schematic, `.ci/run` of 5b71e79). The first table is the first range.
 
 .. list-table::
@@ -816,7 +820,7 @@ range's figures are:
    :header-rows: 1
 
    * - Corner
-     - Code after the second reset
+     - Code of the second calibration
      - Edge error (%)
      - Ripple (dB)
      - Attenuation at 6 MHz (dB)
@@ -868,7 +872,7 @@ range's figures are:
 .. figure:: datasheet_code.png
    :width: 100 %
 
-   Code at done at every corner, in the first calibration (first range) and after the second reset (second
+   Code at done at every corner, in the first calibration (first range) and in the second calibration (second
    range). Cal bench, `.ci/run` of 5b71e79, layout and schematic.
 
 .. figure:: datasheet_thd.png

@@ -57,8 +57,8 @@ not involve the ladder, so the code serves both ranges.
 | logic flow | scripts/sar_flow.py, flow/ | the stock OpenROAD flow for sky130hd at 4 MHz, slow and fast Liberty, 5 % derate |
 
 The benches are plain ngspice decks in benches/, except the cal bench, whose script (benches/cal.py) runs the
-calibration transient with the logic through d_cosim and Icarus, then an AC deck at the code read at done with the
-code entered by pins. The co-simulated logic gives no outputs at an operating point, so the AC deck drives the code
+two calibration transients (one for each range, each from its own power-up, at once) with the logic through d_cosim
+and Icarus, then AC decks at the codes read at done with the code entered by pins. The co-simulated logic gives no outputs at an operating point, so the AC deck drives the code
 pins straight into the kit buffers, as the pin-mode multiplexer does with cal_en low.
 
 ## Results
