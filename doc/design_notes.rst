@@ -68,6 +68,28 @@ with the supply, and no longer changes range: a change on the slow path lasts te
 case with a tone and charged plates is the range_change bench. The change without a tone is not simulated any
 more. startup_ramp of crossings/achora.toml powers up in both ranges at the 100 us ramp.
 
+CI time with the range change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cal bench held both calibrations in one 70 us transient, the longest job of the run. It now runs one
+transient for each range, each from its own power-up (the second with range2 high from the start, its 400 kHz
+tone from 25 us and its THD read from 29 to 34 us), as two ngspice processes at once. At tt every figure came out
+as before except thd_2mhz_dbc, 0.002 dB apart, and the bench took 325 s against 718 s (signoff sim cal at tt,
+schematic blocks with extracted gm_cell, on the tree before and after the split). The idle bench averages from
+9.25 to 14.25 us instead of 10 to 15 us; the supply current still drifts by about 1 uA over the first 15 us, so
+the window could move only 0.75 us (+0.19 uA). The startup bench's common-mode steps come at 12 us and 18 us, 5
+us after the slowest settling of each range, and its records end 6 us later; a settling time past 11.5 us in the
+first range or 17.5 us in the second now fails the bench instead of reading as a figure.
+
+The clean-clone .ci/run of b340ba8 took 2145 s on 8 cores (rows 1467 s, faults 591 s), 5.8 minutes over the
+aim; the README gives each bench's summed run time. The rows took no longer than before, but the planted
+cm_unit_missing, which reruns the model bench at every corner, took 590 s against 305 s, and the model bench's
+own runs took 872 s against 659 s, which was not explained.
+
+The supply current with calibration idle read 515.2 uA at tt in that run, against 502.1 uA in the run of
+61ce21f, within the 520 uA of supply_idle_budget. The bank driver alone draws 27 nA (an operating point of the
+bias block and the driver in the first range, schematic).
+
 Logic outputs at an operating point
 -----------------------------------
 

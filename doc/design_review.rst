@@ -410,7 +410,10 @@ gm_cell: code 39, -1.95 % in the first range and -3.30 % in the second).
      - At 30 minutes the longest job binds: the cal transient holds 70 us of the whole circuit.
      - minor
      - The cal bench's two calibrations as two jobs.
-     - not built; CI's wall time is recorded in the README
+     - Built: the cal bench runs each range's calibration from its own power-up, the two transients at once
+       (325 s against 718 s for the bench alone at tt), and the startup records
+       end 6 us after their steps. The clean-clone .ci/run of b340ba8 took 2145 s on 8 cores, rows 1467 s and
+       faults 591 s, with each bench's summed run time in the README: 5.8 minutes over the aim, open.
    * - N5
      - The supply cap named the filter, and the master is a ninth cell, so a change that adds current to each
        cell adds it twice over to the tracking mode.

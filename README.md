@@ -66,8 +66,8 @@ pins straight into the kit buffers, as the pin-mode multiplexer does with cal_en
 Every figure below comes from transistors, with gm_cell extracted from its drawn layout in all nine places
 (eight ladder cells and the master) and the other blocks, range_unit included, on the schematic. Attenuation,
 which the specification states on extracted cells, comes from the same runs. The figures are from `.ci/run`
-(`make test`) on a clean clone of commit 61ce21f, which ran `signoff run` on signoff/achora.toml and
-signoff/gm_cell.toml. Its circuit is that of 5b71e79, and every figure that both runs give is equal. The worst corner is named, with the range over the corners that the row covers. The
+(`make test`) on a clean clone of commit b340ba8, which ran `signoff run` on signoff/achora.toml and
+signoff/gm_cell.toml. The worst corner is named, with the range over the corners that the row covers. The
 model's rows come from the model and model_residual benches of the same run, and the logic's rows from its
 sar_bench and sar_flow benches. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) adds the typical figure,
 the source and the run of every row, and gives the pins, the operating conditions, the calibration sequence, the
@@ -81,9 +81,9 @@ noise density.
 | Calibration time | ≤ 120 cycles | 95 cycles | 95 | all five | cal |
 | Attenuation at 3 MHz | ≥ 27 dB | 29.8 dB (ss_cold) | 29.8 to 30.9 dB | all five | cal |
 | Passband ripple | ≤ 1.0 dB | 0.57 dB (ff_cold) | 0.50 to 0.57 dB | all five | cal |
-| Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 15.7 mV (tt) | 13.9 to 15.7 mV | tt, ss_cold | offset |
+| Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 16.5 mV (tt) | 15.1 to 16.5 mV | tt, ss_cold | offset |
 | THD, 0.4 Vpp, 200 kHz | ≤ -40 dBc (stretch -50) | -56.8 dBc (ss_hot) | -82.2 to -56.8 dBc | all five | cal |
-| Supply current, calibration idle, code 30 | ≤ 600 uA | 502 uA | | tt | idle |
+| Supply current, calibration idle, code 30 | ≤ 600 uA | 515 uA | | tt | idle |
 | Second range: ripple-edge error of 2.0 MHz, code by pins (code 30) | within ±5 % | +0.19 % | | tt | pins |
 | Second range: ripple-edge error, calibrated | within ±5 % | -2.76 % (ss_hot) | -2.76 to +1.71 % | all five | cal |
 | Second range: attenuation at 6 MHz | ≥ 27 dB | 29.7 dB (ss_cold) | 29.7 to 31.4 dB | all five | cal |
@@ -94,9 +94,9 @@ noise density.
 | Assistant loop phase margin, both ranges | ≥ 45 deg | 52.8 deg (ss_cold) | 52.8 to 56.0 deg | all five | gm_loops |
 | CMFB phase margin, four loops on node 1, both ranges | ≥ 45 deg | 72.1 deg (ff_hot) | 72.1 to 74.0 deg | all five | gm_loops |
 | Vtune buffer phase margin | ≥ 45 deg | 77.0 deg (ff_cold) | 77.0 to 79.1 deg | all five | buffer |
-| Start-up from a supply ramp, worse of both ranges | ≤ 20 us | 13.5 us (ff_hot) | 13.1 to 13.5 us | all five | startup |
+| Start-up from a supply ramp, worse of both ranges | ≤ 20 us | 13.3 us (ss_hot) | 13.1 to 13.3 us | all five | startup |
 | Logic bench and reset test (263 searches) | 0 failures, 0 unknown outputs | 0 failures, 0 unknown outputs | | once, Icarus | sar_bench |
-| Logic slack and routing, 5 % derate | no negative slack, 0 violations | setup +72.04 ns, hold +0.107 ns, 0 violations | | slow and fast Liberty | sar_flow |
+| Logic slack and routing, 5 % derate | no negative slack, 0 violations | setup +71.54 ns, hold +0.094 ns, 0 violations | | slow and fast Liberty | sar_flow |
 
 The start-up of the second range includes the bank hold: the banks are released 12 us after reset, at the end of
 the ramp, and the nodes settle about 0.4 us later. The first range settles within 8 us.
@@ -115,7 +115,10 @@ The project's own rows hold the design review's cases:
 | DC gain of node 1 | ≥ 60 dB | 59.7 dB (ss_hot), unmet | all five | gm_loops |
 | Triode headroom margin | ≥ 0 mV | 44.7 mV (ss_hot) | all five | gm_loops |
 | Common-mode ringing after a 100 mV input step, both ranges | ≤ 25 % | 1.4 % (ff_cold) | all five | startup |
-| Output common mode through a change from the second range to the first | within ±50 mV | +20.9 mV (ff_hot) | all five | startup |
+| Output common mode through a change from the second range to the first, 0.4 Vpp at 400 kHz, plates charged to +45 mV | within ±50 mV | +19.4 mV (ff_hot) | all five | range_change |
+| Bank driver's slow path: one plate under the tone from 90 % to 10 % | ≥ 10 us | 12.4 us (ss_cold) | all five | bank_driver |
+| Bank driver's hard edges, falling and rising | ≤ 20 ns | 11.6 ns (ss_cold, rising) | all five | bank_driver |
+| Gate line at the end of the slow path, share of the supply | ≥ 0.95 | 0.9999 (ss_hot) | all five | bank_driver |
 | Bank switch, w R_on C at 1 MHz | ≤ 0.9 mrad | 0.84 mrad (ss_hot) | all five | range_unit |
 | Bank unit off, seen from its node | ≤ 6 fF | 5.06 fF (ss_hot) | all five | range_unit |
 | Comparator decision with 0.35 mV | ≤ 125 ns, right sign | 1.16 ns | ss_cold | comparator |
@@ -129,7 +132,7 @@ The project's own rows hold the design review's cases:
 | The same, second range | within ±5 % | +4.92 % (ss_cold) | all five | model_residual |
 | Model's calibrated edge ± 3 sigma with the kit's passives (MIM and resistors) at the corner's far end | within ±5 % | -4.12 % (ff_hot) | all five | model_residual |
 | The same, second range | within ±5 % | -5.22 % (ss_hot, the crossing ss_passive_low_hot), unmet | all five | model_residual |
-| Supply current, calibration idle, code 30 | ≤ 520 uA | 502 uA | tt | idle |
+| Supply current, calibration idle, code 30 | ≤ 520 uA | 515 uA | tt | idle |
 | Supply current, master and preamplifier biased, comparator not clocked, code 30 | ≤ 600 uA | 564 uA | tt | supply_biased |
 
 The calibrated codes are 29 (tt), 31 (ss_cold), 53 (ss_hot), 13 (ff_cold) and 36 (ff_hot) in both calibrations
@@ -139,12 +142,33 @@ open, with reasons.
 
 ### CI time
 
-`.ci/run` on that clean clone took 1844 s (30.7 minutes) on 8 cores, with shared/ beside it and an empty
-HOME: the Python tests 26 s, signoff/achora.toml's rows (spec) 1473 s and its faults 306 s as signoff reports
-them, and signoff/gm_cell.toml under a minute. Against the 1577 s of
-rows and faults in the run of 5b71e79, the model benches' far end of the passives (about 35 s of ngspice an end,
-two ends at tt, and again in the planted fault that reruns the model bench at every corner) and the supply_biased
-bench add about 200 s. The cal bench, about 11 minutes a corner with every core busy, is the long pole.
+`.ci/run` on that clean clone took 2145 s (35.8 minutes) on 8 cores, with shared/ beside it and an empty HOME:
+the Python tests 46 s, signoff/achora.toml's rows (spec) 1467 s and its faults 591 s as signoff reports them,
+and signoff/gm_cell.toml under a minute. That is 5.8 minutes over the 30-minute aim. The rows took no longer than
+in the run of 61ce21f (1473 s) although range_change and bank_driver are new, because the cal bench's two
+calibrations now run as two transients at once and the startup records end 6 us after their steps. The faults
+took 285 s more: the planted cm_unit_missing, which reruns the model bench at every corner, took 590 s against
+305 s, and the new bank_slow_path_left_out 120 s.
+
+Each bench's run time summed over its run folders of that run (from the first to the last file written in
+each folder, every core busy):
+
+| Bench | Runs | Summed (s) | Longest run (s) |
+|---|---|---|---|
+| cal (each run two transients at once) | 5 | 3410 | 686 |
+| model_residual | 5 | 1210 | 284 |
+| gm_loops | 35 | 1163 | 39 |
+| offset | 60 | 1125 | 26 |
+| model | 5 | 872 | 262 |
+| startup | 5 | 803 | 166 |
+| range_change | 5 | 577 | 127 |
+| idle | 1 | 475 | 475 |
+| buffer | 5 | 435 | 94 |
+| master_trial | 3 | 284 | 97 |
+| sar_flow | 1 | 168 | 168 |
+| bank_driver | 5 | 130 | 28 |
+| switch_ron, supply_biased, pins, comparator, sar_bench, range_unit | 11 | 252 | 72 |
+| total | | 10904 | |
 
 ## Layout
 
