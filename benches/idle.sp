@@ -7,7 +7,8 @@ achora supply current, filter running, calibration idle in pin mode
 .include benches/references.spice
 
 vdd vdd 0 {vdd}
-vrst rst_s 0 {vdd}
+* reset at power-up, released at 1 us, so that every flop of the logic holds a level
+vrst rst_s 0 pwl(0 0 1u 0 1.001u {vdd})
 vcal cal_s 0 0
 vcode0 code_in0_s 0 0
 vcode1 code_in1_s 0 {vdd}
