@@ -87,8 +87,13 @@ cm_unit_missing, which reruns the model bench at every corner, took 590 s agains
 own runs took 872 s against 659 s, which was not explained.
 
 The supply current with calibration idle read 515.2 uA at tt in that run, against 502.1 uA in the run of
-61ce21f, within the 520 uA of supply_idle_budget. The bank driver alone draws 27 nA (an operating point of the
-bias block and the driver in the first range, schematic).
+61ce21f. The bank driver alone draws 27 nA (an operating point of the bias block and the driver in the first
+range, schematic), but in the idle bench, with its supply on a source of its own, it drew 13.3 uA. The idle
+bench held rst_n high from the start, so the logic's flops were never reset and Icarus left bank_slow unknown,
+which the bridge drives to mid-supply: the driver's input inverter conducted through. bank_on did not show it,
+because !range2 alone sets it. The bench now resets the logic at power-up and releases it at 1 us, as every
+other bench with the logic does, and reads 498.2 uA (signoff sim idle at tt on 0d86cae, schematic blocks with
+extracted gm_cell; this run came after the .ci/run of b340ba8).
 
 Logic outputs at an operating point
 -----------------------------------

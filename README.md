@@ -83,7 +83,7 @@ noise density.
 | Passband ripple | ≤ 1.0 dB | 0.57 dB (ff_cold) | 0.50 to 0.57 dB | all five | cal |
 | Output offset, \|mean\| + 3 sigma, 30 samples | ≤ 25 mV | 16.5 mV (tt) | 15.1 to 16.5 mV | tt, ss_cold | offset |
 | THD, 0.4 Vpp, 200 kHz | ≤ -40 dBc (stretch -50) | -56.8 dBc (ss_hot) | -82.2 to -56.8 dBc | all five | cal |
-| Supply current, calibration idle, code 30 | ≤ 600 uA | 515 uA | | tt | idle |
+| Supply current, calibration idle, code 30 | ≤ 600 uA | 498 uA (signoff sim idle on 0d86cae; 515 uA in the CI run, whose bench left the logic unreset) | | tt | idle |
 | Second range: ripple-edge error of 2.0 MHz, code by pins (code 30) | within ±5 % | +0.19 % | | tt | pins |
 | Second range: ripple-edge error, calibrated | within ±5 % | -2.76 % (ss_hot) | -2.76 to +1.71 % | all five | cal |
 | Second range: attenuation at 6 MHz | ≥ 27 dB | 29.7 dB (ss_cold) | 29.7 to 31.4 dB | all five | cal |
@@ -132,7 +132,7 @@ The project's own rows hold the design review's cases:
 | The same, second range | within ±5 % | +4.92 % (ss_cold) | all five | model_residual |
 | Model's calibrated edge ± 3 sigma with the kit's passives (MIM and resistors) at the corner's far end | within ±5 % | -4.12 % (ff_hot) | all five | model_residual |
 | The same, second range | within ±5 % | -5.22 % (ss_hot, the crossing ss_passive_low_hot), unmet | all five | model_residual |
-| Supply current, calibration idle, code 30 | ≤ 520 uA | 515 uA | tt | idle |
+| Supply current, calibration idle, code 30 | ≤ 520 uA | 498 uA (signoff sim idle on 0d86cae; 515 uA in the CI run) | tt | idle |
 | Supply current, master and preamplifier biased, comparator not clocked, code 30 | ≤ 600 uA | 564 uA | tt | supply_biased |
 
 The calibrated codes are 29 (tt), 31 (ss_cold), 53 (ss_hot), 13 (ff_cold) and 36 (ff_hot) in both calibrations
