@@ -18,7 +18,7 @@ The bank driver (cells/bank_driver.spice) sits between the logic and the gate li
 down hard; bank_on high with bank_slow low pulls it up hard, as while rst_n is low and through the bank hold in
 either range, so that the plates stay grounded as the supply ramps. With bank_slow high the line ramps from a
 few nA that the bias block's reference line sets, so the switches pass from weak to strong inversion over tens
-of microseconds. A detector (a replica of four switches against a few nA) gives the line about fifteen times
+of microseconds. A detector (a replica of four switches against a few nA) gives the line several times
 that current until it nears the switches' turn-on, so the ramp does not spend its first tens of microseconds
 below it.
 
