@@ -176,7 +176,9 @@ The pins of the IP are listed below. Logic levels are CMOS at vdd.
    * - range2
      - input
      - range select, low for the 1.0 MHz edge and high for the 2.0 MHz edge; static in use, may change at any
-       time, and calibration does not depend on it
+       time, and calibration does not depend on it. After a change to the first range, its response is valid
+       once bank_slow has ended, 2048 cycles (512 us) after the change; until then its gain and distortion can
+       miss their figures.
      - CMOS
    * - code[5:0]
      - output
@@ -926,9 +928,11 @@ edge and en_c on the rising edge, each while its gate's clock input holds the ga
 every enable after the closing edge at its gate, so both ends of both windows pass through the same path.
 
 At done, en_cal falls, the master's bias and the preamplifier are switched off and the StrongARM is no longer
-clocked. The code holds until the next reset. During a search the filter runs at the trial code, so its
-response is not valid until done is high, and a new reset restarts the search from code 32. With cal_en low,
-code follows code_in, done stays low and the calibration blocks stay off.
+clocked. The code holds until the next reset. The held code does not follow temperature, so the edge moves as
+the die warms or cools after calibration (it falls as the die warms), and a reset calibrates again. During a
+search the filter runs at the trial code, so its response is not valid until done is high, and a new reset
+restarts the search from code 32. With cal_en low, code follows code_in, done stays low and the calibration
+blocks stay off.
 
 Bank hold and range changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -986,7 +990,9 @@ that starts only once the hold is over, and for 2048 cycles (512 us) after range
 range therefore closes the switches slowly: one unit's plate, charged under a 400 kHz tone, falls from 90 % to
 10 % of its level in 12.4 us (ss_cold) to 39.4 us (ss_hot), and the gate line reaches the supply before the
 hard pull-up takes over (bank_driver bench at the five corners, schematic). A reset, the bank hold and every
-change to the second range use the hard path.
+change to the second range use the hard path. After a change to the first range, its response is valid once
+bank_slow has ended, 2048 cycles (512 us) after the change; until then its gain and distortion can miss their
+figures.
 
 The startup bench powers up from a 1 us supply ramp in each range, with bank_on and bank_slow driven from
 sources as the logic would drive them after a release of rst_n at the end of the ramp, through the bank

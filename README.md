@@ -3,7 +3,9 @@
 Achora is a self-calibrating third-order Chebyshev Gm-C low-pass filter for the transmit baseband of a
 wearable radio, on SKY130. It sits between the I or Q DAC and the upconverter. Its ripple edge (0.5 dB) is
 1.0 MHz, set at power-up to within 5 % at any corner, from a 1.62 to 1.98 V supply over 0 to 85 C. A second
-range (pin range2) doubles the edge to 2.0 MHz on the same cells and the same calibration.
+range (pin range2) doubles the edge to 2.0 MHz on the same cells and the same calibration. The held code does
+not follow temperature, so the edge moves as the die warms or cools after calibration (it falls as the die
+warms), and a reset calibrates again.
 
 The transconductor is a pseudo-differential triode cell: an nfet_01v8 pair in triode whose drains are held at
 Vtune by cascodes driven from two assistant amplifiers, so that Gm = K·Vtune. A half-size replica pair feeds the
